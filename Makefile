@@ -1,0 +1,56 @@
+# heist-tag build and benches
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/heist_tag.toml
+CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+CORNER ?= ss_cold
+VDD ?= 1.62
+T ?= -20
+JOBS ?= $(shell nproc)
+
+COSIM := build/cosim/ht_cosim.so
+GENERATED := netlist/ht_array.sp netlist/heist_tag_core.sp tests/cases/top_stimulus.sp tests/cases/top_expected.json tests/cases/top_powerup.sp
+
+.PHONY: all cosim netlists typ corners mc cal blocks test clean
+
+all: cosim netlists
+
+# LOGIC FOR CO-SIMULATION
+# vlnggen names its library after the first .v file, and maps vector bits by the port order of
+# Verilator's header, so that order is checked before the library is used.
+$(COSIM): rtl/ht_ctrl.sv rtl/ht_cosim.sv scripts/check_cosim_ports.py
+	rm -rf build/cosim && mkdir -p build/cosim
+	cp rtl/ht_cosim.sv build/cosim/ht_cosim.v
+	cd build/cosim && ngspice vlnggen -- -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL --top-module ht_cosim ht_cosim.v ../../rtl/ht_ctrl.sv > vlnggen.log 2>&1 \
+	  || { tail -20 vlnggen.log; exit 1; }
+	$(PYTHON) scripts/check_cosim_ports.py build/cosim/ht_cosim_obj_dir
+	test -f $@
+
+cosim: $(COSIM)
+
+netlists:
+	$(PYTHON) scripts/gen_netlists.py netlist
+	$(PYTHON) scripts/make_stimulus.py tests/cases
+
+# WHOLE CIRCUIT
+typ: all
+	signoff sim $(CONFIG) top --corner tt -j $(JOBS)
+
+corners: all
+	signoff sim $(CONFIG) top --corner $(CORNERS) -j $(JOBS)
+
+mc: all
+	signoff sim $(CONFIG) yield --corner ss_cold --at vdd=$(VDD),temp=$(T) -j $(JOBS)
+
+cal: all
+	signoff sim $(CONFIG) cal --corner $(CORNER) -j $(JOBS)
+
+# BLOCK BENCHES
+blocks: all
+	signoff sim $(CONFIG) blk_cell blk_fml blk_dline blk_sldrv blk_wrdrv --corner $(CORNERS) -j $(JOBS)
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+heist-tag whole circuit: calibration, then the typical write and search pattern
+.include ../netlist/heist_tag_core.sp
+.include harness.sp
+.include ../tests/cases/top_stimulus.sp
+.include ../tests/cases/top_powerup.sp
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vpre vpre 0 {vdd}
+
+* CLOCK AND FIXED INPUTS
+vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+v_trim_en u_trim_en 0 0
+v_trim0 u_trim0 0 0
+v_trim1 u_trim1 0 0
+v_trim2 u_trim2 0 0
+v_trim3 u_trim3 0 0
+v_zero u_zero 0 0
+
+.save v(clk) v(match_valid) v(cal_done) v(cal_fail) v(cal_code0) v(cal_code1) v(cal_code2) v(cal_code3)
++ v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
++ v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
+.tran 20p 1225n 0 200p
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata top.txt v(clk) v(match_valid) v(cal_done) v(cal_fail) v(cal_code0) v(cal_code1) v(cal_code2) v(cal_code3)
++ v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
++ v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
+.endc
+.end
