@@ -7,14 +7,10 @@ heist-tag whole circuit: calibration, then the typical write and search pattern
 * SUPPLIES
 vdd vdd 0 {vdd}
 vpre vpre 0 {vdd}
+vdrv vdrv 0 {vdd}
 
-* CLOCK AND FIXED INPUTS
+* CLOCK
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-v_trim_en u_trim_en 0 0
-v_trim0 u_trim0 0 0
-v_trim1 u_trim1 0 0
-v_trim2 u_trim2 0 0
-v_trim3 u_trim3 0 0
 v_zero u_zero 0 0
 
 .save v(clk) v(match_valid) v(cal_done) v(cal_fail) v(cal_code0) v(cal_code1) v(cal_code2) v(cal_code3)

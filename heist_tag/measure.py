@@ -124,3 +124,100 @@ def load_record(path):
 
 def finite(value):
     return value is not None and math.isfinite(value)
+
+
+def edge_time(record, cycle):
+    return (record["first_edge_ns"] + cycle * record["period_ns"]) * 1e-9
+
+
+def replica_sweep(table, record, vdd):
+    """Per code, whether replica A read a miss and replica B a match in the sweep under the trim override."""
+    results = []
+    for code in range(16):
+        when = edge_time(record, record["sweep_first"] + code) + record["sample_ns"] * 1e-9
+        replica_a, replica_b = logic_at(table, "rep_o0", when, vdd), logic_at(table, "rep_o1", when, vdd)
+        results.append(replica_a == 0 and replica_b == 1)
+    return results
+
+
+def sweep_code(passes):
+    """The first passing code plus the guard step, or None where no code passes with a step to spare."""
+    first = next((code for code, passed in enumerate(passes) if passed), None)
+    if first is None or first >= 15:
+        return None
+    return first + 1
+
+
+def settling_cycles(table, record, release_cycle, vdd):
+    """Rising clk edges from the release of reset to the rise of cal_done."""
+    release = edge_time(record, release_cycle - 1) + record["input_delay_ns"] * 1e-9
+    done = crossing(table, "cal_done", vdd / 2, release, column(table, "time")[-1], rising=True)
+    if done is None:
+        raise MeasureError("cal_done never rises after the second reset")
+    edges, start = 0, release
+    while (edge := crossing(table, "clk", vdd / 2, start, done, rising=True)) is not None:
+        edges += 1
+        start = edge + 1e-12
+    return edges
+
+
+def tag_errors(table, record, first_cycle, last_cycle, vdd):
+    """Search cycles in which the code latched at the delay line differs from the code the logic tags."""
+    errors = 0
+    for cycle in range(first_cycle, last_cycle + 1):
+        when = edge_time(record, cycle) + 5e-9
+        tagged = [logic_at(table, f"code{bit}_i", when, vdd) for bit in range(4)]
+        latched = [logic_at(table, f"xcore.xdl.code_q{bit}", when, vdd) for bit in range(4)]
+        errors += tagged != latched or None in tagged
+    return errors
+
+
+def level_at_strobe(table, record, cycle, node, vdd):
+    """A node's level over VDD at the rise of the array strobe in a given cycle."""
+    edge = edge_time(record, cycle)
+    strobe = crossing(table, "xcore.stb", vdd / 2, edge, edge + record["period_ns"] * 0.5e-9, rising=True)
+    if strobe is None:
+        raise MeasureError(f"no strobe in cycle {cycle}")
+    return level_at(table, node, strobe) / vdd
+
+
+def delivered_charge(table, name, start, stop):
+    """Charge a supply source delivers over [start, stop]; ngspice counts a source's current into its
+    positive terminal, so a supplying source reads negative."""
+    time, current = column(table, "time"), column(table, name)
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the window {start:.3e} to {stop:.3e} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, current)
+    return -float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2)
+
+
+def refill_ratio(table, record, cm_farad, vdd):
+    """VPRE charge over the cycle whose word misses in both segments, less that over the cycle in which
+    it matches, over Cm VDD. Each cycle runs from its rising edge to the next."""
+    if not cm_farad > 0:
+        raise MeasureError("Cm must be positive")
+    period = record["period_ns"] * 1e-9
+    miss_start, match_start = edge_time(record, record["miss_cycle"]), edge_time(record, record["match_cycle"])
+    miss = delivered_charge(table, "i(vpre)", miss_start, miss_start + period)
+    match = delivered_charge(table, "i(vpre)", match_start, match_start + period)
+    return (miss - match) / (cm_farad * vdd)
+
+
+def printed_value(log_path, name):
+    """The last 'name = number' that ngspice printed in a log."""
+    path = Path(log_path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    found = None
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0].lower() == name.lower() and words[1] == "=":
+            try:
+                found = float(words[2])
+            except ValueError:
+                raise MeasureError(f"{path}: {name} is not a number: {words[2]}") from None
+    if found is None or not math.isfinite(found):
+        raise MeasureError(f"{path} prints no {name}")
+    return found

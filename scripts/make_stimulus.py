@@ -7,5 +7,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from heist_tag import pattern  # noqa: E402
 
 folder = Path(sys.argv[1] if len(sys.argv) > 1 else "tests/cases")
-pattern.write_case(folder, "top", pattern.typical_pattern())
+typical = pattern.typical_pattern()
+pattern.write_case(folder, "top", typical, {"user_start": pattern.USER_START, "expected": pattern.expected(typical)})
+pattern.write_case(folder, "cal", pattern.calibration_pattern(),
+                   {"sweep_first": pattern.SWEEP_FIRST, "second_reset": pattern.SECOND_RESET,
+                    "user_start": pattern.CAL_USER_START})
+power = pattern.power_pattern()
+pattern.write_case(folder, "power", power, {"user_start": pattern.USER_START, "expected": pattern.expected(power),
+                                           "searches": pattern.POWER_SEARCHES})
+refill = pattern.refill_pattern()
+misses = [index for index, cycle in enumerate(refill) if cycle.note == "miss in both segments"]
+pattern.write_case(folder, "refill", refill, {"user_start": pattern.USER_START, "expected": pattern.expected(refill),
+                                             "miss_cycle": misses[0], "match_cycle": misses[0] + 1})
 (folder / "top_powerup.sp").write_text(pattern.powerup())

@@ -1,0 +1,29 @@
+heist-tag whole circuit: static code sweep, then the logic's own calibration
+.include ../netlist/heist_tag_core.sp
+.include harness.sp
+.include ../tests/cases/cal_stimulus.sp
+.include ../tests/cases/top_powerup.sp
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vpre vpre 0 {vdd}
+vdrv vdrv 0 {vdd}
+
+* CLOCK
+vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+v_zero u_zero 0 0
+
+.save v(clk) v(cal_done) v(cal_fail) v(cal_code0) v(cal_code1) v(cal_code2) v(cal_code3)
++ v(rep_o0) v(rep_o1) v(match15) v(code0_i) v(code1_i) v(code2_i) v(code3_i)
++ v(xcore.stb) v(xcore.fml15) v(xcore.xdl.code_q0) v(xcore.xdl.code_q1) v(xcore.xdl.code_q2) v(xcore.xdl.code_q3)
+.tran 20p 1065n 0 200p
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata cal.txt v(clk) v(cal_done) v(cal_fail) v(cal_code0) v(cal_code1) v(cal_code2) v(cal_code3)
++ v(rep_o0) v(rep_o1) v(match15) v(code0_i) v(code1_i) v(code2_i) v(code3_i)
++ v(xcore.stb) v(xcore.fml15) v(xcore.xdl.code_q0) v(xcore.xdl.code_q1) v(xcore.xdl.code_q2) v(xcore.xdl.code_q3)
+.endc
+.end

@@ -1,0 +1,45 @@
+"""Compares the logic's calibrated code with the static sweep and prints cycles and code_error."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from heist_tag import measure, pattern  # noqa: E402
+
+
+def main():
+    folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    table = measure.read_table(folder / "cal.txt")
+    record = measure.load_record(Path(__file__).resolve().parent.parent / "tests/cases/cal_expected.json")
+
+    passes = measure.replica_sweep(table, record, vdd)
+    print("sweep: " + " ".join("pass" if passed else "fail" for passed in passes))
+    swept = measure.sweep_code(passes)
+
+    release = record["second_reset"] + pattern.RESET_CYCLES
+    cycles = measure.settling_cycles(table, record, release, vdd)
+    print(f"cycles = {cycles}")
+    held = measure.held_code(table, record, vdd)
+    failed = measure.logic_at(table, "cal_fail", measure.edge_time(record, record["user_start"]), vdd)
+    print(f"held_code = {held}")
+    print(f"cal_fail = {failed}")
+
+    first_search = release + record["sweep_first"] - pattern.RESET_CYCLES
+    print(f"tag_errors = {measure.tag_errors(table, record, first_search, release - 1 + cycles, vdd)}")
+    cycle, word = record["far_end_misses"][0]
+    print(f"fml_strobe_frac = {measure.level_at_strobe(table, record, cycle, f'xcore.fml{word}', vdd):.4f}")
+
+    if swept is None:
+        print("no code with a spare step in the sweep, so code_error is not given")
+    elif failed != 0:
+        print("cal_fail is set, so code_error is not given")
+    else:
+        print(f"sweep_code = {swept}")
+        print(f"code_error = {abs(held - swept)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"cal_post: {error}")

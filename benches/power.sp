@@ -1,0 +1,24 @@
+heist-tag supply power at 50 MHz on random data
+.include ../netlist/heist_tag_core.sp
+.include harness.sp
+.include ../tests/cases/power_stimulus.sp
+.include ../tests/cases/top_powerup.sp
+
+* SUPPLIES
+* The logic's drivers have their own source, so vdd and vpre carry the macro alone.
+vdd vdd 0 {vdd}
+vpre vpre 0 {vdd}
+vdrv vdrv 0 {vdd}
+
+* CLOCK
+vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+v_zero u_zero 0 0
+
+.save i(vdd) i(vpre) v(clk)
+.tran 20p 1245n 0 200p
+
+* twenty random searches, cycles 42 to 61
+.meas tran charge_core integ i(vdd) from=845n to=1245n
+.meas tran charge_pre integ i(vpre) from=845n to=1245n
+.meas tran supply_mw param='-(charge_core + charge_pre)*vdd/400n*1e3'
+.end

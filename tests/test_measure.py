@@ -1,0 +1,198 @@
+import json
+
+import numpy as np
+import pytest
+
+from heist_tag import measure, pattern
+
+VDD = 1.8
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
+    path.write_text(text + "\n")
+    return path
+
+
+def ramp(time, start, level_from, level_to, width=50e-12):
+    return np.interp(time, [start, start + width], [level_from, level_to])
+
+
+def far_end_table(tmp_path, delays):
+    """Two far-end misses in cycles 1 and 3, on words 15 and 0, with the given clock-to-output delays."""
+    record = {"period_ns": 20.0, "first_edge_ns": 5.0, "sample_ns": 9.0, "far_end_misses": [[1, 15], [3, 0]]}
+    time = np.linspace(0, 100e-9, 20001)
+    clk = sum(ramp(time, 5e-9 + 20e-9 * k, 0, VDD) - ramp(time, 15e-9 + 20e-9 * k, 0, VDD) for k in range(5))
+    columns = {"time": time, "clk": clk}
+    for word in range(16):
+        columns[f"match{word}"] = np.full_like(time, VDD)
+    clock_mid = 25e-12
+    columns["match15"] = VDD - ramp(time, 25e-9 + clock_mid + delays[0] - 25e-12, 0, VDD)
+    columns["match0"] = VDD - ramp(time, 65e-9 + clock_mid + delays[1] - 25e-12, 0, VDD)
+    return measure.read_table(write_table(tmp_path / "top.txt", columns)), record
+
+
+def test_search_time_known_answer(tmp_path):
+    table, record = far_end_table(tmp_path, (1.5e-9, 1.5e-9))
+    assert measure.search_time(table, record, VDD) == pytest.approx(1.5e-9, abs=5e-12)
+
+
+@pytest.mark.parametrize("delays", [(1.2e-9, 2.7e-9), (2.7e-9, 1.2e-9)])
+def test_search_time_takes_the_worst_in_either_order(tmp_path, delays):
+    table, record = far_end_table(tmp_path, delays)
+    assert measure.search_time(table, record, VDD) == pytest.approx(2.7e-9, abs=5e-12)
+
+
+def test_search_time_needs_a_falling_output(tmp_path):
+    table, record = far_end_table(tmp_path, (1.5e-9, 1.5e-9))
+    table["match15"] = VDD - table["match15"]
+    with pytest.raises(measure.MeasureError):
+        measure.search_time(table, record, VDD)
+
+
+def test_crossing_direction_and_level():
+    time = np.linspace(0, 10e-9, 1001)
+    table = {"time": time, "node": ramp(time, 2e-9, 0, VDD, 1e-9) - ramp(time, 6e-9, 0, VDD, 1e-9)}
+    assert measure.crossing(table, "node", VDD / 2, 0, 10e-9, rising=True) == pytest.approx(2.5e-9, abs=1e-12)
+    assert measure.crossing(table, "node", VDD / 2, 0, 10e-9, rising=False) == pytest.approx(6.5e-9, abs=1e-12)
+    assert measure.crossing(table, "node", VDD / 4, 0, 10e-9, rising=True) == pytest.approx(2.25e-9, abs=1e-12)
+
+
+def test_logic_levels_refuse_mid_rail():
+    table = {"time": np.array([0.0, 1.0]), "node": np.array([0.9, 0.9])}
+    assert measure.logic_at(table, "node", 0.5, VDD) is None
+    table["node"] = np.array([1.7, 1.7])
+    assert measure.logic_at(table, "node", 0.5, VDD) == 1
+
+
+def test_missing_and_garbled_tables_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "absent.txt")
+    (tmp_path / "garbled.txt").write_text("time clk\n0 0\n1e-9 nonsense\n2e-9 1.8\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "garbled.txt")
+    (tmp_path / "short.txt").write_text("time clk match0\n0 0 1\n1e-9 1\n2e-9 1 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "short.txt")
+
+
+def pattern_table(tmp_path, record, flip=None):
+    """Ideal waveforms of a pattern's expected outputs, with one output optionally wrong."""
+    period, first, sample = 20e-9, 5e-9, 9e-9
+    samples = [first + record["user_start"] * period + sample]
+    rows = [{"match": [0] * 16, "match_valid": 0}]
+    for row in record["expected"]:
+        samples.append(first + row["cycle"] * period + sample)
+        rows.append(row)
+    time = np.array(sorted(samples + [t - 1e-9 for t in samples] + [t + 1e-9 for t in samples]))
+    columns = {"time": time, "cal_done": np.full_like(time, VDD), "cal_fail": np.zeros_like(time)}
+    for word in range(16):
+        columns[f"match{word}"] = np.interp(time, samples, [VDD * row["match"][word] for row in rows])
+    columns["match_valid"] = np.interp(time, samples, [VDD * row["match_valid"] for row in rows])
+    if flip:
+        word, index = flip
+        columns[f"match{word}"][3 * index:3 * index + 3] = VDD - columns[f"match{word}"][3 * index:3 * index + 3]
+    return measure.read_table(write_table(tmp_path / "top.txt", columns))
+
+
+def typical_record():
+    cycles = pattern.typical_pattern()
+    return {"period_ns": 20.0, "first_edge_ns": 5.0, "sample_ns": 9.0, "user_start": pattern.USER_START,
+            "expected": pattern.expected(cycles)}
+
+
+def test_pattern_errors_zero_on_the_expected_outputs(tmp_path):
+    record = typical_record()
+    assert measure.pattern_errors(pattern_table(tmp_path, record), record, VDD) == []
+
+
+def test_pattern_errors_count_one_wrong_output(tmp_path):
+    record = typical_record()
+    misses = measure.pattern_errors(pattern_table(tmp_path, record, flip=(15, 3)), record, VDD)
+    assert len(misses) == 1 and "match15" in misses[0]
+
+
+def test_sweep_code_adds_the_guard_step():
+    assert measure.sweep_code([False] * 6 + [True] * 10) == 7
+    assert measure.sweep_code([True] * 16) == 1
+    assert measure.sweep_code([False] * 15 + [True]) is None
+    assert measure.sweep_code([False] * 16) is None
+
+
+def test_committed_cases_match_their_generator(tmp_path):
+    import subprocess
+    import sys
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    subprocess.run([sys.executable, str(root / "scripts/make_stimulus.py"), str(tmp_path)], check=True)
+    for made in tmp_path.iterdir():
+        assert made.read_text() == (root / "tests/cases" / made.name).read_text(), made.name
+
+
+def test_pattern_covers_the_required_cases():
+    cycles = pattern.typical_pattern()
+    stored = [None] * 16
+    segments, single_bits = set(), set()
+    for cycle in cycles[pattern.USER_START:]:
+        if cycle.we:
+            stored[cycle.waddr] = cycle.wdata
+        elif cycle.se:
+            for word in stored:
+                segments.add(pattern.mismatched_segments(word, cycle.key))
+                difference = word ^ cycle.key
+                if bin(difference).count("1") == 1:
+                    single_bits.add(difference.bit_length() - 1)
+    assert segments == {0, 1, 2}
+    assert single_bits == set(range(16))
+    notes = " ".join(cycle.note for cycle in cycles)
+    assert "search and write together" in notes and "idle" in notes and "complementary key" in notes
+
+
+def refill_table(tmp_path, miss_cycle, match_cycle, refill_coulomb, switching_coulomb=5e-15):
+    """VPRE current: every cycle a switching pulse, and the miss cycle a refill pulse as well."""
+    record = {"period_ns": 20.0, "first_edge_ns": 5.0, "miss_cycle": miss_cycle, "match_cycle": match_cycle}
+    time = np.linspace(0, 120e-9, 120001)
+    current = np.zeros_like(time)
+    for cycle in range(6):
+        low_phase = 5e-9 + cycle * 20e-9 + 10e-9
+        pulse = (time >= low_phase) & (time < low_phase + 1e-9)
+        charge = switching_coulomb + (refill_coulomb if cycle == miss_cycle else 0.0)
+        current[pulse] -= charge / 1e-9          # a supplying source reads negative
+    path = write_table(tmp_path / "refill.txt", {"time": time, "i(vpre)": current})
+    return measure.read_table(path), record
+
+
+@pytest.mark.parametrize("cycles", [(2, 3), (4, 1)])
+def test_refill_ratio_known_capacitor_and_step_in_either_order(tmp_path, cycles):
+    cm, vdd, step = 40e-15, 1.8, 0.9          # a 40 fF line refilled from 0.9 V to 1.8 V
+    table, record = refill_table(tmp_path, *cycles, refill_coulomb=cm * step)
+    assert measure.refill_ratio(table, record, cm, vdd) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_refill_ratio_sign_follows_the_miss(tmp_path):
+    table, record = refill_table(tmp_path, 2, 3, refill_coulomb=20e-15)
+    swapped = dict(record, miss_cycle=3, match_cycle=2)
+    assert measure.refill_ratio(table, swapped, 40e-15, 1.8) < 0 < measure.refill_ratio(table, record, 40e-15, 1.8)
+
+
+def test_refill_ratio_needs_the_trace_and_cm(tmp_path):
+    table, record = refill_table(tmp_path, 2, 3, refill_coulomb=20e-15)
+    with pytest.raises(measure.MeasureError):
+        measure.refill_ratio({"time": table["time"]}, record, 40e-15, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.refill_ratio(table, record, 0.0, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.refill_ratio(table, dict(record, miss_cycle=9), 40e-15, 1.8)
+
+
+def test_printed_value_reads_the_last_and_fails_when_absent(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("cm_ff = 3.1e+01\nother = 2\ncm_ff = 4.2e+01\n")
+    assert measure.printed_value(log, "cm_ff") == pytest.approx(42.0)
+    with pytest.raises(measure.MeasureError):
+        measure.printed_value(log, "absent")
+    log.write_text("cm_ff = nonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.printed_value(log, "cm_ff")
