@@ -13,14 +13,18 @@ class MeasureError(Exception):
 
 
 def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name; a node
+    voltage v(n) is named n, and a current keeps its i(...)."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 3:
         raise MeasureError(f"{path} holds no waveform")
-    names = [name.lower() for name in lines[0]]
+    names = [name.lower()[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name.lower()
+             for name in lines[0]]
+    if names[0] != "time":
+        raise MeasureError(f"{path} has no header naming time and the vectors (set wr_vecnames and wr_singlescale)")
     try:
         rows = np.array([[float(value) for value in line] for line in lines[1:]])
     except ValueError as error:
@@ -167,7 +171,7 @@ def tag_errors(table, record, first_cycle, last_cycle, vdd):
     for cycle in range(first_cycle, last_cycle + 1):
         when = edge_time(record, cycle) + 5e-9
         tagged = [logic_at(table, f"code{bit}_i", when, vdd) for bit in range(4)]
-        latched = [logic_at(table, f"xcore.xdl.code_q{bit}", when, vdd) for bit in range(4)]
+        latched = [logic_at(table, f"xcore.xdl.code{bit}", when, vdd) for bit in range(4)]
         errors += tagged != latched or None in tagged
     return errors
 

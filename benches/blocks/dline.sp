@@ -1,0 +1,122 @@
+ht_dline delay line, code sweep and idle cycle
+.include ../../netlist/ht_dline.sp
+
+vdd vdd 0 {vdd}
+vdline vdd vdline 0
+
+* STIMULUS
+* Cycle n rises at 5 + 20n ns and searches with code n, cycle 16 is idle.
+vgate gate_src 0 pulse(0 {vdd} 5.1n 100p 100p 10.3n 20n)
+veval eval_src 0 pulse(0 {vdd} 5.4n 100p 100p 9.5n 20n)
+vse se_src 0 pwl(0 {vdd} 324n {vdd} 324.1n 0)
+vc0 c0_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
+vc1 c1_src 0 pulse(0 {vdd} 40n 100p 100p 39.9n 80n)
+vc2 c2_src 0 pulse(0 {vdd} 80n 100p 100p 79.9n 160n)
+vc3 c3_src 0 pulse(0 {vdd} 160n 100p 100p 159.9n 320n)
+
+xbgate gate_src 0 0 vdd vdd latg sky130_fd_sc_hd__buf_1
+xbc0 c0_src 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_1
+xbc1 c1_src 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_1
+xbc2 c2_src 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_1
+xbc3 c3_src 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_1
+xstart eval_src se_src 0 0 vdd vdd start sky130_fd_sc_hd__and2_1
+
+* DEVICE UNDER TEST
+xdut start c0 c1 c2 c3 latg stb stbr vdline 0 ht_dline
+
+* LOADS
+* Strobe of 16 sense latches and of the 2 replica latches.
+xla0 stb vdd 0 0 vdd vdd na0 sky130_fd_sc_hd__nand2_1
+xla1 stb vdd 0 0 vdd vdd na1 sky130_fd_sc_hd__nand2_1
+xla2 stb vdd 0 0 vdd vdd na2 sky130_fd_sc_hd__nand2_1
+xla3 stb vdd 0 0 vdd vdd na3 sky130_fd_sc_hd__nand2_1
+xla4 stb vdd 0 0 vdd vdd na4 sky130_fd_sc_hd__nand2_1
+xla5 stb vdd 0 0 vdd vdd na5 sky130_fd_sc_hd__nand2_1
+xla6 stb vdd 0 0 vdd vdd na6 sky130_fd_sc_hd__nand2_1
+xla7 stb vdd 0 0 vdd vdd na7 sky130_fd_sc_hd__nand2_1
+xla8 stb vdd 0 0 vdd vdd na8 sky130_fd_sc_hd__nand2_1
+xla9 stb vdd 0 0 vdd vdd na9 sky130_fd_sc_hd__nand2_1
+xla10 stb vdd 0 0 vdd vdd na10 sky130_fd_sc_hd__nand2_1
+xla11 stb vdd 0 0 vdd vdd na11 sky130_fd_sc_hd__nand2_1
+xla12 stb vdd 0 0 vdd vdd na12 sky130_fd_sc_hd__nand2_1
+xla13 stb vdd 0 0 vdd vdd na13 sky130_fd_sc_hd__nand2_1
+xla14 stb vdd 0 0 vdd vdd na14 sky130_fd_sc_hd__nand2_1
+xla15 stb vdd 0 0 vdd vdd na15 sky130_fd_sc_hd__nand2_1
+xla16 stb vdd 0 0 vdd vdd na16 sky130_fd_sc_hd__nand2_1
+xla17 stb vdd 0 0 vdd vdd na17 sky130_fd_sc_hd__nand2_1
+xla18 stb vdd 0 0 vdd vdd na18 sky130_fd_sc_hd__nand2_1
+xla19 stb vdd 0 0 vdd vdd na19 sky130_fd_sc_hd__nand2_1
+xla20 stb vdd 0 0 vdd vdd na20 sky130_fd_sc_hd__nand2_1
+xla21 stb vdd 0 0 vdd vdd na21 sky130_fd_sc_hd__nand2_1
+xla22 stb vdd 0 0 vdd vdd na22 sky130_fd_sc_hd__nand2_1
+xla23 stb vdd 0 0 vdd vdd na23 sky130_fd_sc_hd__nand2_1
+xla24 stb vdd 0 0 vdd vdd na24 sky130_fd_sc_hd__nand2_1
+xla25 stb vdd 0 0 vdd vdd na25 sky130_fd_sc_hd__nand2_1
+xla26 stb vdd 0 0 vdd vdd na26 sky130_fd_sc_hd__nand2_1
+xla27 stb vdd 0 0 vdd vdd na27 sky130_fd_sc_hd__nand2_1
+xla28 stb vdd 0 0 vdd vdd na28 sky130_fd_sc_hd__nand2_1
+xla29 stb vdd 0 0 vdd vdd na29 sky130_fd_sc_hd__nand2_1
+xla30 stb vdd 0 0 vdd vdd na30 sky130_fd_sc_hd__nand2_1
+xla31 stb vdd 0 0 vdd vdd na31 sky130_fd_sc_hd__nand2_1
+cstb stb 0 8f
+xlr0 stbr vdd 0 0 vdd vdd nr0 sky130_fd_sc_hd__nand2_1
+xlr1 stbr vdd 0 0 vdd vdd nr1 sky130_fd_sc_hd__nand2_1
+xlr2 stbr vdd 0 0 vdd vdd nr2 sky130_fd_sc_hd__nand2_1
+xlr3 stbr vdd 0 0 vdd vdd nr3 sky130_fd_sc_hd__nand2_1
+cstbr stbr 0 2f
+
+.control
+save v(start) v(stb) v(stbr) i(vdline) v(vdd)
+tran 50p 345n
+let half = 0.5 * v(vdd)[0]
+
+* DELAY PER CODE
+let delay = vector(16)
+let code = 0
+while code < 16
+  let edge = 4n + 20n * code
+  meas tran t_code trig v(start) val=$&half td=$&edge rise=1 targ v(stbr) val=$&half td=$&edge rise=1
+  let delay[code] = t_code
+  let code = code + 1
+end
+let step = delay[1,15] - delay[0,14]
+let d0_ns = delay[0] * 1e9
+let d5_ns = delay[5] * 1e9
+let d15_ns = delay[15] * 1e9
+let step_min_ns = vecmin(step) * 1e9
+let step_max_ns = vecmax(step) * 1e9
+
+* STROBES AT CODE 5
+meas tran t_stbr trig v(start) val=$&half td=104n rise=1 targ v(stbr) val=$&half td=104n rise=1
+meas tran t_stb trig v(start) val=$&half td=104n rise=1 targ v(stb) val=$&half td=104n rise=1
+meas tran t_width trig v(stb) val=$&half td=104n rise=1 targ v(stb) val=$&half td=104n fall=1
+let offset_ns = (t_stb - t_stbr) * 1e9
+let pulse_ns = t_width * 1e9
+
+* REST CURRENT
+meas tran i_rest avg i(vdline) from=330n to=344n
+let bias_ua = i_rest * 1e6
+
+* IDLE CYCLE
+let idle = time ge 320n
+let stb_high = v(stb) gt half
+let stbr_high = v(stbr) gt half
+let points = length(time)
+let last = points - 1
+let before = points - 2
+let rises = idle[1,$&last] * (stb_high[1,$&last] - stb_high[0,$&before] gt 0)
+let rises_r = idle[1,$&last] * (stbr_high[1,$&last] - stbr_high[0,$&before] gt 0)
+let stray_pulses = (mean(rises) + mean(rises_r)) * length(rises)
+
+echo "d0_ns = $&d0_ns"
+echo "d5_ns = $&d5_ns"
+echo "d15_ns = $&d15_ns"
+echo "step_min_ns = $&step_min_ns"
+echo "step_max_ns = $&step_max_ns"
+echo "offset_ns = $&offset_ns"
+echo "pulse_ns = $&pulse_ns"
+echo "bias_ua = $&bias_ua"
+echo "stray_pulses = $&stray_pulses"
+print delay
+.endc
+.end
