@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had no part in it. They worked concrete
+cases through the plan by hand and reported only faults they could show. The table keeps each finding
+with its failing case, severity, fix and the test or run that covers it. The status column says what
+the current build shows, and which run showed it.
+
+Findings on the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 35
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Key 0xFFFF then 0x0000 on a word storing 0x0000. A key flip-flop slower than EVAL lets each
+       search line carry the old 1 for 30 to 80 ps at ff_hot, enough to pull a matching word's SML
+       over the pull-down threshold.
+     - high
+     - Every core input passes a latch that is transparent in the low phase and closed before EVAL
+       rises.
+     - ``top`` searches complementary keys back to back on matching words (cycles 53 to 55 of the
+       typical pattern). ``blk_sldrv`` prints ``sl_idle_peak_frac`` through a key change every cycle;
+       the project holds it at 0.1 at every corner.
+   * - R2
+     - Write data launched at the falling edge reaches the bit lines while word line 16 is still
+       open, so replica A can end up equal to replica B.
+     - high
+     - The input latches open only after the word lines and search lines are low, and WLEN rises only
+       after they close.
+     - ``top`` writes complementary data to rows 13 and 14 back to back and searches both.
+       ``blk_wrdrv`` writes complementary data to adjacent rows back to back and prints
+       ``write_errors``. The run with bridge delays from 0 to 1 ns at ss_cold, ff_hot and fs_hot has
+       not been made yet, and is listed as pending.
+   * - R3
+     - Calibration stops where replica A's latch trips, and one guard step cannot also carry the FML
+       to 0.2 VDD and cover 2 sigma of mismatch at ss_cold.
+     - high
+     - The replica latches take an earlier tap of the delay line. The FML pull-downs are lvt devices.
+       The guard step covers quantization only.
+     - ``yield`` prints each sample's FML at the strobe and its margin in ps. ``cal`` prints the
+       nominal critical-row FML at the calibrated strobe (``fml_strobe_frac``).
+   * - R4
+     - With 16 stack sources, 8 data channels and the pull-down gate, Cs is near 0.8 Cm, so a
+       two-segment miss balances at or under the pull-down threshold at ss_cold.
+     - high
+     - A kit MOS capacitor on every MML keeps 2 Cs at or below Cm, and the two-segment balance at
+       least 0.15 V above the pull-down threshold at ss_cold.
+     - ``top`` includes two-segment misses at every corner. ``blk_cell`` prints Cm, Cs, both balance
+       voltages and ``bal2_margin_v``, held at 0.15 V.
+   * - R5
+     - The two-segment refill reads about 0.70, and integrating VPRE over the precharge phase adds
+       the turn-on charge of every precharge device.
+     - high
+     - Added MML capacitance. The figure is the VPRE charge of a cycle whose word misses in both
+       segments less that of a cycle in which it matches, over Cm VDD.
+     - ``refill`` at tt, with pytest tests of the measurement (known capacitor and step, both orders
+       of the two cycles, a missing trace). The runs at ss_cold and ff_hot have not been made.
+   * - R6
+     - A flip-flop on the key path and a flip-flop as sense latch put the slow third of the range
+       above 5 ns at ss_cold.
+     - high
+     - Key latches, a strobed set/reset sense latch, and a budget of two steps at the ss_cold step.
+     - ``top.search_ns`` at every corner. ``blk_sldrv`` prints ``clk_to_eval_ns`` and
+       ``eval_to_sl_ns``, ``blk_cell`` the sharing and FML times, ``blk_fml`` the latch delay. A single
+       path bench at ss_cold has not been written.
+   * - R7
+     - A bias of two diode-connected devices slows the delay line about 4.7 times at ss_cold against
+       the search path's 3, so code 0 already passes there.
+     - medium
+     - A bias through a kit resistor, code 0 at about 0.4 of the code-5 delay, and a ss_cold to tt
+       ratio of 2.5 to 3.3.
+     - ``blk_dline`` prints D(0), D(15) and the steps at every corner. ``cal`` prints the sweep and
+       the first passing code at every corner.
+   * - R8
+     - Sampling the replicas one cycle late reads the next code's result, so a first pass at 6
+       is held as 6 with no guard step.
+     - medium
+     - The logic samples at the falling edge of the same cycle and judges the result against the code
+       that produced it.
+     - The logic testbench models replica outputs that change in the high phase, with a first pass at
+       6, and expects exactly 7.
+   * - R9
+     - Only code 15 passes: the guard step saturates and calibration ends silently.
+     - medium
+     - ``cal_fail`` on no pass, on a first pass at 15, or on a failed confirming search. ``cal``
+       prints ``code_error`` only when a code with a spare step was found and ``cal_fail`` is low.
+     - The logic testbench injects no pass, only 15, code 0, a one-code window and a non-monotonic
+       pattern.
+   * - R10
+     - A search dropped under a write leaves the previous result on the outputs, unmarked.
+     - high
+     - A ``match_valid`` output, low for a dropped search, an idle cycle and during calibration.
+     - ``top`` and the logic testbench include se with we together and idle cycles, and check
+       ``match_valid``.
+   * - R11
+     - The CPU budget was under-counted by more than half.
+     - medium
+     - ``yield`` on a reduced deck, faults aimed at the typical row, CPU time per bench in CI.
+     - CI prints the ngspice CPU-minutes of each bench.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 35
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The trim code is not latched. A code register that steps at the rising edge moves to N+1 while
+       search N runs, so the search tagged N is timed with N+1 and the guard step is lost without
+       failing any row.
+     - high
+     - The code passes through the same kind of input latch as the key, inside ``ht_dline``. The
+       calibration state moves at the falling edge, so the code for a search is set up in the low
+       phase before it and still held when its result is sampled.
+     - ``cal`` prints ``tag_errors``: the search cycles in which the code latched at the delay line
+       differs from the code the logic judges the result against.
+   * - S2
+     - A die calibrated at 1.98 V that later runs at 1.62 V slows its search path more than its delay
+       line, so the held strobe can come before a slow word's FML has fallen.
+     - high
+     - Calibrate at one supply and temperature extreme and search at the other with the held code,
+       then size the bias tracking and the tap offset for the worst case.
+     - Not built yet. The cross-condition bench is listed as pending.
