@@ -16,7 +16,8 @@ v_zero u_zero 0 0
 .save v(clk) v(cal_done) v(cal_fail) v(cal_code0) v(cal_code1) v(cal_code2) v(cal_code3)
 + v(rep_o0) v(rep_o1) v(match15) v(code0_i) v(code1_i) v(code2_i) v(code3_i)
 + v(xcore.stb) v(xcore.fml15) v(xcore.xdl.code0) v(xcore.xdl.code1) v(xcore.xdl.code2) v(xcore.xdl.code3)
-.tran 20p 1065n 0 200p
+.options klu bypass=1
+.tran 20p 785n 0 1n uic
 
 .control
 run

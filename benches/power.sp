@@ -15,10 +15,15 @@ vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 v_zero u_zero 0 0
 
 .save i(vdd) i(vpre) v(clk)
-.tran 20p 1245n 0 200p
+.options klu bypass=1
+.tran 20p 805n 0 1n uic
 
-* twenty random searches, cycles 42 to 61
-.meas tran charge_core integ i(vdd) from=845n to=1245n
-.meas tran charge_pre integ i(vpre) from=845n to=1245n
-.meas tran supply_mw param='-(charge_core + charge_pre)*vdd/400n*1e3'
+* twelve random searches, cycles 28 to 39
+.meas tran charge_core integ i(vdd) from=565n to=805n
+.meas tran charge_pre integ i(vpre) from=565n to=805n
+.meas tran supply_mw param='-(charge_core + charge_pre)*vdd/240n*1e3'
+.control
+run
+rusage cputime
+.endc
 .end

@@ -18,15 +18,17 @@ v_zero u_zero 0 0
 * precharged operating point gives Cm, whatever the precharge device's conductance.
 iprobe 0 xcore.xarr.mml_0 dc 0 ac 1
 
+.options klu bypass=1
 .save v(xcore.xarr.mml_0) i(vpre) v(clk) v(match0)
 
 .control
 ac lin 1 100meg 100meg
 let cm_ff = imag(1/v(xcore.xarr.mml_0))/(2*pi*100e6)*1e15
 print cm_ff
-tran 20p 925n 0 200p
+tran 20p 645n 0 1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata refill.txt v(clk) i(vpre) v(match0)
+rusage cputime
 .endc
 .end

@@ -176,10 +176,10 @@ def tag_errors(table, record, first_cycle, last_cycle, vdd):
     return errors
 
 
-def level_at_strobe(table, record, cycle, node, vdd):
+def level_at_strobe(table, record, cycle, node, vdd, strobe_node="xcore.stb"):
     """A node's level over VDD at the rise of the array strobe in a given cycle."""
     edge = edge_time(record, cycle)
-    strobe = crossing(table, "xcore.stb", vdd / 2, edge, edge + record["period_ns"] * 0.5e-9, rising=True)
+    strobe = crossing(table, strobe_node, vdd / 2, edge, edge + record["period_ns"] * 0.5e-9, rising=True)
     if strobe is None:
         raise MeasureError(f"no strobe in cycle {cycle}")
     return level_at(table, node, strobe) / vdd

@@ -10,7 +10,7 @@ FIRST_EDGE_NS = 5.0
 INPUT_DELAY_NS = 12.0       # inputs change in the low phase, 2 ns after the falling edge
 SAMPLE_NS = 9.0             # outputs are read just before the falling edge
 RESET_CYCLES = 2
-USER_START = 26             # calibration ends by cycle 24 at the latest
+USER_START = 12             # calibration is confirmed in cycle 11
 SEGMENT_MASKS = (0x00FF, 0xFF00)
 
 
@@ -73,11 +73,12 @@ def typical_pattern(seed=2026):
 
 
 # CALIBRATION PATTERN
-# Reset is released in the low phase of cycle 1 and passes two synchroniser stages, the replicas are
-# written in cycles 5 and 6, and the search of code n runs in cycle 7 + n of either pass.
+# Reset is released in the low phase of cycle 1 and passes two synchroniser stages, and the replicas
+# are written in cycles 5 and 6. Under the trim override the search of code n runs in cycle 7 + n;
+# the logic's own calibration searches four codes from cycle 7 and confirms the held one in cycle 11.
 SWEEP_FIRST = 7
 SECOND_RESET = 23
-CAL_USER_START = 49
+CAL_USER_START = 35
 
 
 def calibration_pattern():
@@ -96,7 +97,7 @@ def calibration_pattern():
 
 
 # POWER AND REFILL PATTERNS
-POWER_SEARCHES = 20
+POWER_SEARCHES = 12
 REFILL_WORD = 0
 BOTH_SEGMENTS = 0x0101      # one bit in each segment
 

@@ -34,6 +34,11 @@ module ht_ctrl #(
   logic       rst_sync_n;
   logic       user_mode;
   logic       replicas_pass;
+  logic [4:0] base;           // every code below base has failed
+  logic [1:0] bit_index;
+  logic [4:0] step_half;
+  logic [4:0] next_base;
+  logic [4:0] next_probe;
 
   // RESET RELEASE
   // The calibration state moves at the falling edge, so reset is released there too.
@@ -47,31 +52,48 @@ module ht_ctrl #(
   // Each state names the access presented for the next high phase. The replica outputs sampled at a
   // falling edge belong to the search of the high phase just ended, which used the code still held
   // in `code`, so a result is always judged against the code that produced it.
+  // The first passing code is found by successive approximation: the search at base + 2^bit - 1
+  // tells whether the first pass lies below base + 2^bit. After four searches base is the first
+  // passing code, or 15 when none below 15 passed.
   assign replicas_pass = !rep_o[0] && rep_o[1];
+  assign step_half     = (5'd1 << bit_index) >> 1;
+  assign next_base     = replicas_pass ? base : base + (5'd1 << bit_index);
+  assign next_probe    = next_base + step_half - 5'd1;
 
   always_ff @(negedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      state <= IDLE;
-      code  <= 4'd0;
+      state     <= IDLE;
+      code      <= 4'd0;
+      base      <= 5'd0;
+      bit_index <= 2'd3;
     end else begin
       unique case (state)
         IDLE:    state <= WRITE_A;
         WRITE_A: state <= WRITE_B;
         WRITE_B: begin
-          state <= SEARCH;
-          code  <= 4'd0;
+          state     <= SEARCH;
+          base      <= 5'd0;
+          bit_index <= 2'd3;
+          code      <= 4'd7;
         end
         SEARCH: begin
-          if (trim_en) begin
-            state <= SEARCH;
-          end else if (replicas_pass && code != 4'd15) begin
-            state <= CONFIRM;
-            code  <= code + 4'd1;         // guard step
-          end else if (code == 4'd15) begin
-            state <= FAILED;
-            code  <= 4'd15;
-          end else begin
-            code  <= code + 4'd1;
+          if (!trim_en) begin
+            if (bit_index == 2'd0) begin
+              if (replicas_pass && base[3:0] != 4'd15) begin
+                state <= CONFIRM;
+                code  <= base[3:0] + 4'd1;      // guard step
+              end else if (!replicas_pass && base[3:0] < 4'd14) begin
+                state <= CONFIRM;
+                code  <= base[3:0] + 4'd2;      // first pass one above the last probe, plus the guard step
+              end else begin
+                state <= FAILED;
+                code  <= 4'd15;
+              end
+            end else begin
+              base      <= next_base;
+              code      <= next_probe[3:0];
+              bit_index <= bit_index - 2'd1;
+            end
           end
         end
         CONFIRM: begin

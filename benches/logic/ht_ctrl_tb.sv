@@ -70,7 +70,7 @@ module ht_ctrl_tb;
     check({name, ": settles"}, cal_done && !cal_fail);
     check({name, ": held code"}, cal_code == code[3:0]);
     check({name, ": code in use"}, code_i == code[3:0]);
-    check({name, ": within 22 cycles"}, cycles <= 22);
+    check({name, ": within 16 cycles"}, cycles <= 16);
     $display("%s: cal_code %0d after %0d cycles", name, cal_code, cycles);
   endtask
 
@@ -99,7 +99,9 @@ module ht_ctrl_tb;
     expect_fail("none passes", 16'h0000);
     expect_fail("only 15 passes", 16'h8000);
     expect_fail("one-code window at 6", 16'h0040);
-    expect_fail("pass at 4, fail at 5", 16'hFFD0);
+    expect_fail("held code fails its confirmation", 16'hFFA0);
+    // A pass below a failing code is not seen by the search; the held code is still confirmed.
+    expect_code("pass at 4, fail at 5", 16'hFFD0, 7);
 
     // USER ACCESSES AFTER CALIBRATION
     expect_code("first pass at 5", 16'hFFE0, 6);

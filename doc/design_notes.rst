@@ -1,0 +1,51 @@
+Design notes
+============
+
+Each note is a design failure met while building the first whole circuit, with its cause and the fix.
+The figures come from schematic runs of the named bench under ``signoff sim``.
+
+Match path
+----------
+
+- **Standard-threshold compare stacks stop short at ss_cold.** With nfet_01v8 stacks the SML settled
+  at 0.72 V while a minimum-length lvt pull-down needed 0.73 V, so a single-bit miss never discharged
+  the FML (``blk_cell``, margin -0.013 V). The compare devices are now nfet_01v8_lvt and the pull-downs
+  are 0.35 um long. The two-segment margin is 0.24 V at ss_cold.
+- **The lvt threshold rises at minimum length in this kit.** It is 0.64 V at tt and 0.73 V at ss_cold
+  for L = 0.15 um, against 0.53 V and 0.60 V at L = 0.5 um. The plan's figure of about 0.5 V holds only
+  for the longer devices, so the pull-downs were lengthened.
+- **The far-end miss was slow at ss_cold.** With 0.42 um stacks and 1.5 um pull-downs the SL-to-FML
+  time was 1.67 ns. The stacks went to 0.64 um and the pull-downs to 3 um, which gives 1.04 ns. Cs grew
+  to 32 fF, so the MOS capacitor was enlarged to bring Cm to 79 fF and keep 2 Cs below Cm.
+- **The first leakage figure was negative.** Measured from the level at the start of evaluation, the
+  SMLRST kick of about -13 mV made a small rise read below zero. The figure is now the peak less the
+  lowest level after the reset releases.
+
+Delay line
+----------
+
+- **A plain copy of the stack current does not track the search path.** A mirrored stack current, or a
+  PMOS diode with a resistor, slowed only 1.5 to 1.8 times at ss_cold, and a PMOS diode over an NMOS
+  diode slowed about 10 times. The bias now copies the whole compare path (stack, resistor and an lvt
+  diode at the pull-down threshold), blended with a resistor-set current, for a ss_cold to tt ratio of
+  2.6 to 3.0 over the codes.
+- **A current source on the node side coupled into the bias.** Placed between the switch and the slow
+  node, its gate capacitance kicked the bias and the delay grew about eight times. The source now sits
+  on the VDD side with a small series switch.
+- **Charge dumping onto the slow node.** A long, wide source dumped its drain charge when the switch
+  closed, so the first trim unit added only 0.04 ns and the code-0 ratio fell to 1.7. Shorter sources
+  and a fixed capacitor on each slow node made the steps nearly uniform.
+- **The STB pulse was lost at ss_cold.** A nor2 pulse gate with an RC input gave a pulse too short to
+  pass the strobe driver. The pulse gate is now a nand2 behind an inverter that squares the RC edge.
+
+Periphery
+---------
+
+- **Kit gates made the clock-to-EVAL path too slow.** A timing block of kit gates gave 0.51 ns from
+  CLK to EVAL at tt, from the kit's high-threshold PMOS, a four-input completion NAND and large NAND
+  inputs on EVAL. The phase gates are now regular-threshold devices that sense LATG alone, which gives
+  0.26 ns at tt and 0.38 ns at ss_cold (``blk_sldrv``).
+- **The ordering faults hide behind the latch delay.** With LATG wired to CLK alone in a scratch copy
+  at ff_hot, ``sl_idle_peak_frac`` and ``write_errors`` still passed, because the latch's own delay
+  covered the early opening. Only the ordering margins caught it, so ``order_margin_ns`` is held as a
+  row.

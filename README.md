@@ -1,0 +1,78 @@
+# heist-tag
+
+heist-tag is a 16-word by 16-bit binary CAM macro on SKY130 for the tag lookup of a translation buffer.
+Each word's master match line is split into two segments of eight bits, each with a slave line that
+takes the master's charge when one of its cells mismatches. The final match line falls once a slave
+line passes its pull-down's threshold, and a self-timed strobe latches it. Two replica words let the
+logic find, at reset, the shortest strobe delay that still reads a far-end single-bit miss correctly,
+and hold that 4-bit code with one guard step.
+
+```
+            key  wdata waddr se we        rst_n
+             |     |     |    |  |          |
+         +---v-----v-----v----v--v----------v---+
+         | ht_ctrl (SystemVerilog)               |   calibration search, input multiplexers,
+         | calibration, acceptance, trim         |   match_valid, cal_done, cal_fail, cal_code
+         +---+-----+-----+----+--+------^-------+
+             |key_i|wd_i |row_i se_i we_i  | rep_o[1:0]      code_i[3:0]
+   clk ------+-----+-----+----+--+------|----------------------+
+         +---v-----v-----v----v--v------|----------------------v---+
+         | heist_tag_core                |                          |
+         |  ht_timing --> EVAL, LATG, PRE_N, SMLRST, WLEN, START     |
+         |  ht_sldrv x16 --> SL/SLB     ht_wrdrv --> BL/BLB, WL     |
+         |  ht_array: 18 rows x 16 ht_cell, one ht_spine a row        |
+         |     rows 0-15 words, row 16 replica A, row 17 replica B    |
+         |  ht_dline (4-bit trim) --> STBR (replicas), STB (words)    |
+         |  ht_fml x18: FML precharge, keeper, strobed latch          |
+         +----------------------------+------------------------------+
+                                      v
+                                  match[15:0]
+```
+
+## Results
+
+Every figure below is from a schematic simulation (no block is drawn yet) of the named bench under
+`signoff sim`, at the corner given. The whole table is produced again by CI's `signoff run`.
+
+RESULTS_TABLE
+
+The rows not yet met, and the parts not yet built, are listed with their reasons in
+`signoff/pending`.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| `ht_cell` | `netlist/ht_cell.sp` | 6T storage and two lvt compare stacks, search-line device on the MML side |
+| `ht_spine` | `netlist/ht_spine.sp` | MML precharge, MOS capacitor, SML resets, two lvt FML pull-downs |
+| `ht_fml` | `netlist/ht_fml.sp` | FML precharge, keeper, strobed set/reset latch, output driver |
+| `ht_dline` | `netlist/ht_dline.sp` | code latches, tracking bias, current-starved chain with binary trim, replica and array strobes |
+| `ht_sldrv` | `netlist/ht_sldrv.sp` | key latch and SL/SLB drivers for one bit |
+| `ht_wrdrv` | `netlist/ht_wrdrv.sp` | write-data latches and bit-line drivers, row latches and word-line drivers |
+| `ht_timing` | `netlist/ht_timing.sp` | se/we latches and the phase generation |
+| `ht_array` | `netlist/ht_array.sp` | 18 rows with wire loads, written by `scripts/gen_netlists.py` |
+| `heist_tag_core` | `netlist/heist_tag_core.sp` | the analog macro, written by `scripts/gen_netlists.py` |
+| `ht_ctrl` | `rtl/ht_ctrl.sv` | the logic, co-simulated through d_cosim with Verilator |
+
+## Tools
+
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with numpy and pytest,
+the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which judges every row of the
+specification. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in
+SIGNOFF OPEN has every failure on the pending list.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make test` | builds the co-simulation library and runs the tests (the project's test command) |
+| `make typ` | the whole circuit at tt: calibration, then the typical write and search pattern |
+| `make corners` | the same at every corner |
+| `make cal CORNER=ss_cold` | the static code sweep, then the logic's own calibration, at one corner |
+| `make mc VDD=1.62 T=-20` | the yield bench with its mismatch samples at the slow corner |
+| `make blocks` | every block bench at every corner |
+| `signoff run signoff/heist_tag.toml` | the whole sign-off, as CI runs it |
+
+The logic sees the macro's inputs through flat vectors, because ngspice's Verilator shim maps at most
+32 bits per port. `make` checks that Verilator kept the port order that the benches' bridge lists
+assume.
