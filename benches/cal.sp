@@ -17,7 +17,7 @@ v_zero u_zero 0 0
 + v(rep_o0) v(rep_o1) v(match15) v(code0_i) v(code1_i) v(code2_i) v(code3_i)
 + v(xcore.stb) v(xcore.fml15) v(xcore.xdl.code0) v(xcore.xdl.code1) v(xcore.xdl.code2) v(xcore.xdl.code3)
 .options klu bypass=1
-.tran 20p 785n 0 1n uic
+.tran 20p 785n 0 1n
 
 .control
 run

@@ -16,7 +16,7 @@ v_zero u_zero 0 0
 
 .save i(vdd) i(vpre) v(clk)
 .options klu bypass=1
-.tran 20p 805n 0 1n uic
+.tran 20p 805n 0 1n
 
 * twelve random searches, cycles 28 to 39
 .meas tran charge_core integ i(vdd) from=565n to=805n

@@ -25,7 +25,7 @@ iprobe 0 xcore.xarr.mml_0 dc 0 ac 1
 ac lin 1 100meg 100meg
 let cm_ff = imag(1/v(xcore.xarr.mml_0))/(2*pi*100e6)*1e15
 print cm_ff
-tran 20p 645n 0 1n uic
+tran 20p 645n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata refill.txt v(clk) i(vpre) v(match0)

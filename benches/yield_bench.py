@@ -79,7 +79,7 @@ def deck(header, netlist, keys, codes, nominal, output):
         lines.append(".ic " + " ".join(ics[start:start + 8]))
 
     stop = FIRST_NS + len(keys) * PERIOD_NS
-    lines += [".options klu bypass=1", ".control", f"tran 20p {stop:g}n 0 1n uic", "set wr_singlescale", "set wr_vecnames",
+    lines += [".options klu bypass=1", ".control", f"tran 20p {stop:g}n 0 1n", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {output} v(clk) v(stb) v(rep_a) v(rep_b) v(fml_crit) v(match_crit)", "rusage cputime", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -14,94 +14,121 @@ XSTACK2 stack VDD share VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XRSHARE share sense VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ about 1.5 uA at tt, sets the tracking strength
 XNSENSE sense sense VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide so it sits near threshold
 XNMIRROR bias sense VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ twice the replica current into the PMOS master
-XPBIAS bias bias VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master of the tracking sources, 24x copy
+XPBIAS bias bias VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master of the tracking sources
 XCBIAS VDD bias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ decoupling against the chain kickback
 
 * FIXED BIAS
 * A resistor current is blended in because the replica alone slows about 3.8 times at ss_cold.
-XPFIXED fixed fixed VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master of the fixed sources, 6x copy
+XPFIXED fixed fixed VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master of the fixed sources
 XRFIXED fixed VSS VSS sky130_fd_pr__res_high_po w=0.35 l=250 $ about 3 uA at tt, slows 1.7 times at ss_cold
 XCFIXED VDD fixed VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ decoupling against the chain kickback
 
-* CHAIN
-* Only the rising edge of each slow node is starved, so the chain resets fast when START falls.
-XPIN out0 START VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input inverter, minimum
-XNIN out0 START VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input inverter, minimum
+* INPUT
+XPIN out0 START VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the chain, not timed
+XNIN out0 START VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, fast start at sf_cold
 
-XPTRACK1 feed1 bias VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tracking source, about 50 uA at tt
-XPFIXED1 feed1 fixed VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fixed source, about 14 uA at tt
-XPSW1 slow1 out0 feed1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small drop in series with the sources
-XNSW1 slow1 out0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast reset of the slow node
-XPSENSE1 out1 slow1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, trips the stage low on the ramp
-XNSENSE1 out1 slow1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, trips the stage low on the ramp
-
-XPTRACK2 feed2 bias VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tracking source, about 50 uA at tt
-XPFIXED2 feed2 fixed VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fixed source, about 14 uA at tt
-XPSW2 slow2 out1 feed2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small drop in series with the sources
-XNSW2 slow2 out1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast reset of the slow node
-XPSENSE2 out2 slow2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, trips the stage low on the ramp
-XNSENSE2 out2 slow2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, trips the stage low on the ramp
-
-XPTRACK3 feed3 bias VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tracking source, about 50 uA at tt
-XPFIXED3 feed3 fixed VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fixed source, about 14 uA at tt
-XPSW3 slow3 out2 feed3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small drop in series with the sources
-XNSW3 slow3 out2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast reset of the slow node
-XPSENSE3 out3 slow3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, trips the stage low on the ramp
-XNSENSE3 out3 slow3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, trips the stage low on the ramp
-
-* FIXED LOAD
-* Ballast keeps each slow node current-limited at code 0, which the ss_cold ratio at low codes needs.
-XCSLOW1 slow1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 $ ballast, 4 fF
-XCSLOW2 slow2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 $ ballast, 4 fF
-XCSLOW3 slow3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ sets the STB to STBR offset
+* TRIMMED STAGE
+* Only the rising edge of a slow node is starved, so the chain resets fast when START falls. The
+* source drains on feed1 dump their charge into slow1 when the switch opens. Keep that jump well
+* below the trip point, or the low codes lose their steps (ff_hot first).
+XPTRACK1 feed1 bias VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.25 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ tracking source, 36 copies
+XPFIXED1 feed1 fixed VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fixed source, 20 copies
+XPSW1 slow1 out0 feed1 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ small drop, small charge dump
+XNSW1 slow1 out0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset of the slow node
+XPSENSE1 out1 slow1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak, low trip point
+XNSENSE1 out1 slow1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt trip follows the FML pull-down threshold
 
 * TRIM
-* Binary weights are repeated unit capacitors, 8 on slow1 and 4, 2, 1 on slow2.
-XTRIM3_0 slow1 code3 unit3_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, rising node stays well below VDD - Vt
-XCTRIM3_0 unit3_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit step, 5 fF
-XTRIM3_1 slow1 code3 unit3_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, rising node stays well below VDD - Vt
-XCTRIM3_1 unit3_1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit step, 5 fF
-XTRIM3_2 slow1 code3 unit3_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, rising node stays well below VDD - Vt
-XCTRIM3_2 unit3_2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit step, 5 fF
-XTRIM3_3 slow1 code3 unit3_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, rising node stays well below VDD - Vt
-XCTRIM3_3 unit3_3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit step, 5 fF
-XTRIM3_4 slow1 code3 unit3_4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, rising node stays well below VDD - Vt
-XCTRIM3_4 unit3_4 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit step, 5 fF
-XTRIM3_5 slow1 code3 unit3_5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, rising node stays well below VDD - Vt
-XCTRIM3_5 unit3_5 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit step, 5 fF
-XTRIM3_6 slow1 code3 unit3_6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, rising node stays well below VDD - Vt
-XCTRIM3_6 unit3_6 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit step, 5 fF
-XTRIM3_7 slow1 code3 unit3_7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, rising node stays well below VDD - Vt
-XCTRIM3_7 unit3_7 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit step, 5 fF
-XTRIM2_0 slow2 code2 unit2_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, rising node stays well below VDD - Vt
-XCTRIM2_0 unit2_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit step, 5 fF
-XTRIM2_1 slow2 code2 unit2_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, rising node stays well below VDD - Vt
-XCTRIM2_1 unit2_1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit step, 5 fF
-XTRIM2_2 slow2 code2 unit2_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, rising node stays well below VDD - Vt
-XCTRIM2_2 unit2_2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit step, 5 fF
-XTRIM2_3 slow2 code2 unit2_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, rising node stays well below VDD - Vt
-XCTRIM2_3 unit2_3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit step, 5 fF
-XTRIM1_0 slow2 code1 unit1_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, rising node stays well below VDD - Vt
-XCTRIM1_0 unit1_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit step, 5 fF
-XTRIM1_1 slow2 code1 unit1_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, rising node stays well below VDD - Vt
-XCTRIM1_1 unit1_1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit step, 5 fF
-XTRIM0_0 slow2 code0 unit0_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, rising node stays well below VDD - Vt
-XCTRIM0_0 unit0_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit step, 5 fF
+* Binary weights are repeated unit capacitors, all on slow1: 8, 4, 2 and 1.
+XTRIM3_0 slow1 code3 unit3_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
+XCTRIM3_0 unit3_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XTRIM3_1 slow1 code3 unit3_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
+XCTRIM3_1 unit3_1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XTRIM3_2 slow1 code3 unit3_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
+XCTRIM3_2 unit3_2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XTRIM3_3 slow1 code3 unit3_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
+XCTRIM3_3 unit3_3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XTRIM3_4 slow1 code3 unit3_4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
+XCTRIM3_4 unit3_4 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XTRIM3_5 slow1 code3 unit3_5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
+XCTRIM3_5 unit3_5 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XTRIM3_6 slow1 code3 unit3_6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
+XCTRIM3_6 unit3_6 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XTRIM3_7 slow1 code3 unit3_7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
+XCTRIM3_7 unit3_7 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XTRIM2_0 slow1 code2 unit2_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
+XCTRIM2_0 unit2_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XTRIM2_1 slow1 code2 unit2_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
+XCTRIM2_1 unit2_1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XTRIM2_2 slow1 code2 unit2_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
+XCTRIM2_2 unit2_2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XTRIM2_3 slow1 code2 unit2_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
+XCTRIM2_3 unit2_3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XTRIM1_0 slow1 code1 unit1_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
+XCTRIM1_0 unit1_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XTRIM1_1 slow1 code1 unit1_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
+XCTRIM1_1 unit1_1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XTRIM0_0 slow1 code0 unit0_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
+XCTRIM0_0 unit0_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+
+* OFFSET STAGE
+* Tracking current only, so the STB to STBR offset grows about 2.2 times at ss_cold.
+XPTRACK2 feed2 bias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tracking source, 16 copies
+XPSW2 slow2 out1 feed2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drop in series with the source
+XNSW2 slow2 out1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset of the slow node
+XPSENSE2 out2 slow2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, low trip point
+XNSENSE2 out2 slow2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, low trip point
+XCSLOW2 slow2 VSS sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8 $ sets the offset, 1.9 fF
 
 * STROBE PULSES
-* Each tap gives a positive pulse on the rising edge of the delayed START only. The width comes
-* mostly from a poly RC, so it stays within 0.25 to 0.6 ns from ff_hot to ss_cold.
-xtap_replica out2 VSS VSS VDD VDD tap_replica sky130_fd_sc_hd__inv_1 $ also drives the RC
-XR_replica tap_replica rc_replica VSS sky130_fd_pr__res_high_po w=0.35 l=16 $ about 15 kOhm
-XC_replica rc_replica VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, RC near 0.3 ns
-xlate_replica rc_replica VSS VSS VDD VDD late_replica sky130_fd_sc_hd__inv_1 $ squares the RC edge
-xpulse_replica tap_replica late_replica VSS VSS VDD VDD pulse_replica sky130_fd_sc_hd__nand2_1 $ drives the strobe driver
-xdrive_replica pulse_replica VSS VSS VDD VDD STBR sky130_fd_sc_hd__inv_2 $ 2 replica latches
+* Each tap is squared by two inverters before the pulse gate, so a slow tap edge under mismatch
+* cannot close the pulse before it opens. The width is the delay of seven loaded kit inverters.
+* The squaring inverters and the pulse gates are drawn here with standard-Vt PMOS, because the
+* kit's hvt PMOS added about 45 ps to D(0) at tt.
 
-xtap_array out3 VSS VSS VDD VDD tap_array sky130_fd_sc_hd__inv_1 $ also drives the RC
-XR_array tap_array rc_array VSS sky130_fd_pr__res_high_po w=0.35 l=16 $ about 15 kOhm
-XC_array rc_array VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, RC near 0.3 ns
-xlate_array rc_array VSS VSS VDD VDD late_array sky130_fd_sc_hd__inv_1 $ squares the RC edge
-xpulse_array tap_array late_array VSS VSS VDD VDD pulse_array sky130_fd_sc_hd__nand2_2 $ drives the strobe driver
-xdrive_array pulse_array VSS VSS VDD VDD STB sky130_fd_sc_hd__inv_8 $ 16 sense latches and the strobe wire
+XPSHARP_replica sharp_replica out1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ squares the tap, fast rise
+XNSHARP_replica sharp_replica out1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ squares the tap, reset only
+XPSQUARE_replica square_replica sharp_replica VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squares the tap, reset only
+XNSQUARE_replica square_replica sharp_replica VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ squares the tap, drives the pulse gate
+xwait_replica1 square_replica VSS VSS VDD VDD wait_replica1 sky130_fd_sc_hd__inv_1 $ width
+XCWAIT_replica1 VSS wait_replica1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
+xwait_replica2 wait_replica1 VSS VSS VDD VDD wait_replica2 sky130_fd_sc_hd__inv_1 $ width
+XCWAIT_replica2 VSS wait_replica2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
+xwait_replica3 wait_replica2 VSS VSS VDD VDD wait_replica3 sky130_fd_sc_hd__inv_1 $ width
+XCWAIT_replica3 VSS wait_replica3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
+xwait_replica4 wait_replica3 VSS VSS VDD VDD wait_replica4 sky130_fd_sc_hd__inv_1 $ width
+XCWAIT_replica4 VSS wait_replica4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
+xwait_replica5 wait_replica4 VSS VSS VDD VDD wait_replica5 sky130_fd_sc_hd__inv_1 $ width
+XCWAIT_replica5 VSS wait_replica5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
+xwait_replica6 wait_replica5 VSS VSS VDD VDD wait_replica6 sky130_fd_sc_hd__inv_1 $ width
+XCWAIT_replica6 VSS wait_replica6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
+xwait_replica7 wait_replica6 VSS VSS VDD VDD late_replica sky130_fd_sc_hd__inv_1 $ width
+XPPULSE_replica1 pulse_mid_replica square_replica VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the pulse, drives 2 replica latches
+XPPULSE_replica2 STBR late_replica pulse_mid_replica VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the pulse, drives 2 replica latches
+XNPULSE_replica1 STBR square_replica VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds STBR low at rest
+XNPULSE_replica2 STBR late_replica VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ closes the pulse
+
+XPSHARP_array sharp_array out2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ squares the tap, fast rise
+XNSHARP_array sharp_array out2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ squares the tap, reset only
+XPSQUARE_array square_array sharp_array VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squares the tap, reset only
+XNSQUARE_array square_array sharp_array VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ squares the tap, drives the pulse gate
+xwait_array1 square_array VSS VSS VDD VDD wait_array1 sky130_fd_sc_hd__inv_1 $ width
+XCWAIT_array1 VSS wait_array1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
+xwait_array2 wait_array1 VSS VSS VDD VDD wait_array2 sky130_fd_sc_hd__inv_1 $ width
+XCWAIT_array2 VSS wait_array2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
+xwait_array3 wait_array2 VSS VSS VDD VDD wait_array3 sky130_fd_sc_hd__inv_1 $ width
+XCWAIT_array3 VSS wait_array3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
+xwait_array4 wait_array3 VSS VSS VDD VDD wait_array4 sky130_fd_sc_hd__inv_1 $ width
+XCWAIT_array4 VSS wait_array4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
+xwait_array5 wait_array4 VSS VSS VDD VDD wait_array5 sky130_fd_sc_hd__inv_1 $ width
+XCWAIT_array5 VSS wait_array5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
+xwait_array6 wait_array5 VSS VSS VDD VDD wait_array6 sky130_fd_sc_hd__inv_1 $ width
+XCWAIT_array6 VSS wait_array6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
+xwait_array7 wait_array6 VSS VSS VDD VDD late_array sky130_fd_sc_hd__inv_1 $ width
+XPPULSE_array1 pulse_mid_array square_array VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the pulse into the driver
+XPPULSE_array2 pulse_array late_array pulse_mid_array VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the pulse into the driver
+XNPULSE_array1 pulse_array square_array VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the pulse low at rest
+XNPULSE_array2 pulse_array late_array VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ closes the pulse
+xdrive_array pulse_array VSS VSS VDD VDD strobe_n sky130_fd_sc_hd__inv_2 $ fanout 4 into the last driver
+xstrobe_array strobe_n VSS VSS VDD VDD STB sky130_fd_sc_hd__inv_8 $ 16 sense latches and the strobe wire
 .ends

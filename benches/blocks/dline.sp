@@ -67,6 +67,10 @@ cstbr stbr 0 2f
 
 .control
 save v(start) v(stb) v(stbr) i(vdline) v(vdd)
+
+* A tight truncation tolerance puts time points on every edge. With the default, the delays came out
+* up to 15 ps off and the steps looked uneven.
+option trtol=1
 tran 50p 345n
 let half = 0.5 * v(vdd)[0]
 
@@ -90,8 +94,10 @@ let step_max_ns = vecmax(step) * 1e9
 meas tran t_stbr trig v(start) val=$&half td=104n rise=1 targ v(stbr) val=$&half td=104n rise=1
 meas tran t_stb trig v(start) val=$&half td=104n rise=1 targ v(stb) val=$&half td=104n rise=1
 meas tran t_width trig v(stb) val=$&half td=104n rise=1 targ v(stb) val=$&half td=104n fall=1
+meas tran t_width_r trig v(stbr) val=$&half td=104n rise=1 targ v(stbr) val=$&half td=104n fall=1
 let offset_ns = (t_stb - t_stbr) * 1e9
 let pulse_ns = t_width * 1e9
+let pulse_replica_ns = t_width_r * 1e9
 
 * REST CURRENT
 meas tran i_rest avg i(vdline) from=330n to=344n
@@ -115,6 +121,7 @@ echo "step_min_ns = $&step_min_ns"
 echo "step_max_ns = $&step_max_ns"
 echo "offset_ns = $&offset_ns"
 echo "pulse_ns = $&pulse_ns"
+echo "pulse_replica_ns = $&pulse_replica_ns"
 echo "bias_ua = $&bias_ua"
 echo "stray_pulses = $&stray_pulses"
 print delay
