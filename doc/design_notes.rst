@@ -38,6 +38,28 @@ Delay line
 - **The STB pulse was lost at ss_cold.** A nor2 pulse gate with an RC input gave a pulse too short to
   pass the strobe driver. The pulse gate is now a nand2 behind an inverter that squares the RC edge.
 
+- **The code-0 delay was longer than the whole search path.** Integration showed replica A's FML at
+  VDD/2 0.50 ns after EVAL at tt, while the first cut's D(0) was 0.495 ns after START, so code 0 passed
+  at every corner and the guard step was the only margin left. The third chain stage was removed, all
+  trim units moved onto one node, and D(0) is now 0.18 ns at tt.
+- **The STB pulse collapsed under mismatch.** In a mismatch sample at ss_cold the slow chain edge fed
+  the RC pulse generator directly, and the pulse reached 0.55 V in one cycle and nothing in the next,
+  so the array latches held stale results. Each tap is now squared by two inverters, and the pulse
+  width comes from seven kit inverters instead of a poly RC.
+
+Whole-circuit benches
+---------------------
+
+- **Starting the transient with ``uic`` left every PMOS body floating.** To save the 60 s operating
+  point, the first whole-circuit runs started from ``uic``. The internal body nodes of the kit's
+  BSIM4 devices then start at 0 V, and every stored 1 sat at 1.64 V at tt and decayed to 1.2 V, so
+  a single-bit miss's stack passed too little charge and 189 outputs read a false match. The benches
+  now solve the operating point, which gives a full 1.8 V in the same cells.
+- **The first whole-circuit run did not finish in 60 minutes.** With ngspice's default sparse solver
+  the 29,000-equation netlist took about 0.1 s a time point. The benches now use KLU, device bypass and
+  a 1 ns step limit, and the calibration was changed to a successive-approximation search that
+  confirms its code in 11 cycles instead of up to 22, which shortened every whole-circuit pattern.
+
 Periphery
 ---------
 
