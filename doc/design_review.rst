@@ -91,8 +91,10 @@ Findings on the first plan
      - medium
      - ``cal_fail`` on no pass, on a first pass at 15, or on a failed confirming search. ``cal``
        prints ``code_error`` only when a code with a spare step was found and ``cal_fail`` is low.
-     - The logic testbench injects no pass, only 15, code 0, a one-code window and a non-monotonic
-       pattern.
+     - The logic testbench injects no pass, only 15, code 0, a one-code window, a held code that fails
+       its confirmation, and a non-monotonic pattern. The calibration now finds the first passing code
+       by successive approximation, so a pass below a failing code is not seen; the testbench expects
+       the confirmed code above it in that case.
    * - R10
      - A search dropped under a write leaves the previous result on the outputs, unmarked.
      - high
