@@ -5,7 +5,7 @@ heist-tag whole circuit: static code sweep, then the logic's own calibration
 .include ../tests/cases/top_powerup.sp
 
 * SUPPLIES
-vdd vdd 0 {vdd}
+vdd vpwr 0 {vdd}
 vpre vpre 0 {vdd}
 vdrv vdrv 0 {vdd}
 

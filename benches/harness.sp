@@ -90,7 +90,7 @@ xcore clk se_i we_i row0_i row1_i row2_i row3_i row4_i row5_i row6_i row7_i row8
 + wd7_i wd8_i wd9_i wd10_i wd11_i wd12_i wd13_i wd14_i wd15_i key0_i key1_i key2_i key3_i key4_i
 + key5_i key6_i key7_i key8_i key9_i key10_i key11_i key12_i key13_i key14_i key15_i code0_i code1_i
 + code2_i code3_i match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10
-+ match11 match12 match13 match14 match15 rep_o0 rep_o1 vpre vdd 0 heist_tag_core
++ match11 match12 match13 match14 match15 rep_o0 rep_o1 vpre vpwr 0 heist_tag_core
 
 * LOADS
 cload0 match0 0 20f

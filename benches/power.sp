@@ -6,7 +6,7 @@ heist-tag supply power at 50 MHz on random data
 
 * SUPPLIES
 * The logic's drivers have their own source, so vdd and vpre carry the macro alone.
-vdd vdd 0 {vdd}
+vdd vpwr 0 {vdd}
 vpre vpre 0 {vdd}
 vdrv vdrv 0 {vdd}
 

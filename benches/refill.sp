@@ -5,7 +5,7 @@ heist-tag master-line refill charge after a miss in both segments
 .include ../tests/cases/top_powerup.sp
 
 * SUPPLIES
-vdd vdd 0 {vdd}
+vdd vpwr 0 {vdd}
 vpre vpre 0 {vdd}
 vdrv vdrv 0 {vdd}
 

@@ -33,19 +33,19 @@ def deck(header, netlist, keys, codes, nominal, output):
     lines = [f"* yield run {'nominal' if nominal else 'sample'}", f".include {header}"]
     if nominal:
         lines.append(".param MC_MM_SWITCH=0")
-    lines += [f".include {netlist}", "vdd vdd 0 {vdd}", "vpre vpre 0 {vdd}",
+    lines += [f".include {netlist}", "vdd vpwr 0 {vdd}", "vpre vpre 0 {vdd}",
               "vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)",
-              "xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
-              "vse se_src 0 {vdd}", "xbse se_src 0 0 vdd vdd se sky130_fd_sc_hd__buf_2",
-              "xbwe 0 0 0 vdd vdd we sky130_fd_sc_hd__buf_2",
-              "xtim clk se we latg eval pre_n smlrst wlen start vdd 0 ht_timing"]
+              "xbclk clk_src 0 0 vpwr vpwr clk sky130_fd_sc_hd__clkbuf_4",
+              "vse se_src 0 {vdd}", "xbse se_src 0 0 vpwr vpwr se sky130_fd_sc_hd__buf_2",
+              "xbwe 0 0 0 vpwr vpwr we sky130_fd_sc_hd__buf_2",
+              "xtim clk se we latg eval pre_n smlrst wlen start vpwr 0 ht_timing"]
 
     # SEARCH-LINE DRIVERS
     for bit in range(16):
         levels = [key >> bit & 1 for key in keys]
         lines += [f"vkey{bit} key_src{bit} 0 {pwl(levels)}",
-                  f"xbkey{bit} key_src{bit} 0 0 vdd vdd key{bit} sky130_fd_sc_hd__buf_2",
-                  f"xsl{bit} key{bit} latg eval sl{bit} slb{bit} vdd 0 ht_sldrv",
+                  f"xbkey{bit} key_src{bit} 0 0 vpwr vpwr key{bit} sky130_fd_sc_hd__buf_2",
+                  f"xsl{bit} key{bit} latg eval sl{bit} slb{bit} vpwr 0 ht_sldrv",
                   f"csl{bit} sl{bit} 0 {OTHER_ROWS * SL_GATE_FF + COLUMN_WIRE_FF:g}f",
                   f"cslb{bit} slb{bit} 0 {OTHER_ROWS * SL_GATE_FF + COLUMN_WIRE_FF:g}f"]
 
@@ -53,8 +53,8 @@ def deck(header, netlist, keys, codes, nominal, output):
     for bit in range(4):
         levels = [code >> bit & 1 for code in codes]
         lines += [f"vcode{bit} code_src{bit} 0 {pwl(levels)}",
-                  f"xbcode{bit} code_src{bit} 0 0 vdd vdd code{bit} sky130_fd_sc_hd__buf_2"]
-    lines.append("xdl start code0 code1 code2 code3 latg stb stbr vdd 0 ht_dline")
+                  f"xbcode{bit} code_src{bit} 0 0 vpwr vpwr code{bit} sky130_fd_sc_hd__buf_2"]
+    lines.append("xdl start code0 code1 code2 code3 latg stb stbr vpwr 0 ht_dline")
     lines.append("cstb stb 0 8f")
 
     # ROWS
@@ -63,15 +63,15 @@ def deck(header, netlist, keys, codes, nominal, output):
     for row, data in ROWS.items():
         for bit in range(16):
             sml = f"sml0_{row}" if bit < 8 else f"sml1_{row}"
-            lines.append(f"xc_{row}_{bit} 0 0 0 sl{bit} slb{bit} mml_{row} {sml} vdd 0 ht_cell")
+            lines.append(f"xc_{row}_{bit} 0 0 0 sl{bit} slb{bit} mml_{row} {sml} vpwr 0 ht_cell")
             high = data >> bit & 1
             ics.append(f"v(xc_{row}_{bit}.q)={{{high}*vdd}} v(xc_{row}_{bit}.qb)={{{1 - high}*vdd}}")
-        lines += [f"xsp_{row} mml_{row} sml0_{row} sml1_{row} fml_{row} pre_n smlrst vpre vdd 0 ht_spine",
+        lines += [f"xsp_{row} mml_{row} sml0_{row} sml1_{row} fml_{row} pre_n smlrst vpre vpwr 0 ht_spine",
                   f"cw_mml_{row} mml_{row} 0 9.6f", f"cw_sml0_{row} sml0_{row} 0 4.8f",
                   f"cw_sml1_{row} sml1_{row} 0 4.8f", f"cw_fml_{row} fml_{row} 0 5.3f"]
-    lines += ["xfml_crit fml_crit stb match_crit pre_n vdd 0 ht_fml",
-              "xfml_repa fml_repa stbr rep_a pre_n vdd 0 ht_fml",
-              "xfml_repb fml_repb stbr rep_b pre_n vdd 0 ht_fml",
+    lines += ["xfml_crit fml_crit stb match_crit pre_n vpwr 0 ht_fml",
+              "xfml_repa fml_repa stbr rep_a pre_n vpwr 0 ht_fml",
+              "xfml_repb fml_repb stbr rep_b pre_n vpwr 0 ht_fml",
               "cload match_crit 0 20f", "crepa rep_a 0 2f", "crepb rep_b 0 2f"]
     # 15 sense latches are left out of the strobe's load; their inputs are added as capacitance.
     lines.append("cstbload stb 0 45f")

@@ -13,6 +13,9 @@ SML_FF = WIRE_FF_PER_UM * (BITS // 2) * PITCH_X_UM      # 32 um per segment
 FML_FF = 5.3                                           # 35 um from the spine to the sense latch
 COLUMN_FF = WIRE_FF_PER_UM * ROWS * PITCH_Y_UM         # 54 um down the array
 WL_FF = WIRE_FF_PER_UM * BITS * PITCH_X_UM
+
+# The supplies of these two levels are VPWR and VGND. ngspice's HSPICE mode took a node named vdd on
+# a long instance line for the parameter vdd, which left every cell's pull-up on a floating net.
 STB_FF = 8.0                                           # strobe across 16 sense latches
 EVAL_FF = 10.0                                         # EVAL along the 16 search-line drivers
 LATG_FF = 50.0                                         # latch gate to every input latch
@@ -23,7 +26,7 @@ def array_ports():
     names = [f"BL{b}" for b in range(BITS)] + [f"BLB{b}" for b in range(BITS)]
     names += [f"SL{b}" for b in range(BITS)] + [f"SLB{b}" for b in range(BITS)]
     names += [f"WL{r}" for r in range(ROWS)] + [f"FML{r}" for r in range(ROWS)]
-    return names + ["PRE_N", "SMLRST", "VPRE", "VDD", "VSS"]
+    return names + ["PRE_N", "SMLRST", "VPRE", "VPWR", "VGND"]
 
 
 def wrapped(words, width=100):
@@ -43,18 +46,18 @@ def array():
         out.append(f"* ROW {row}" + {16: " (REPLICA A)", 17: " (REPLICA B)"}.get(row, ""))
         for bit in range(BITS):
             sml = f"sml0_{row}" if bit < 8 else f"sml1_{row}"
-            out.append(f"xc{row}_{bit} BL{bit} BLB{bit} WL{row} SL{bit} SLB{bit} mml_{row} {sml} VDD VSS ht_cell")
-        out.append(f"xsp{row} mml_{row} sml0_{row} sml1_{row} FML{row} PRE_N SMLRST VPRE VDD VSS ht_spine")
-        out.append(f"cw_mml{row} mml_{row} VSS {MML_FF:.2f}f")
-        out.append(f"cw_sml0_{row} sml0_{row} VSS {SML_FF:.2f}f")
-        out.append(f"cw_sml1_{row} sml1_{row} VSS {SML_FF:.2f}f")
-        out.append(f"cw_fml{row} FML{row} VSS {FML_FF:.2f}f")
-        out.append(f"cw_wl{row} WL{row} VSS {WL_FF:.2f}f")
+            out.append(f"xc{row}_{bit} BL{bit} BLB{bit} WL{row} SL{bit} SLB{bit} mml_{row} {sml} VPWR VGND ht_cell")
+        out.append(f"xsp{row} mml_{row} sml0_{row} sml1_{row} FML{row} PRE_N SMLRST VPRE VPWR VGND ht_spine")
+        out.append(f"cw_mml{row} mml_{row} VGND {MML_FF:.2f}f")
+        out.append(f"cw_sml0_{row} sml0_{row} VGND {SML_FF:.2f}f")
+        out.append(f"cw_sml1_{row} sml1_{row} VGND {SML_FF:.2f}f")
+        out.append(f"cw_fml{row} FML{row} VGND {FML_FF:.2f}f")
+        out.append(f"cw_wl{row} WL{row} VGND {WL_FF:.2f}f")
         out.append("")
     out.append("* COLUMN WIRES")
     for bit in range(BITS):
         for line in ("SL", "SLB", "BL", "BLB"):
-            out.append(f"cw_{line.lower()}{bit} {line}{bit} VSS {COLUMN_FF:.2f}f")
+            out.append(f"cw_{line.lower()}{bit} {line}{bit} VGND {COLUMN_FF:.2f}f")
     out += [".ends", ""]
     return "\n".join(out)
 
@@ -62,7 +65,7 @@ def array():
 def core_ports():
     names = ["clk", "se_i", "we_i"] + [f"row_i{r}" for r in range(ROWS)] + [f"wd_i{b}" for b in range(BITS)]
     names += [f"key_i{b}" for b in range(BITS)] + [f"code_i{c}" for c in range(4)]
-    return names + [f"match_o{w}" for w in range(16)] + ["rep_o0", "rep_o1", "VPRE", "VDD", "VSS"]
+    return names + [f"match_o{w}" for w in range(16)] + ["rep_o0", "rep_o1", "VPRE", "VPWR", "VGND"]
 
 
 def core():
@@ -72,25 +75,25 @@ def core():
            ".include ht_sldrv.sp", ".include ht_wrdrv.sp", ".include ht_timing.sp", ".include ht_array.sp", "",
            wrapped([".subckt", "heist_tag_core"] + core_ports()), "",
            "* TIMING",
-           "xtim clk se_i we_i latg eval pre_n smlrst wlen start VDD VSS ht_timing", "",
+           "xtim clk se_i we_i latg eval pre_n smlrst wlen start VPWR VGND ht_timing", "",
            "* SEARCH-LINE DRIVERS"]
-    out += [f"xsl{b} key_i{b} latg eval sl{b} slb{b} VDD VSS ht_sldrv" for b in bits]
+    out += [f"xsl{b} key_i{b} latg eval sl{b} slb{b} VPWR VGND ht_sldrv" for b in bits]
     out += ["", "* WRITE DRIVERS",
             wrapped(["xwr"] + [f"wd_i{b}" for b in bits] + [f"row_i{r}" for r in range(ROWS)] + ["latg", "wlen"]
                     + [f"bl{b}" for b in bits] + [f"blb{b}" for b in bits] + [f"wl{r}" for r in range(ROWS)]
-                    + ["VDD", "VSS", "ht_wrdrv"]), "",
+                    + ["VPWR", "VGND", "ht_wrdrv"]), "",
             "* DELAY LINE",
-            "xdl start code_i0 code_i1 code_i2 code_i3 latg stb stbr VDD VSS ht_dline", "",
+            "xdl start code_i0 code_i1 code_i2 code_i3 latg stb stbr VPWR VGND ht_dline", "",
             "* ARRAY",
             wrapped(["xarr"] + [f"bl{b}" for b in bits] + [f"blb{b}" for b in bits] + [f"sl{b}" for b in bits]
                     + [f"slb{b}" for b in bits] + [f"wl{r}" for r in range(ROWS)] + [f"fml{r}" for r in range(ROWS)]
-                    + ["pre_n", "smlrst", "VPRE", "VDD", "VSS", "ht_array"]), "",
+                    + ["pre_n", "smlrst", "VPRE", "VPWR", "VGND", "ht_array"]), "",
             "* SENSE LATCHES"]
-    out += [f"xfml{r} fml{r} stb match_o{r} pre_n VDD VSS ht_fml" for r in range(16)]
-    out += ["xfml16 fml16 stbr rep_o0 pre_n VDD VSS ht_fml", "xfml17 fml17 stbr rep_o1 pre_n VDD VSS ht_fml", "",
+    out += [f"xfml{r} fml{r} stb match_o{r} pre_n VPWR VGND ht_fml" for r in range(16)]
+    out += ["xfml16 fml16 stbr rep_o0 pre_n VPWR VGND ht_fml", "xfml17 fml17 stbr rep_o1 pre_n VPWR VGND ht_fml", "",
             "* WIRE LOADS",
-            f"cw_stb stb VSS {STB_FF:.1f}f", f"cw_eval eval VSS {EVAL_FF:.1f}f", f"cw_latg latg VSS {LATG_FF:.1f}f",
-            f"cw_pre pre_n VSS {PRECHARGE_FF:.1f}f", f"cw_rst smlrst VSS {PRECHARGE_FF:.1f}f",
+            f"cw_stb stb VGND {STB_FF:.1f}f", f"cw_eval eval VGND {EVAL_FF:.1f}f", f"cw_latg latg VGND {LATG_FF:.1f}f",
+            f"cw_pre pre_n VGND {PRECHARGE_FF:.1f}f", f"cw_rst smlrst VGND {PRECHARGE_FF:.1f}f",
             ".ends", ""]
     return "\n".join(out)
 
