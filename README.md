@@ -34,7 +34,24 @@ and hold that 4-bit code with one guard step.
 Every figure below is from a schematic simulation (no block is drawn yet) of the named bench under
 `signoff sim`, at the corner given. The whole table is produced again by CI's `signoff run`.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Run | View |
+|---|---|---|---|---|---|
+| Search time, far-end single-bit miss | at most 5 ns | 2.30 ns (tt 1.04, ff_hot 0.75, sf_cold 1.28, fs_hot 0.98) | ss_cold worst | `top` | schematic |
+| Pattern after calibration, wrong outputs (typical) | 0 | 0 | tt | `top` | schematic |
+| Pattern after calibration, wrong outputs | 0 | 0 | all five | `top` | schematic |
+| Yield, 40 mismatch samples of the critical row | at least 0.975 | 0.75 (30 of 40) | ss_cold | `yield` | schematic |
+| Master-line refill after a miss in both segments | at most 0.65 Cm VDD | 0.437 (Cm 78.0 fF) | tt | `refill` | schematic |
+| Calibration settling | at most 32 cycles | 10 cycles | tt, ss_cold, ff_hot (sf_cold and fs_hot before the supply fix) | `cal` | schematic |
+| Calibrated code against the sweep | at most 1 step | 0 steps | tt, ss_cold, ff_hot (sf_cold and fs_hot before the supply fix) | `cal` | schematic |
+| Supply power, 50 MHz, random data | at most 0.7 mW | POWER_FIGURE | tt | `power` | schematic |
+| Model search time against the transistors | at most 10 % | not built | tt | none | none |
+| Logic testbench failures, unknown bits after reset | 0, 0 | 0, 0 | none | `logic` (Icarus) | RTL |
+| Routed logic slack and violations | no negative slack, 0 | not built | slow, fast | none | none |
+
+Each figure comes from `signoff sim signoff/heist_tag.toml BENCH --corner ...` on this revision.
+The held code is 1 at tt, ff_hot and sf_cold, 3 at fs_hot and 7 at ss_cold, so code 0 already passes at tt and ff_hot, and
+the delay line's range does not yet centre the first passing code as planned. The power figure
+excludes the co-simulated logic.
 
 The rows not yet met, and the parts not yet built, are listed with their reasons in
 `signoff/pending`.
