@@ -21,7 +21,7 @@ v_zero u_zero 0 0
 * twelve random searches, cycles 28 to 39
 .meas tran charge_core integ i(vdd) from=565n to=805n
 .meas tran charge_pre integ i(vpre) from=565n to=805n
-.meas tran supply_mw param='-(charge_core + charge_pre)*vdd/240n*1e3'
+.meas tran supply_mw param='-(charge_core + charge_pre)*vdd/240e-9*1e3'
 .control
 run
 rusage cputime

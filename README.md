@@ -43,7 +43,7 @@ Every figure below is from a schematic simulation (no block is drawn yet) of the
 | Master-line refill after a miss in both segments | at most 0.65 Cm VDD | 0.437 (Cm 78.0 fF) | tt | `refill` | schematic |
 | Calibration settling | at most 32 cycles | 10 cycles | tt, ss_cold, ff_hot (sf_cold and fs_hot before the supply fix) | `cal` | schematic |
 | Calibrated code against the sweep | at most 1 step | 0 steps | tt, ss_cold, ff_hot (sf_cold and fs_hot before the supply fix) | `cal` | schematic |
-| Supply power, 50 MHz, random data | at most 0.7 mW | not yet finished in this revision's runs; an estimate from the block loads gives about 0.45 mW | tt | `power` | schematic |
+| Supply power, 50 MHz, random data | at most 0.7 mW | 0.43 mW, from the printed charges (the deck's own figure failed to parse `240n` and was mended after the run) | tt | `power` | schematic |
 | Model search time against the transistors | at most 10 % | not built | tt | none | none |
 | Logic testbench failures, unknown bits after reset | 0, 0 | 0, 0 | none | `logic` (Icarus) | RTL |
 | Routed logic slack and violations | no negative slack, 0 | not built | slow, fast | none | none |
