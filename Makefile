@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 COSIM := build/cosim/ht_cosim.so
 GENERATED := netlist/ht_array.sp netlist/heist_tag_core.sp tests/cases/top_stimulus.sp tests/cases/top_expected.json tests/cases/top_powerup.sp
 
-.PHONY: all cosim netlists typ corners mc cal blocks test clean
+.PHONY: all cosim netlists typ corners mc cal blocks crossings model-check flow test clean
 
 all: cosim netlists
 
@@ -45,9 +45,21 @@ mc: all
 cal: all
 	signoff sim $(CONFIG) cal --corner $(CORNER) -j $(JOBS)
 
+# MODEL AND LOGIC FLOW
+model-check: all
+	signoff sim $(CONFIG) model --corner tt -j 1
+
+flow:
+	signoff sim $(CONFIG) flow -j 1
+
 # BLOCK BENCHES
 blocks: all
 	signoff sim $(CONFIG) blk_cell blk_fml blk_dline blk_sldrv blk_wrdrv --corner $(CORNERS) -j $(JOBS)
+
+# Block benches at the crossings beyond the sign-off corners, run outside CI.
+CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
+crossings: all
+	signoff sim benches/crossings.toml blk_cell blk_fml blk_dline blk_sldrv blk_wrdrv --corner $(CROSSINGS) -j $(JOBS)
 
 test: all
 	$(PYTHON) -m pytest -q tests

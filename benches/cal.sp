@@ -26,6 +26,6 @@ set wr_vecnames
 wrdata cal.txt v(clk) v(cal_done) v(cal_fail) v(cal_code0) v(cal_code1) v(cal_code2) v(cal_code3)
 + v(rep_o0) v(rep_o1) v(match15) v(code0_i) v(code1_i) v(code2_i) v(code3_i)
 + v(xcore.stb) v(xcore.fml15) v(xcore.xdl.code0) v(xcore.xdl.code1) v(xcore.xdl.code2) v(xcore.xdl.code3)
-rusage cputime
+rusage time
 .endc
 .end

@@ -16,14 +16,12 @@ v_zero u_zero 0 0
 
 .save i(vdd) i(vpre) v(clk)
 .options klu bypass=1
+* No .control section: ngspice -b runs a deck that has .meas lines and a .control 'run' twice,
+* and the second pass fails the param measure. Batch mode prints the analysis time at its end.
 .tran 20p 805n 0 1n
 
 * twelve random searches, cycles 28 to 39
 .meas tran charge_core integ i(vdd) from=565n to=805n
 .meas tran charge_pre integ i(vpre) from=565n to=805n
 .meas tran supply_mw param='-(charge_core + charge_pre)*vdd/240e-9*1e3'
-.control
-run
-rusage cputime
-.endc
 .end

@@ -29,6 +29,6 @@ tran 20p 645n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata refill.txt v(clk) i(vpre) v(match0)
-rusage cputime
+rusage time
 .endc
 .end

@@ -26,6 +26,6 @@ set wr_vecnames
 wrdata top.txt v(clk) v(match_valid) v(cal_done) v(cal_fail) v(cal_code0) v(cal_code1) v(cal_code2) v(cal_code3)
 + v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
-rusage cputime
+rusage time
 .endc
 .end

@@ -80,7 +80,7 @@ def deck(header, netlist, keys, codes, nominal, output):
 
     stop = FIRST_NS + len(keys) * PERIOD_NS
     lines += [".options klu bypass=1", ".control", f"tran 20p {stop:g}n 0 1n", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {output} v(clk) v(stb) v(rep_a) v(rep_b) v(fml_crit) v(match_crit)", "rusage cputime", ".endc", ".end"]
+              f"wrdata {output} v(clk) v(stb) v(rep_a) v(rep_b) v(fml_crit) v(match_crit)", "rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -95,40 +95,55 @@ def run(folder, name, text):
     return measure.read_table(folder / f"{name}.txt")
 
 
-def main():
-    folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+def nominal_code(folder, header, netlist, vdd, name="nominal"):
+    """Static sweep of the replicas with mismatch off, and the code the logic would hold."""
     record = {"period_ns": PERIOD_NS, "first_edge_ns": FIRST_NS, "sample_ns": pattern.SAMPLE_NS}
-
-    # NOMINAL SWEEP
     keys, codes = [KEY] * 17, [0] + list(range(16))
-    table = run(folder, "nominal", deck(header, netlist, keys, codes, True, "nominal.txt"))
+    table = run(folder, name, deck(header, netlist, keys, codes, True, f"{name}.txt"))
     passes = []
     for code in range(16):
         when = measure.edge_time(record, 1 + code) + record["sample_ns"] * 1e-9
         passes.append(measure.logic_at(table, "rep_a", when, vdd) == 0 and measure.logic_at(table, "rep_b", when, vdd) == 1)
-    code = measure.sweep_code(passes)
+    return measure.sweep_code(passes), passes
+
+
+def judge_search(folder, header, netlist, vdd, code, name="sample"):
+    """A far-end single-bit miss, then a match, on the critical row at a fixed code."""
+    record = {"period_ns": PERIOD_NS, "first_edge_ns": FIRST_NS, "sample_ns": pattern.SAMPLE_NS}
+    keys = [KEY ^ 1, KEY ^ 1, KEY, KEY ^ 1]
+    table = run(folder, name, deck(header, netlist, keys, [code] * 4, False, f"{name}.txt"))
+    miss_frac = measure.level_at_strobe(table, record, 2, "fml_crit", vdd, "stb")
+    match_frac = measure.level_at_strobe(table, record, 3, "fml_crit", vdd, "stb")
+    edge = measure.edge_time(record, 2)
+    strobe = measure.crossing(table, "stb", vdd / 2, edge, edge + 10e-9, rising=True)
+    low = measure.crossing(table, "fml_crit", 0.2 * vdd, edge, edge + 10e-9, rising=False)
+    latched_miss = measure.logic_at(table, "match_crit", edge + record["sample_ns"] * 1e-9, vdd)
+    latched_match = measure.logic_at(table, "match_crit", measure.edge_time(record, 3) + record["sample_ns"] * 1e-9, vdd)
+    return {"miss_frac": miss_frac, "match_frac": match_frac,
+            "margin_ps": (strobe - low) * 1e12 if low is not None else None,
+            "passed": miss_frac < 0.2 and match_frac > 0.8 and latched_miss == 0 and latched_match == 1}
+
+
+def main():
+    folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    # NOMINAL SWEEP
+    code, passes = nominal_code(folder, header, netlist, vdd)
     print("nominal sweep: " + " ".join("pass" if passed else "fail" for passed in passes))
     if code is None:
         raise measure.MeasureError("the nominal sweep leaves no code with a spare step")
     print(f"yield_code = {code}")
 
     # MISMATCH SAMPLE
-    keys = [KEY ^ 1, KEY ^ 1, KEY, KEY ^ 1]
-    table = run(folder, "sample", deck(header, netlist, keys, [code] * 4, False, "sample.txt"))
-    miss_frac = measure.level_at_strobe(table, record, 2, "fml_crit", vdd, "stb")
-    match_frac = measure.level_at_strobe(table, record, 3, "fml_crit", vdd, "stb")
-    edge = measure.edge_time(record, 2)
-    strobe = measure.crossing(table, "stb", vdd / 2, edge, edge + 10e-9, rising=True)
-    low = measure.crossing(table, "fml_crit", 0.2 * vdd, edge, edge + 10e-9, rising=False)
-    margin_ps = (strobe - low) * 1e12 if low is not None else float("-inf")
-    latched_miss = measure.logic_at(table, "match_crit", edge + record["sample_ns"] * 1e-9, vdd)
-    latched_match = measure.logic_at(table, "match_crit", measure.edge_time(record, 3) + record["sample_ns"] * 1e-9, vdd)
-    passed = miss_frac < 0.2 and match_frac > 0.8 and latched_miss == 0 and latched_match == 1
-    print(f"fml_miss_frac = {miss_frac:.4f}")
-    print(f"fml_match_frac = {match_frac:.4f}")
-    print(f"margin_ps = {margin_ps:.1f}" if low is not None else "margin: the FML never reaches 0.2 VDD before the strobe window ends")
-    print(f"pass = {int(passed)}")
+    result = judge_search(folder, header, netlist, vdd, code)
+    print(f"fml_miss_frac = {result['miss_frac']:.4f}")
+    print(f"fml_match_frac = {result['match_frac']:.4f}")
+    if result["margin_ps"] is None:
+        print("margin: the FML never reaches 0.2 VDD before the strobe window ends")
+    else:
+        print(f"margin_ps = {result['margin_ps']:.1f}")
+    print(f"pass = {int(result['passed'])}")
 
 
 if __name__ == "__main__":

@@ -47,6 +47,18 @@ Delay line
   so the array latches held stale results. Each tap is now squared by two inverters, and the pulse
   width comes from seven kit inverters instead of a poly RC.
 
+- **The strobe moved with the bias mismatch, so the yield was 0.75 at ss_cold.** The ``yield`` bench
+  calibrates on the nominal circuit, so the delay line's own mismatch is not calibrated out. In the
+  first run the clk-to-STB time had a spread of 190 ps (one sigma) over 40 samples at ss_cold, against
+  93 ps for the critical row's FML, and the mean margin from the FML reaching 0.2 VDD to the strobe was
+  only 120 ps. Re-running single samples with the tap nodes saved showed every stage of a slow sample
+  slow together, which points at the shared bias. Two sources dominated: the 0.5 um PMOS masters of the
+  tracking and fixed currents, and the two minimum-size compare devices of the tracking replica.
+  The masters are now 2 um wide at four times the current (the copies unchanged), the replica stack is
+  eight compare devices in parallel, and the offset capacitor went from 1.9 fF to about 8 fF for more
+  mean margin. The yield went from 0.75 to 0.925 (masters and a 3.8 fF offset capacitor) and then to
+  0.975 (replica stack and a 7 fF capacitor). The bias now draws 31 uA at tt.
+
 Whole-circuit benches
 ---------------------
 
@@ -59,6 +71,15 @@ Whole-circuit benches
   the 29,000-equation netlist took about 0.1 s a time point. The benches now use KLU, device bypass and
   a 1 ns step limit, and the calibration was changed to a successive-approximation search that
   confirms its code in 11 cycles instead of up to 22, which shortened every whole-circuit pattern.
+
+- **A deck with .meas lines and a .control run is simulated twice.** ``ngspice -b`` ran the power deck
+  once for the .control ``run`` and once more for batch mode, and the second pass failed the param
+  measure, so ``supply_mw`` had no value after 65 CPU-minutes. The power deck has no .control section
+  now. The CPU-time line came from ``rusage cputime``, which prints nothing in ngspice 45, so the decks
+  use ``rusage time``.
+- **A hand re-run of a mismatch sample gave other results.** The sample re-run outside sign-off lacked
+  the ``.spiceinit`` that sets ngspice's ``hsa`` compatibility, and its mismatch differed. Copying the
+  ``.spiceinit`` of the sign-off run into the folder reproduced the sample exactly.
 
 Periphery
 ---------

@@ -225,3 +225,18 @@ def printed_value(log_path, name):
     if found is None or not math.isfinite(found):
         raise MeasureError(f"{path} prints no {name}")
     return found
+
+
+def delay(table, trigger, target, vdd, start, stop, trigger_rising=True, target_rising=True,
+          trigger_level=0.5, target_level=0.5):
+    """Time from the trigger's first crossing in [start, stop] to the target's first crossing after it,
+    with levels as fractions of VDD."""
+    begin = crossing(table, trigger, trigger_level * vdd, start, stop, trigger_rising)
+    if begin is None:
+        raise MeasureError(f"{trigger} does not {'rise' if trigger_rising else 'fall'} through "
+                           f"{trigger_level:g} VDD between {start:.4e} and {stop:.4e} s")
+    end = crossing(table, target, target_level * vdd, begin, stop, target_rising)
+    if end is None:
+        raise MeasureError(f"{target} does not {'rise' if target_rising else 'fall'} through "
+                           f"{target_level:g} VDD after {trigger} by {stop:.4e} s")
+    return end - begin

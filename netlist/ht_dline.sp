@@ -9,18 +9,32 @@ xlatch3 C3 LATG VSS VSS VDD VDD code3 sky130_fd_sc_hd__dlxtn_1 $ smallest kit la
 * TRACKING BIAS
 * The replica stack lifts share to the slave-line ceiling and the lvt diode sits at the FML pull-down
 * threshold, so the current follows the search-path margin. It has no loop and needs no start-up.
-XSTACK1 VDD VDD stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the cell compare device
-XSTACK2 stack VDD share VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the cell compare device
+XSTACK1_0 VDD VDD stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
+XSTACK1_1 VDD VDD stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
+XSTACK1_2 VDD VDD stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
+XSTACK1_3 VDD VDD stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
+XSTACK1_4 VDD VDD stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
+XSTACK1_5 VDD VDD stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
+XSTACK1_6 VDD VDD stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
+XSTACK1_7 VDD VDD stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
+XSTACK2_0 stack VDD share VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
+XSTACK2_1 stack VDD share VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
+XSTACK2_2 stack VDD share VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
+XSTACK2_3 stack VDD share VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
+XSTACK2_4 stack VDD share VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
+XSTACK2_5 stack VDD share VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
+XSTACK2_6 stack VDD share VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
+XSTACK2_7 stack VDD share VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
 XRSHARE share sense VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ about 1.5 uA at tt, sets the tracking strength
 XNSENSE sense sense VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide so it sits near threshold
-XNMIRROR bias sense VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ twice the replica current into the PMOS master
-XPBIAS bias bias VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master of the tracking sources
+XNMIRROR bias sense VSS VSS sky130_fd_pr__nfet_01v8_lvt w=128 l=0.5 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ eight times the replica current into the PMOS master
+XPBIAS bias bias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master of the tracking sources, wide for matching
 XCBIAS VDD bias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ decoupling against the chain kickback
 
 * FIXED BIAS
 * A resistor current is blended in because the replica alone slows about 3.8 times at ss_cold.
-XPFIXED fixed fixed VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ master of the fixed sources
-XRFIXED fixed VSS VSS sky130_fd_pr__res_high_po w=0.35 l=250 $ about 3 uA at tt, slows 1.7 times at ss_cold
+XPFIXED fixed fixed VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master of the fixed sources, wide for matching
+XRFIXED fixed VSS VSS sky130_fd_pr__res_high_po w=0.35 l=62.5 $ about 12 uA at tt, slows 1.7 times at ss_cold
 XCFIXED VDD fixed VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ decoupling against the chain kickback
 
 * INPUT
@@ -31,8 +45,8 @@ XNIN out0 START VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 p
 * Only the rising edge of a slow node is starved, so the chain resets fast when START falls. The
 * source drains on feed1 dump their charge into slow1 when the switch opens. Keep that jump well
 * below the trip point, or the low codes lose their steps (ff_hot first).
-XPTRACK1 feed1 bias VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.25 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ tracking source, 36 copies
-XPFIXED1 feed1 fixed VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fixed source, 20 copies
+XPTRACK1 feed1 bias VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.25 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ tracking source, 9 copies
+XPFIXED1 feed1 fixed VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fixed source, 5 copies
 XPSW1 slow1 out0 feed1 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ small drop, small charge dump
 XNSW1 slow1 out0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset of the slow node
 XPSENSE1 out1 slow1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak, low trip point
@@ -72,13 +86,14 @@ XTRIM0_0 slow1 code0 unit0_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 XCTRIM0_0 unit0_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
 
 * OFFSET STAGE
-* Tracking current only, so the STB to STBR offset grows about 2.2 times at ss_cold.
-XPTRACK2 feed2 bias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tracking source, 16 copies
+* Tracking current only, so the STB to STBR offset follows the search path over process and supply
+* (2.4 times longer at ss_cold than at tt). It is sized for a code held at 1.98 V and used at 1.62 V.
+XPTRACK2 feed2 bias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tracking source, 4 copies
 XPSW2 slow2 out1 feed2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drop in series with the source
 XNSW2 slow2 out1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset of the slow node
 XPSENSE2 out2 slow2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, low trip point
 XNSENSE2 out2 slow2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, low trip point
-XCSLOW2 slow2 VSS sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8 $ sets the offset, 1.9 fF
+XCSLOW2 slow2 VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ sets the offset, about 18 fF
 
 * STROBE PULSES
 * Each tap is squared by two inverters before the pulse gate, so a slow tap edge under mismatch

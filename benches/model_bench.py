@@ -1,0 +1,340 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from heist_tag import measure, model, pattern  # noqa: E402
+
+KEY = pattern.CAL_KEY
+PERIOD_NS, FIRST_NS = pattern.PERIOD_NS, pattern.FIRST_EDGE_NS
+ROWS = {"crit": KEY ^ 1, "repa": KEY ^ 1, "repb": KEY}
+FAR_LINE = "sl0" if KEY & 1 else "slb0"     # the line that turns bit 0 of the critical row into a miss
+
+# LOADS
+# Rows, drivers and latches that a deck leaves out are lumped at the search-line bench's estimates.
+ARRAY_ROWS = 18
+SL_GATE_FF = 0.75           # one compare gate with its overlaps
+COLUMN_WIRE_FF = 8.1
+LATCH_STROBE_FF = 3.0       # strobe input of one sense latch
+STROBE_WIRE_FF = 8.0
+LATCH_GATE_FF = 1.33        # gate input of one kit latch on LATG
+DRIVER_EVAL_FF = 3.5        # EVAL input of one search-line driver
+PRECHARGE_GATE_FF = 2.0     # one precharge device on PRE_N, two a row
+RESET_GATE_FF = 1.0         # one slave-line reset device on SMLRST, two a row
+WRITE_LATCHES = 16 + 18     # write-data and row latches of the write drivers
+LATG_WIRE_FF = 50.0
+EVAL_WIRE_FF = 10.0
+PHASE_WIRE_FF = 20.0        # PRE_N and SMLRST each
+WLEN_LOAD_FF = 50.0         # 18 row gates and wire
+
+
+def pwl(levels, volts="vdd"):
+    """Takes levels[k] (0 or 1) for cycle k, changing in the low phase before it."""
+    points = [f"0 {{{levels[0]}*{volts}}}"]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            change = FIRST_NS + (cycle - 1) * PERIOD_NS + pattern.INPUT_DELAY_NS
+            points += [f"{change:g}n {{{levels[cycle - 1]}*{volts}}}", f"{change + 0.1:g}n {{{levels[cycle]}*{volts}}}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def edge_ns(cycle):
+    return FIRST_NS + cycle * PERIOD_NS
+
+
+# DECK PARTS
+def prologue(title, header, netlist):
+    return [f"* model {title}", f".include {header}", f".include {netlist}",
+            "vsupply vpwr 0 {vdd}", "vpre vpre 0 {vdd}"]
+
+
+def clock_and_timing(rows, drivers):
+    latches = 16 - drivers + WRITE_LATCHES
+    left = ARRAY_ROWS - rows
+    return ["vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)",
+            "xbclk clk_src 0 0 vpwr vpwr clk sky130_fd_sc_hd__clkbuf_4",
+            "vse se_src 0 {vdd}", "xbse se_src 0 0 vpwr vpwr se sky130_fd_sc_hd__buf_2",
+            "xbwe 0 0 0 vpwr vpwr we sky130_fd_sc_hd__buf_2",
+            "xtim clk se we latg eval pre_n smlrst wlen start vpwr 0 ht_timing",
+            f"clatg latg 0 {latches * LATCH_GATE_FF + LATG_WIRE_FF:g}f",
+            f"ceval eval 0 {(16 - drivers) * DRIVER_EVAL_FF + EVAL_WIRE_FF:g}f",
+            f"cpre pre_n 0 {left * 2 * PRECHARGE_GATE_FF + PHASE_WIRE_FF:g}f",
+            f"crst smlrst 0 {left * 2 * RESET_GATE_FF + PHASE_WIRE_FF:g}f",
+            f"cwlen wlen 0 {WLEN_LOAD_FF:g}f"]
+
+
+def search_lines(keys, rows):
+    line_ff = (ARRAY_ROWS - rows) * SL_GATE_FF + COLUMN_WIRE_FF
+    lines = []
+    for bit in range(16):
+        levels = [key >> bit & 1 for key in keys]
+        lines += [f"vkey{bit} key_src{bit} 0 {pwl(levels)}",
+                  f"xbkey{bit} key_src{bit} 0 0 vpwr vpwr key{bit} sky130_fd_sc_hd__buf_2",
+                  f"xsl{bit} key{bit} latg eval sl{bit} slb{bit} vpwr 0 ht_sldrv",
+                  f"csl{bit} sl{bit} 0 {line_ff:g}f", f"cslb{bit} slb{bit} 0 {line_ff:g}f"]
+    return lines
+
+
+def code_inputs(codes):
+    lines = []
+    for bit in range(4):
+        levels = [code >> bit & 1 for code in codes]
+        lines += [f"vcode{bit} code_src{bit} 0 {pwl(levels)}",
+                  f"xbcode{bit} code_src{bit} 0 0 vpwr vpwr code{bit} sky130_fd_sc_hd__buf_2"]
+    return lines
+
+
+def word(row, data):
+    """One row with its spine and wire loads, and the storage levels to start it from."""
+    lines, levels = [], []
+    for bit in range(16):
+        sml = f"sml0_{row}" if bit < 8 else f"sml1_{row}"
+        lines.append(f"xc_{row}_{bit} 0 0 0 sl{bit} slb{bit} mml_{row} {sml} vpwr 0 ht_cell")
+        high = data >> bit & 1
+        levels.append(f"v(xc_{row}_{bit}.q)={{{high}*vdd}} v(xc_{row}_{bit}.qb)={{{1 - high}*vdd}}")
+    lines += [f"xsp_{row} mml_{row} sml0_{row} sml1_{row} fml_{row} pre_n smlrst vpre vpwr 0 ht_spine",
+              f"cw_mml_{row} mml_{row} 0 9.6f", f"cw_sml0_{row} sml0_{row} 0 4.8f",
+              f"cw_sml1_{row} sml1_{row} 0 4.8f", f"cw_fml_{row} fml_{row} 0 5.3f"]
+    return lines, levels
+
+
+def starting_levels(levels, cards=(".ic",)):
+    return [f"{card} " + " ".join(levels[start:start + 8]) for card in cards for start in range(0, len(levels), 8)]
+
+
+def transient(stop_ns, output, vectors):
+    return [f"tran 20p {stop_ns:g}n 0 25p", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {output} " + " ".join(f"v({name})" for name in vectors), "rusage time"]
+
+
+# DECKS
+def front_deck(header, netlist):
+    """Timing, search-line drivers and the critical row, whose sense latch is held open so that its
+    FML reaches the output as it falls. A delay line loads START and LATG. The same deck gives Cm and
+    Cs at the precharged operating point."""
+    keys = [KEY ^ 1, KEY]
+    lines = prologue("front end", header, netlist) + clock_and_timing(1, 16) + search_lines(keys, 1)
+    lines += ["xdl start 0 0 0 0 latg stb_idle stbr_idle vpwr 0 ht_dline",
+              f"cstb_idle stb_idle 0 {STROBE_WIRE_FF + 16 * LATCH_STROBE_FF:g}f",
+              f"cstbr_idle stbr_idle 0 {2 * LATCH_STROBE_FF:g}f"]
+    row, levels = word("crit", ROWS["crit"])
+    lines += row + ["xfml_crit fml_crit vpwr match0 pre_n vpwr 0 ht_fml", "cload match0 0 20f"]
+
+    lines += ["iacm 0 mml_crit dc 0 ac 1", "iacs 0 sml0_crit dc 0 ac 0"]
+    lines += starting_levels(levels, (".nodeset", ".ic"))
+
+    lines += [".options klu bypass=1", ".control",
+              "ac lin 1 10meg 10meg", "let cm_ff = imag(1/v(mml_crit))/(2*pi*10e6)*1e15", 'echo "cm_ff = $&cm_ff"',
+              "alter iacm acmag=0", "alter iacs acmag=1",
+              "ac lin 1 10meg 10meg", "let cs_ff = imag(1/v(sml0_crit))/(2*pi*10e6)*1e15", 'echo "cs_ff = $&cs_ff"']
+    vectors = ["clk", "eval", "start", FAR_LINE, "sml0_crit", "fml_crit", "xfml_crit.state", "xfml_crit.state_n",
+               "match0"]
+    lines += transient(edge_ns(1) + PERIOD_NS / 2, "front.txt", vectors) + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def statics_deck(header, netlist):
+    """The pull-down threshold is the linear extrapolation of a spine copy's drain current from its
+    point of peak transconductance, less half the drain voltage. The ceiling is where a conducting
+    compare stack still sources 1 uA into its slave line. Both are kept out of the front-end deck
+    because a sweep there solves the whole circuit at every point, which took 100 s."""
+    lines = prologue("statics", header, netlist)
+    lines += ["vsweep tsml 0 0", "vdrain tfml 0 0.05", "xtsp vpwr tsml 0 tfml vpwr 0 vpwr vpwr 0 ht_spine",
+              "xceil 0 0 0 vpwr 0 vpwr csml vpwr 0 ht_cell", "isink csml 0 1u",
+              ".nodeset v(xceil.q)=0 v(xceil.qb)={vdd}"]
+    lines += [".options klu bypass=1", ".control",
+              "dc vsweep 0 1.2 0.005", "let drain = -i(vdrain)", "let gm = deriv(drain)", "let gm_peak = vecmax(gm)",
+              "let at_peak = gm ge 0.999*gm_peak", "let vth_line = v(tsml) - drain/gm - 0.025",
+              "let vth_pd_v = mean(vth_line*at_peak)/mean(at_peak)", 'echo "vth_pd_v = $&vth_pd_v"',
+              "let ceiling_v = v(csml)[0]", 'echo "ceiling_v = $&ceiling_v"',
+              "rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def strobe_deck(header, netlist):
+    """Timing and the delay line swept over every code after a warm-up cycle, with two array latches
+    whose FML falls early in alternate cycles, so that every strobe turns one output over, and the
+    two replica latches on STBR."""
+    codes = [0] + list(range(model.CODES))
+    lines = prologue("strobe path", header, netlist) + clock_and_timing(3, 0) + code_inputs(codes)
+    lines += ["xdl start code0 code1 code2 code3 latg stb stbr vpwr 0 ht_dline",
+              f"cstbload stb 0 {STROBE_WIRE_FF + (16 - 2) * LATCH_STROBE_FF:g}f"]
+    for name, parity in (("x", 1), ("y", 0)):
+        points = ["0 0"]
+        for cycle in range(1, len(codes)):
+            if cycle % 2 == parity:
+                edge = edge_ns(cycle)
+                points += [f"{edge + 0.1:g}n 0", f"{edge + 0.15:g}n {{vdd}}", f"{edge + 10.2:g}n {{vdd}}",
+                           f"{edge + 10.25:g}n 0"]
+        lines += [f"vsml_{name} sml_src_{name} 0 pwl({' '.join(points)})", f"rsml_{name} sml_src_{name} sml_{name} 1k",
+                  f"xsp_{name} vpwr sml_{name} 0 fml_{name} pre_n smlrst vpre vpwr 0 ht_spine",
+                  f"cw_fml_{name} fml_{name} 0 5.3f",
+                  f"xfml_{name} fml_{name} stb out_{name} pre_n vpwr 0 ht_fml", f"cout_{name} out_{name} 0 20f"]
+    for name in ("a", "b"):
+        lines += [f"xfml_rep{name} fml_rep{name} stbr rep_{name} pre_n vpwr 0 ht_fml",
+                  f"cw_fml_rep{name} fml_rep{name} 0 5.3f", f"crep{name} rep_{name} 0 2f"]
+    vectors = ["clk", "start", "stbr", "xfml_repa.set_n", "xdl.pulse_array", "stb", "out_x", "out_y"]
+    lines += [".options klu bypass=1", ".control"]
+    lines += transient(edge_ns(len(codes) - 1) + PERIOD_NS / 2, "strobe.txt", vectors) + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def reduced_deck(header, netlist, keys, codes):
+    """The critical row and both replicas with the delay line, timing and search-line drivers, as the
+    yield bench builds them; the critical row's output is named as word 0's."""
+    lines = prologue("transistors", header, netlist) + clock_and_timing(3, 16) + search_lines(keys, 3)
+    lines += code_inputs(codes)
+    lines += ["xdl start code0 code1 code2 code3 latg stb stbr vpwr 0 ht_dline",
+              f"cstbload stb 0 {STROBE_WIRE_FF + 15 * LATCH_STROBE_FF:g}f"]
+    levels = []
+    for row, data in ROWS.items():
+        row_lines, row_levels = word(row, data)
+        lines += row_lines
+        levels += row_levels
+    lines += ["xfml_crit fml_crit stb match0 pre_n vpwr 0 ht_fml", "cload match0 0 20f",
+              "xfml_repa fml_repa stbr rep_a pre_n vpwr 0 ht_fml", "crepa rep_a 0 2f",
+              "xfml_repb fml_repb stbr rep_b pre_n vpwr 0 ht_fml", "crepb rep_b 0 2f"]
+    lines += starting_levels(levels)
+    vectors = ["clk", "eval", "start", FAR_LINE, "sml0_crit", "fml_crit", "stbr", "xdl.pulse_array", "stb",
+               "match0", "rep_a", "rep_b"]
+    lines += [".options klu bypass=1", ".control"]
+    lines += transient(edge_ns(len(keys) - 1) + PERIOD_NS / 2, "reduced.txt", vectors) + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, text, waveform=True):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if done.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in text.splitlines()):
+        raise measure.MeasureError(f"ngspice failed on {path}, see {name}.log")
+    return measure.read_table(folder / f"{name}.txt") if waveform else None
+
+
+# CHARACTERISATION
+def front_stages(folder, table, vdd):
+    front, statics = folder / "front.log", folder / "statics.log"
+    params = {"vdd": vdd, "mml_ff": measure.printed_value(front, "cm_ff"),
+              "sml_ff": measure.printed_value(front, "cs_ff"),
+              "pulldown_threshold_v": measure.printed_value(statics, "vth_pd_v"),
+              "sml_ceiling_v": measure.printed_value(statics, "ceiling_v")}
+    threshold = params["pulldown_threshold_v"] / vdd
+    # The set-reset pair has turned over, and holds without its strobe, once state falls below state_n.
+    table["turnover"] = measure.column(table, "xfml_crit.state") - measure.column(table, "xfml_crit.state_n")
+    start, stop = edge_ns(1) * 1e-9 - 1e-9, (edge_ns(1) + PERIOD_NS / 2) * 1e-9
+
+    def stage(trigger, target, trigger_rising=True, target_rising=True, trigger_level=0.5, target_level=0.5):
+        return 1e9 * measure.delay(table, trigger, target, vdd, start, stop, trigger_rising, target_rising,
+                                   trigger_level, target_level)
+
+    params |= {"clock_to_eval_ns": stage("clk", "eval"), "eval_to_start_ns": stage("eval", "start"),
+               "search_line_ns": stage("eval", FAR_LINE),
+               "share_ns": stage(FAR_LINE, "sml0_crit", target_level=threshold),
+               "fml_trip_ns": stage("sml0_crit", "fml_crit", True, False, threshold, 0.5),
+               "fml_low_ns": stage("sml0_crit", "fml_crit", True, False, threshold, model.LOW_FRACTION),
+               "open_latch_ns": stage("fml_crit", "match0", False, False),
+               "latch_flip_ns": stage("fml_crit", "turnover", False, False, target_level=0)}
+    settled = measure.level_at(table, "sml0_crit", stop - 1e-9)
+    return params, settled
+
+
+def strobe_stages(table, vdd):
+    """Per code: START to each tap, the strobe buffer, the replica latch's open window and the array
+    latch's clock to output."""
+    rows = []
+    for code in range(model.CODES):
+        edge = edge_ns(code + 1) * 1e-9
+        start, stop = edge, edge + PERIOD_NS / 2 * 1e-9
+        output = "out_x" if (code + 1) % 2 else "out_y"
+
+        def stage(trigger, target, target_rising=True):
+            return 1e9 * measure.delay(table, trigger, target, vdd, start, stop, True, target_rising)
+
+        rows.append({"replica_tap_ns": stage("start", "stbr"), "replica_window_ns": stage("stbr", "xfml_repa.set_n"),
+                     "delay_line_ns": stage("start", "xdl.pulse_array"),
+                     "strobe_buffer_ns": stage("xdl.pulse_array", "stb"), "latch_ns": stage("stb", output, False)})
+    return rows
+
+
+def spread(values):
+    return max(values) - min(values)
+
+
+def main():
+    folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    # BLOCKS
+    run(folder, "statics", statics_deck(header, netlist), waveform=False)
+    params, settled = front_stages(folder, run(folder, "front", front_deck(header, netlist)), vdd)
+    per_code = strobe_stages(run(folder, "strobe", strobe_deck(header, netlist)), vdd)
+    for name in ("delay_line_ns", "replica_tap_ns"):
+        params[name] = [row[name] for row in per_code]
+    # These stages come after the taps, so the code moves them by a few ps only, and the median is used.
+    for name in ("strobe_buffer_ns", "replica_window_ns", "latch_ns"):
+        values = sorted(row[name] for row in per_code)
+        params[name] = (values[7] + values[8]) / 2
+        print(f"{name} spread over the codes: {1e3 * spread(values):.1f} ps")
+
+    # MODEL
+    timing = model.SearchTiming(params)
+    passes, held = timing.calibration()
+    print("model sweep: " + " ".join("pass" if passed else "fail" for passed in passes))
+    if held is None:
+        raise measure.MeasureError("the model's calibration holds no code")
+    first = held - 1
+    print(f"held_code = {held}")
+    for name in model.STAGES + model.LEVELS:
+        print(f"{name} = {params[name]:.4f}")
+    print(f"delay_line_at_code_ns = {params['delay_line_ns'][held]:.4f}")
+    print(f"replica_tap_at_code_ns = {params['replica_tap_ns'][held]:.4f}")
+    for name in model.TABLES:
+        print(f"{name} by code: " + " ".join(f"{value:.4f}" for value in params[name]))
+    closes = [timing.replica_strobe_at(code) + params["replica_window_ns"] for code in range(model.CODES)]
+    turned = timing.fml_trip_at() + params["latch_flip_ns"]
+    print("replica latch slack by code (ps): " + " ".join(f"{1e3 * (close - turned):.0f}" for close in closes))
+    print(f"balance_v = {timing.balance_v(1):.4f} (settled SML of the front end {settled:.4f})")
+    print(f"two_segment_balance_v = {timing.balance_v(2):.4f}")
+    model_ns = timing.search_ns(held)
+    print(f"model_margin_ps = {1e3 * timing.margin_ns(held):.1f}")
+
+    # TRANSISTORS
+    keys, codes = [KEY ^ 1, KEY, KEY], [held, held, first]
+    if first > 0:
+        keys, codes = keys + [KEY], codes + [first - 1]
+    table = run(folder, "reduced", reduced_deck(header, netlist, keys, codes))
+    record = {"period_ns": PERIOD_NS, "first_edge_ns": FIRST_NS, "far_end_misses": [[1, 0]]}
+    transistor_ns = measure.search_time(table, record, vdd) * 1e9
+    edge = edge_ns(1) * 1e-9
+    clock = measure.crossing(table, "clk", vdd / 2, edge - 1e-9, edge + 2e-9, rising=True)
+    events = {"eval": ("eval", True, 0.5, timing.eval_at()), "start": ("start", True, 0.5, timing.start_at()),
+              "fml_trip": ("fml_crit", False, 0.5, timing.fml_trip_at()),
+              "fml_low": ("fml_crit", False, model.LOW_FRACTION, timing.fml_low_at()),
+              "strobe": ("stb", True, 0.5, timing.strobe_at(held)),
+              "replica_strobe": ("stbr", True, 0.5, timing.replica_strobe_at(held))}
+    for name, (node, rising, level, modelled) in events.items():
+        seen = measure.crossing(table, node, level * vdd, clock, edge + PERIOD_NS / 2 * 1e-9, rising)
+        if seen is None:
+            raise measure.MeasureError(f"{node} has no {name} edge in the far-end miss")
+        print(f"{name}: model {modelled:.4f} ns, transistors {1e9 * (seen - clock):.4f} ns")
+    sample = pattern.SAMPLE_NS * 1e-9
+    for cycle, code in list(enumerate(codes))[2:]:
+        when = edge_ns(cycle) * 1e-9 + sample
+        read = measure.logic_at(table, "rep_a", when, vdd) == 0 and measure.logic_at(table, "rep_b", when, vdd) == 1
+        print(f"replicas at code {code}: model {'pass' if passes[code] else 'fail'}, "
+              f"transistors {'pass' if read else 'fail'}")
+
+    print(f"model_ns = {model_ns:.4f}")
+    print(f"transistor_ns = {transistor_ns:.4f}")
+    print(f"error_pct = {100 * abs(model_ns - transistor_ns) / transistor_ns:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, model.ModelError) as error:
+        sys.exit(f"model: {error}")

@@ -1,0 +1,207 @@
+import math
+
+import numpy as np
+import pytest
+
+from heist_tag import measure, model
+
+VDD = 1.8
+
+
+def parameters(**changes):
+    params = {"vdd": VDD, "mml_ff": 80.0, "sml_ff": 40.0, "sml_ceiling_v": 1.3, "pulldown_threshold_v": 0.5,
+              "clock_to_eval_ns": 0.2, "eval_to_start_ns": 0.1, "search_line_ns": 0.1, "share_ns": 0.15,
+              "fml_trip_ns": 0.25, "fml_low_ns": 0.3, "strobe_buffer_ns": 0.12, "latch_ns": 0.2,
+              "open_latch_ns": 0.25, "latch_flip_ns": 0.2, "replica_window_ns": 0.31,
+              "delay_line_ns": [0.3 + 0.05 * code for code in range(16)],
+              "replica_tap_ns": [0.2 + 0.05 * code for code in range(16)]}
+    params.update(changes)
+    return params
+
+
+# STAGE SUMS
+def test_events_add_the_stages():
+    timing = model.SearchTiming(parameters())
+    assert timing.start_at() == pytest.approx(0.3)
+    assert timing.fml_trip_at() == pytest.approx(0.7)
+    assert timing.fml_low_at() == pytest.approx(0.75)
+    assert timing.strobe_at(5) == pytest.approx(0.3 + 0.55 + 0.12)
+    assert timing.replica_strobe_at(5) == pytest.approx(0.3 + 0.45)
+
+
+def test_search_time_follows_the_strobe_path():
+    timing = model.SearchTiming(parameters())
+    assert timing.search_ns(5) == pytest.approx(1.17)
+    assert timing.margin_ns(5) == pytest.approx(0.97 - 0.75)
+
+
+@pytest.mark.parametrize("open_latch, expected", [(0.25, 0.95), (0.1, 0.92)])
+def test_search_time_takes_the_later_path_in_either_order(open_latch, expected):
+    # At code 0 the strobe path gives 0.92 ns and the path through the open latch 0.7 + open_latch.
+    timing = model.SearchTiming(parameters(open_latch_ns=open_latch))
+    assert timing.search_ns(0) == pytest.approx(expected)
+
+
+def test_a_late_fml_gives_a_negative_margin():
+    timing = model.SearchTiming(parameters(fml_low_ns=0.6))
+    assert timing.margin_ns(0) == pytest.approx(0.72 - 1.05)
+
+
+# MATCH LINES
+def test_balance_by_charge_sharing_and_ceiling():
+    timing = model.SearchTiming(parameters())
+    assert timing.balance_v(1) == pytest.approx(1.2)
+    assert timing.balance_v(2) == pytest.approx(0.9)
+    assert model.SearchTiming(parameters(sml_ceiling_v=1.0)).balance_v(1) == pytest.approx(1.0)
+
+
+def test_a_balance_below_the_threshold_never_fires():
+    timing = model.SearchTiming(parameters(pulldown_threshold_v=1.25))
+    assert not timing.fires(1)
+    assert timing.fml_trip_at() == math.inf
+    assert timing.margin_ns(15) == -math.inf
+
+
+# CALIBRATION
+def test_calibration_holds_the_first_pass_plus_one():
+    # Replica A turns over at 0.9 ns; the replica latch closes at 0.81 + 0.05 code.
+    timing = model.SearchTiming(parameters())
+    passes, held = timing.calibration()
+    assert passes == [code >= 2 for code in range(16)]
+    assert held == 3
+
+
+def test_calibration_fails_with_no_pass_or_a_last_code_pass():
+    never = model.SearchTiming(parameters(latch_flip_ns=5.0))
+    assert never.calibration() == ([False] * 16, None)
+    last = model.SearchTiming(parameters(replica_tap_ns=[0.2] * 15 + [0.5]))
+    passes, held = last.calibration()
+    assert passes == [False] * 15 + [True]
+    assert held is None
+
+
+def test_calibration_fails_when_the_confirming_code_fails():
+    # Codes 1 and 3 upward pass, code 2 fails: the search takes 1 as the first pass and 2 fails.
+    taps = [0.2 + 0.05 * code for code in range(16)]
+    taps[1], taps[2] = 0.3, 0.1
+    passes, held = model.SearchTiming(parameters(replica_tap_ns=taps)).calibration()
+    assert passes[:4] == [False, True, False, True]
+    assert held is None
+
+
+def test_search_follows_the_probes_on_a_non_monotonic_line():
+    # Code 2 and codes 4 upward pass. The probes at 7, 3, 5 and 4 never visit code 2, so the
+    # search holds 5 and confirms it.
+    passes = [code == 2 or code >= 4 for code in range(16)]
+    assert model.held_code(passes) == 5
+
+
+def test_search_holds_the_first_pass_plus_one_at_every_code():
+    for first in range(15):
+        assert model.held_code([code >= first for code in range(16)]) == first + 1
+    assert model.held_code([code >= 15 for code in range(16)]) is None
+    assert model.held_code([False] * 16) is None
+
+
+def test_search_assumes_the_code_above_a_failed_last_probe():
+    # Codes 5 upward pass except 6: the search takes 5 as the first pass and confirms 6, which fails.
+    passes = [code >= 5 and code != 6 for code in range(16)]
+    assert model.held_code(passes) is None
+    passes[6] = True
+    assert model.held_code(passes) == 6
+
+
+# PARAMETERS
+def test_missing_parameter_is_refused():
+    params = parameters()
+    del params["latch_ns"]
+    with pytest.raises(model.ModelError, match="latch_ns"):
+        model.SearchTiming(params)
+
+
+@pytest.mark.parametrize("name, value", [("latch_ns", "fast"), ("share_ns", float("nan")), ("vdd", -1.8),
+                                         ("strobe_buffer_ns", None), ("delay_line_ns", [0.3] * 15),
+                                         ("replica_tap_ns", "0.2"), ("delay_line_ns", [0.3] * 15 + [math.inf])])
+def test_garbled_parameter_is_refused(name, value):
+    with pytest.raises(model.ModelError):
+        model.SearchTiming(parameters(**{name: value}))
+
+
+# FUNCTION
+def calibrated_cam():
+    cam = model.Cam()
+    assert cam.calibrate(model.SearchTiming(parameters())) == 3
+    assert (cam.cal_done, cam.cal_fail, cam.code) == (1, 0, 3)
+    return cam
+
+
+def test_cam_ignores_accesses_until_calibrated():
+    cam = model.Cam()
+    assert cam.cycle(we=1, waddr=0, wdata=0x1234) == ([0] * 16, 0)
+    assert cam.words[0] is None
+
+
+def test_cam_failed_calibration_raises_cal_fail_at_the_slowest_code():
+    cam = model.Cam()
+    assert cam.calibrate(model.SearchTiming(parameters(latch_flip_ns=5.0))) is None
+    assert (cam.cal_done, cam.cal_fail, cam.code) == (0, 1, 15)
+    cam.cycle(we=1, waddr=0, wdata=0x1234)
+    assert cam.words[0] == 0x1234
+
+
+def test_cam_search_write_wins_and_outputs_hold():
+    cam = calibrated_cam()
+    for row in range(16):
+        cam.cycle(we=1, waddr=row, wdata=0x1000 + row)
+    match, valid = cam.cycle(se=1, key=0x1005)
+    assert valid == 1 and match == [int(row == 5) for row in range(16)]
+
+    # A write wins over a search, and the outputs hold until the next search.
+    match, valid = cam.cycle(se=1, we=1, waddr=7, wdata=0x1005, key=0x1007)
+    assert valid == 0 and match == [int(row == 5) for row in range(16)]
+    match, valid = cam.cycle()
+    assert valid == 0 and match == [int(row == 5) for row in range(16)]
+    match, _ = cam.cycle(se=1, key=0x1005)
+    assert match == [int(row in (5, 7)) for row in range(16)]
+
+
+def test_cam_refuses_bad_accesses():
+    cam = calibrated_cam()
+    with pytest.raises(model.ModelError):
+        cam.cycle(se=1, key=0)
+    with pytest.raises(model.ModelError):
+        cam.write(16, 0)
+    with pytest.raises(model.ModelError):
+        cam.write(0, 1 << 16)
+
+
+def test_segments_missed():
+    assert model.segments_missed(0xA5C3, 0xA5C3) == 0
+    assert model.segments_missed(0xA5C3, 0xA5C2) == 1
+    assert model.segments_missed(0xA5C3, 0xA4C2) == 2
+
+
+# DELAY MEASUREMENT
+def edges():
+    time = np.linspace(0, 10e-9, 10001)
+    rise = np.interp(time, [2e-9, 2.1e-9], [0, VDD])
+    fall = VDD - np.interp(time, [3e-9, 3.2e-9], [0, VDD])
+    return {"time": time, "a": rise, "b": fall}
+
+
+def test_delay_known_answer():
+    table = edges()
+    assert measure.delay(table, "a", "b", VDD, 0, 10e-9, True, False) == pytest.approx(1.05e-9, abs=1e-12)
+    assert measure.delay(table, "a", "b", VDD, 0, 10e-9, True, False, 0.5, 0.2) == pytest.approx(1.11e-9, abs=1e-12)
+
+
+def test_delay_needs_the_right_edges():
+    table = edges()
+    with pytest.raises(measure.MeasureError):
+        measure.delay(table, "a", "b", VDD, 0, 10e-9, True, True)
+    with pytest.raises(measure.MeasureError):
+        measure.delay(table, "a", "b", VDD, 0, 10e-9, False, False)
+    with pytest.raises(measure.MeasureError):
+        measure.delay(table, "a", "b", VDD, 0, 2.5e-9, True, False)
+    with pytest.raises(measure.MeasureError):
+        measure.delay(table, "a", "missing", VDD, 0, 10e-9)
