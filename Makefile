@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 COSIM := build/cosim/ht_cosim.so
 GENERATED := netlist/ht_array.sp netlist/heist_tag_core.sp tests/cases/top_stimulus.sp tests/cases/top_expected.json tests/cases/top_powerup.sp
 
-.PHONY: all cosim netlists typ corners mc cal blocks crossings model-check flow test clean
+.PHONY: all cosim netlists typ corners mc cal blocks crossings model-check flow plots test clean
 
 all: cosim netlists
 
@@ -60,6 +60,11 @@ blocks: all
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
 crossings: all
 	signoff sim benches/crossings.toml blk_cell blk_fml blk_dline blk_sldrv blk_wrdrv --corner $(CROSSINGS) -j $(JOBS)
+
+# DATASHEET PLOTS
+# Drawn from the folder of the last whole sign-off run.
+plots:
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/heist_tag doc/img
 
 test: all
 	$(PYTHON) -m pytest -q tests

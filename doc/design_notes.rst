@@ -55,9 +55,21 @@ Delay line
   slow together, which points at the shared bias. Two sources dominated: the 0.5 um PMOS masters of the
   tracking and fixed currents, and the two minimum-size compare devices of the tracking replica.
   The masters are now 2 um wide at four times the current (the copies unchanged), the replica stack is
-  eight compare devices in parallel, and the offset capacitor went from 1.9 fF to about 8 fF for more
-  mean margin. The yield went from 0.75 to 0.925 (masters and a 3.8 fF offset capacitor) and then to
-  0.975 (replica stack and a 7 fF capacitor). The bias now draws 31 uA at tt.
+  eight compare devices in parallel, and the offset capacitor grew. The yield went from 0.75 to 0.925
+  (wider masters, 3.8 fF offset capacitor), then to 0.975 (parallel replica stack, 7 fF) and 1.0
+  (40 of 40, 8 fF, smallest margin 77 ps). The bias now draws 31 uA at tt.
+- **A code held at 1.98 V was too short at 1.62 V.** The ``cross`` bench calibrates at each supply and
+  temperature extreme and searches at the others. With the 8 fF offset, a code held at 1.98 V failed at
+  1.62 V and 85 C by 41 ps at tt and 17 ps at ss. At 1.98 V code 0 already passes, so the held code
+  sits at the bottom of the range, and the resistor-set part of the trimmed stage's current follows
+  the supply less than the slave-line overdrive does. The offset stage runs on the tracking current
+  alone, so its capacitor was raised to about 18 fF. The worst margin is now 153 ps at tt and 94 ps
+  at ss, and the search time at ss_cold grew by about 0.4 ns.
+- **The model and the logic disagreed on a non-monotonic delay line.** The first model scanned the
+  codes upward as the plan describes, while the logic finds the first pass by successive
+  approximation. With code 2 passing, code 3 failing and codes 4 upward passing, the model gave
+  ``cal_fail`` and the logic held 5 after a passing confirmation. The logic's search is the design, so
+  the model now runs the same probes.
 
 Whole-circuit benches
 ---------------------

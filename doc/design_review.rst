@@ -61,15 +61,16 @@ Findings on the first plan
      - Added MML capacitance. The figure is the VPRE charge of a cycle whose word misses in both
        segments less that of a cycle in which it matches, over Cm VDD.
      - ``refill`` at tt, with pytest tests of the measurement (known capacitor and step, both orders
-       of the two cycles, a missing trace). The runs at ss_cold and ff_hot have not been made.
+       of the two cycles, a missing trace). Run once outside CI with ``signoff sim ... refill``:
+       0.493 Cm VDD at ss_cold and 0.464 at ff_hot (schematic).
    * - R6
      - A flip-flop on the key path and a flip-flop as sense latch put the slow third of the range
        above 5 ns at ss_cold.
      - high
      - Key latches, a strobed set/reset sense latch, and a budget of two steps at the ss_cold step.
-     - ``top.search_ns`` at every corner. ``blk_sldrv`` prints ``clk_to_eval_ns`` and
-       ``eval_to_sl_ns``, ``blk_cell`` the sharing and FML times, ``blk_fml`` the latch delay. A single
-       path bench at ss_cold has not been written.
+     - ``top.search_ns`` at every corner. The ``model`` bench characterises every stage of the search
+       path on the reduced deck and prints each stage's delay; ``make model-check`` runs it at tt, and
+       ``signoff sim signoff/heist_tag.toml model --corner ss_cold`` is the path bench at ss_cold.
    * - R7
      - A bias of two diode-connected devices slows the delay line about 4.7 times at ss_cold against
        the search path's 3, so code 0 already passes there.
@@ -94,7 +95,9 @@ Findings on the first plan
      - The logic testbench injects no pass, only 15, code 0, a one-code window, a held code that fails
        its confirmation, and a non-monotonic pattern. The calibration now finds the first passing code
        by successive approximation, so a pass below a failing code is not seen; the testbench expects
-       the confirmed code above it in that case.
+       the confirmed code above it in that case. The cocotb bench runs the same logic against the
+       behavioural model's replicas (first passes at 0, 5, 9 and 14, a pass at 15 only, none, and two
+       non-monotonic lines), and the model follows the same search.
    * - R10
      - A search dropped under a write leaves the previous result on the outputs, unmarked.
      - high
@@ -133,6 +136,9 @@ Second review of the plan
      - A die calibrated at 1.98 V that later runs at 1.62 V slows its search path more than its delay
        line, so the held strobe can come before a slow word's FML has fallen.
      - high
-     - Calibrate at one supply and temperature extreme and search at the other with the held code,
-       then size the bias tracking and the tap offset for the worst case.
-     - Not built yet. The cross-condition bench is listed as pending.
+     - The tap offset stage runs on the tracking current alone, so it follows the search path's
+       supply dependence, and it is sized for a code held at 1.98 V and used at 1.62 V and 85 C.
+     - ``cross`` calibrates the reduced deck at each supply and temperature extreme of a corner's
+       process and searches at the other three with the held code. The project's row
+       ``cross_condition_calibration`` holds its failures at 0 at every corner. With the first offset
+       it failed at tt and ss (a code held at 1.98 V, searched at 1.62 V and 85 C, by 41 and 17 ps).
