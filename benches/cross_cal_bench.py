@@ -39,17 +39,21 @@ def main():
         headers[condition].write_text(header_at(header_text, *condition))
 
     # CALIBRATION AT EACH EXTREME
-    codes = {}
+    # A failed calibration hands the macro over at code 15, as the logic does, and counts as a failure.
+    codes, failures = {}, 0
     for condition in CONDITIONS:
         code, passes = yield_bench.nominal_code(folder, headers[condition], netlist, condition[0], f"cal_{tag(condition)}")
+        sweep = " ".join("p" if passed else "-" for passed in passes)
         if code is None:
-            raise measure.MeasureError(f"the sweep at {condition[0]:g} V, {condition[1]:g} C leaves no code with a spare step")
+            failures += 1
+            code = 15
+            print(f"calibration at {condition[0]:g} V, {condition[1]:g} C FAILS, no code with a spare step ({sweep}); code 15 is used")
+        else:
+            print(f"held code at {condition[0]:g} V, {condition[1]:g} C: {code} ({sweep})")
         codes[condition] = code
-        print(f"held code at {condition[0]:g} V, {condition[1]:g} C: {code} "
-              f"({' '.join('p' if passed else '-' for passed in passes)})")
 
     # SEARCHES AT THE OTHER EXTREMES
-    failures, worst = 0, None
+    worst = None
     for calibrated in CONDITIONS:
         for searched in CONDITIONS:
             if searched == calibrated:

@@ -1,0 +1,292 @@
+heist-tag datasheet
+===================
+
+heist-tag is a 16-word by 16-bit binary CAM macro on SKY130 (1.8 V core devices) for the tag lookup
+of a translation buffer. A search starts at the rising clock edge and ends when a self-timed strobe
+latches each word's final match line. Each word's master match line is split into two segments of
+eight bits with a slave line each, so a mismatch shares charge instead of discharging the whole line.
+Two replica words let the logic choose, at reset, the shortest strobe code at which a far-end
+single-bit miss still reads correctly, and it holds that code with one guard step.
+
+Every figure here is from a schematic simulation: the array is not drawn yet, so no figure comes from
+an extracted layout. Each names the bench that made it, run with ``signoff`` on the revision that
+carries this page.
+
+Operation
+---------
+
+- The high clock phase evaluates and the low phase precharges. Inputs are sampled by latches that are
+  transparent in the low phase and close before EVAL rises.
+- A write (``we``) raises the selected word line for the high phase. A write wins over a search in the
+  same cycle, and that cycle's ``match_valid`` stays low.
+- A search (``se``) drives the key onto the search lines. Each word's match output is valid at the
+  search time after the rising edge and is held until the next strobe. ``match_valid`` marks the
+  cycles whose outputs come from an accepted search.
+- After ``rst_n`` is released the logic writes both replicas, searches them with a successive
+  approximation over the 16 codes, adds one guard step, confirms the held code with one more search,
+  and raises ``cal_done``. ``cal_fail`` rises instead when no code with a spare step passes or the
+  confirmation fails; the macro then runs at code 15. User accesses are ignored until either flag
+  rises.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 8 8 60
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - high phase evaluates, low phase precharges, 50 MHz nominal, 50 % duty
+   * - rst_n
+     - in
+     - 1
+     - asynchronous assert, release at the falling edge, starts calibration
+   * - se, key
+     - in
+     - 1, 16
+     - search this cycle with this key, set up in the low phase
+   * - we, waddr, wdata
+     - in
+     - 1, 4, 16
+     - write ``wdata`` to word ``waddr`` this cycle
+   * - match
+     - out
+     - 16
+     - one output per word, held until the next strobe
+   * - match_valid
+     - out
+     - 1
+     - this cycle's match outputs come from an accepted search
+   * - cal_done, cal_fail, cal_code
+     - out
+     - 1, 1, 4
+     - calibration settled, calibration failed, trim code in use
+   * - VPWR, VGND
+     - supply
+     -
+     - one supply, 1.62 to 1.98 V, junction temperature -20 to 85 C
+
+Characteristics
+---------------
+
+Corners: tt (1.8 V, 25 C), ss_cold (1.62 V, -20 C, RC high), ff_hot (1.98 V, 85 C, RC low),
+sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 10 10 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - Bench
+   * - Search time, clk to match, far-end single-bit miss (ns)
+     - at most 5
+     - 1.27
+     - 3.20
+     - 0.86
+     - 1.71
+     - 1.14
+     - ``top``
+   * - Wrong match outputs in the pattern after calibration
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``top``
+   * - Held code
+     -
+     - 1
+     - 10
+     - 1
+     - 1
+     - 4
+     - ``top``
+   * - Calibration, cycles from reset release to ``cal_done``
+     - at most 32
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+     - ``cal``
+   * - Held code against the static sweep (steps)
+     - at most 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``cal``
+   * - Searches failing with a code held at another supply and temperature extreme
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 4
+     - ``cross``
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20 20 15
+
+   * - Figure
+     - Limit
+     - Value
+     - Bench
+   * - Supply power at 50 MHz on random data, tt (mW)
+     - at most 0.7
+     - 0.468
+     - ``power``
+   * - Master-line refill after a miss in both segments (Cm VDD)
+     - at most 0.65
+     - 0.441 at tt (Cm 78.0 fF), 0.493 at ss_cold, 0.464 at ff_hot
+     - ``refill``
+   * - Critical-row yield at ss_cold, 40 mismatch samples, code from the nominal circuit
+     - at least 0.975
+     - 1.0 (40 of 40, smallest margin 531 ps)
+     - ``yield``
+   * - Model search time against the transistors, tt (%)
+     - at most 10
+     - 0.24 (1.277 against 1.280 ns)
+     - ``model``
+
+At fs both calibrations at 1.62 V find no passing code, and a code held at 1.98 V misses by up to
+114 ps at 1.62 V and 85 C; this row is open. The power figure covers the macro's own supply and precharge supply, without the logic. The refill
+figures at ss_cold and ff_hot come from one run outside CI.
+
+Search path
+-----------
+
+Stage delays of a far-end single-bit miss from the ``model`` bench, which characterises each stage on
+the reduced deck (critical row, replicas, delay line, timing and search-line drivers) at the code the
+nominal calibration holds. The tt column is from the whole run; the ss_cold column, the path bench
+at the slow corner, is from ``signoff sim signoff/heist_tag.toml model --corner ss_cold`` on the
+same circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 20
+
+   * - Stage (ns)
+     - tt
+     - ss_cold
+   * - clk pin to EVAL
+     - 0.252
+     - 0.366
+   * - EVAL to START of the delay line
+     - 0.128
+     - 0.208
+   * - EVAL to the far-end search line
+     - 0.116
+     - 0.170
+   * - search line to SML past the pull-down threshold
+     - 0.157
+     - 0.405
+   * - SML past the threshold to FML at VDD/2
+     - 0.240
+     - 0.652
+   * - SML past the threshold to FML at 0.2 VDD
+     - 0.312
+     - 0.898
+   * - START to STB at the held code (1 at tt, 11 at ss_cold)
+     - 0.573
+     - 2.202
+   * - strobe buffer
+     - 0.136
+     - 0.213
+   * - sense latch, STB to match output
+     - 0.189
+     - 0.289
+   * - search time, model
+     - 1.277
+     - 3.277
+   * - search time, transistors of the reduced deck
+     - 1.280
+     - 3.275
+
+Delay line
+----------
+
+The delay line is one current-starved stage with a binary trim of 15 unit capacitors, then an offset
+stage on the tracking current alone. The replica strobe STBR is taken after the trimmed stage and
+the array strobe STB after the offset stage, so the offset covers the critical row's spread and the
+drift of a held code between supply and temperature extremes. The bias draws 31 uA at tt, which
+the power figure includes. Figures from ``blk_dline``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure (ns)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - D(0), START to STBR at code 0
+     - 0.178
+     - 0.298
+     - 0.130
+     - 0.240
+     - 0.155
+   * - D(15), START to STBR at code 15
+     - 0.497
+     - 1.180
+     - 0.261
+     - 0.706
+     - 0.396
+   * - smallest step between codes
+     - 0.012
+     - 0.038
+     - 0.006
+     - 0.020
+     - 0.010
+   * - largest step between codes
+     - 0.024
+     - 0.066
+     - 0.010
+     - 0.036
+     - 0.019
+   * - tap offset, STBR to STB
+     - 0.529
+     - 1.477
+     - 0.301
+     - 0.746
+     - 0.430
+   * - STB pulse width
+     - 0.394
+     - 0.630
+     - 0.318
+     - 0.530
+     - 0.356
+
+.. image:: img/dline_delay.png
+
+.. image:: img/search_time.png
+
+.. image:: img/yield_margin.png
+
+The plots are drawn by ``make plots`` (``scripts/plot_datasheet.py``) from the run named above.
+
+Limitations
+-----------
+
+- The array is not drawn, so the search time is not yet judged on an extracted array.
+- At tt, ff_hot and sf_cold code 0 already passes, so the held code sits at the bottom of the range
+  and the guard step is the only quantization margin left there.
+- The search time at ss_cold misses the 3 ns goal, because the tap offset was lengthened to cover a
+  code held at 1.98 V and used at 1.62 V.

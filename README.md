@@ -31,27 +31,32 @@ and hold that 4-bit code with one guard step.
 
 ## Results
 
-Every figure below is from a schematic simulation (no block is drawn yet) of the named bench under
-`signoff sim`, at the corner given. The whole table is produced again by CI's `signoff run`.
+Every figure below is from a schematic simulation (no block is drawn yet) of the named bench, from
+one whole `signoff run signoff/heist_tag.toml` on this revision's circuits, at the corner given.
+CI makes the whole table again. The datasheet (`doc/datasheet.rst`) has the figures by corner.
 
 | Row | Limit | Figure | Corner | Run | View |
 |---|---|---|---|---|---|
-| Search time, far-end single-bit miss | at most 5 ns | 2.30 ns (tt 1.04, ff_hot 0.75, sf_cold 1.28, fs_hot 0.98) | ss_cold worst | `top` | schematic |
+| Search time, far-end single-bit miss | at most 5 ns | 3.20 ns (tt 1.27, ff_hot 0.86, sf_cold 1.71, fs_hot 1.14) | ss_cold worst | `top` | schematic |
 | Pattern after calibration, wrong outputs (typical) | 0 | 0 | tt | `top` | schematic |
 | Pattern after calibration, wrong outputs | 0 | 0 | all five | `top` | schematic |
-| Yield, 40 mismatch samples of the critical row | at least 0.975 | 0.75 (30 of 40) | ss_cold | `yield` | schematic |
-| Master-line refill after a miss in both segments | at most 0.65 Cm VDD | 0.437 (Cm 78.0 fF) | tt | `refill` | schematic |
-| Calibration settling | at most 32 cycles | 10 cycles | tt, ss_cold, ff_hot (sf_cold and fs_hot before the supply fix) | `cal` | schematic |
-| Calibrated code against the sweep | at most 1 step | 0 steps | tt, ss_cold, ff_hot (sf_cold and fs_hot before the supply fix) | `cal` | schematic |
-| Supply power, 50 MHz, random data | at most 0.7 mW | 0.43 mW, from the printed charges (the deck's own figure failed to parse `240n` and was mended after the run) | tt | `power` | schematic |
-| Model search time against the transistors | at most 10 % | not built | tt | none | none |
-| Logic testbench failures, unknown bits after reset | 0, 0 | 0, 0 | none | `logic` (Icarus) | RTL |
-| Routed logic slack and violations | no negative slack, 0 | not built | slow, fast | none | none |
+| Yield, 40 mismatch samples of the critical row | at least 0.975 | 1.0 (40 of 40, smallest margin 531 ps) | ss_cold | `yield` | schematic |
+| Master-line refill after a miss in both segments | at most 0.65 Cm VDD | 0.441 (Cm 78.0 fF) | tt | `refill` | schematic |
+| Calibration settling | at most 32 cycles | 10 cycles | all five | `cal` | schematic |
+| Calibrated code against the sweep | at most 1 step | 0 steps | all five | `cal` | schematic |
+| Supply power, 50 MHz, random data | at most 0.7 mW | 0.468 mW | tt | `power` | schematic |
+| Model search time against the transistors | at most 10 % | 0.24 % | tt | `model` | model and schematic |
+| Logic testbenches, failures and unknown bits after reset | 0, 0 | 0, 0 | none | `logic` (Icarus, SystemVerilog and cocotb) | RTL |
+| Routed logic, setup and hold slack, violations | at least 0 ns, 0 | 0.24 ns, 0.26 ns, 0 | ss 1.60 V -40 C and ff 1.95 V -40 C Liberty, 5 % derate | `flow` | routed |
+| Code held at one supply and temperature extreme, used at another (project row) | 0 failures | 0 at tt, ss_cold, ff_hot, sf_cold; 4 at fs_hot (open) | all five processes | `cross` | schematic |
 
-Each figure comes from `signoff sim signoff/heist_tag.toml BENCH --corner ...` on this revision.
-The held code is 1 at tt, ff_hot and sf_cold, 3 at fs_hot and 7 at ss_cold, so code 0 already passes at tt and ff_hot, and
-the delay line's range does not yet centre the first passing code as planned. The power figure
-excludes the co-simulated logic.
+The stretch goals: calibration settles in 10 cycles (goal 16), and the search time misses the 3 ns
+goal at ss_cold (3.20 ns), because the tap offset was lengthened for the code held across supply and
+temperature. The held code is 1 at tt, ff_hot and sf_cold, 4 at fs_hot and 10 at ss_cold, so code 0
+already passes at three corners and the delay line's range does not yet centre the first passing code.
+The power figure excludes the co-simulated logic. Refill at ss_cold and ff_hot (0.493 and 0.464),
+and every block bench at four crossings beyond the corners (`make crossings`), were run once outside
+CI; every block row held there.
 
 The rows not yet met, and the parts not yet built, are listed with their reasons in
 `signoff/pending`.
@@ -73,8 +78,9 @@ The rows not yet met, and the parts not yet built, are listed with their reasons
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with numpy and pytest,
-the SKY130 kit under `$PDK_ROOT`, and the `signoff` command, which judges every row of the
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD-flow-scripts under
+`$FLOW_HOME`, Python 3 with numpy, pytest, cocotb and matplotlib, the SKY130 kit under `$PDK_ROOT`,
+and the `signoff` command, which judges every row of the
 specification. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in
 SIGNOFF OPEN has every failure on the pending list.
 
@@ -88,6 +94,10 @@ SIGNOFF OPEN has every failure on the pending list.
 | `make cal CORNER=ss_cold` | the static code sweep, then the logic's own calibration, at one corner |
 | `make mc VDD=1.62 T=-20` | the yield bench with its mismatch samples at the slow corner |
 | `make blocks` | every block bench at every corner |
+| `make crossings` | every block bench at the crossings beyond the corners |
+| `make model-check` | the model's search time against the transistors' at tt |
+| `make flow` | the logic through the kit's OpenROAD flow, with slow and fast timing |
+| `make plots` | the datasheet's plots from the last whole sign-off run |
 | `signoff run signoff/heist_tag.toml` | the whole sign-off, as CI runs it |
 
 The logic sees the macro's inputs through flat vectors, because ngspice's Verilator shim maps at most
