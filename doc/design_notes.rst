@@ -65,16 +65,18 @@ Delay line
   the supply less than the slave-line overdrive does. The offset stage runs on the tracking current
   alone, so its capacitor was raised to about 18 fF. The worst margin is now 153 ps at tt and 94 ps
   at ss, and the search time at ss_cold grew by about 0.4 ns.
-- **At fs, 1.62 V and -20 C no code passes (open).** The ``cross`` bench's calibration there finds no
-  code at which replica A reads its miss. Replica A's FML reaches VDD/2 1.59 ns after the clock, but
-  at code 15 the replica strobe opens at 1.16 ns and closes at 1.74 ns, too soon for the latch to turn
-  over, while the offset stage alone takes 1.1 ns. The trimmed range is about 0.2 ns short at this
-  condition, which none of the five sign-off corners reaches. The macro then runs at code 15 with
-  ``cal_fail`` set, and at code 15 the critical row still reads correctly with 182 ps of margin or
-  more. At fs a code held at 1.98 V (2 or 3) also misses by up to 114 ps at 1.62 V and 85 C. In a
-  scratch copy, trim units of 5.3 fF instead of 3.8 fF let both 1.62 V calibrations pass at code 14,
-  but the two searches with a code held at 1.98 V still failed, by 50 and 120 ps. The range and the
-  supply tracking at fs are separate faults, so the row is open in ``signoff/pending``.
+- **At fs, 1.62 V and -20 C no code passed.** The ``cross`` bench's calibration there found no
+  code at which replica A reads its miss. Replica A's FML reached VDD/2 1.59 ns after the clock, but
+  at code 15 the replica strobe opened at 1.16 ns and closed at 1.74 ns, too soon for the latch to
+  turn over, while the offset stage alone took 1.1 ns. The trimmed range was about 0.2 ns short at
+  this condition, which none of the five sign-off corners reaches. At fs a code held at 1.98 V (2 or
+  3) also missed by up to 114 ps at 1.62 V and 85 C. The range and the supply tracking were separate
+  faults. Trim units of 5.3 fF instead of 3.8 fF alone let both 1.62 V calibrations pass at code 14
+  but left the two searches with a code held at 1.98 V failing, by 50 and 120 ps; taking a fifth of
+  the fixed current away instead also left 2 failures. The third attempt, in the product now, has
+  the 5.3 fF units and an offset capacitor of about 25 fF: ``signoff sim ... cross`` gives 0 failures
+  at all five corners (worst margin 116 ps at fs_hot), and ``top`` at ss_cold gives 3.62 ns, inside
+  the 5 ns limit but further from the 3 ns goal.
 - **The model and the logic disagreed on a non-monotonic delay line.** The first model scanned the
   codes upward as the plan describes, while the logic finds the first pass by successive
   approximation. With code 2 passing, code 3 failing and codes 4 upward passing, the model gave

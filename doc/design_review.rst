@@ -142,5 +142,5 @@ Second review of the plan
        process and searches at the other three with the held code. The project's row
        ``cross_condition_calibration`` holds its failures at 0 at every corner. With the first offset
        it failed at tt and ss (a code held at 1.98 V, searched at 1.62 V and 85 C, by 41 and 17 ps).
-       It now passes at tt, ss, ff and sf, with 94 ps of margin at worst. At fs the calibration at
-       1.62 V and -20 C finds no passing code, so the row is open and listed as pending.
+       The trimmed range then missed fs at 1.62 V and -20 C, where no code passed. With 5.3 fF trim
+       units and a 25 fF offset the row holds 0 failures at all five corners.

@@ -55,35 +55,35 @@ XNSENSE1 out1 slow1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.
 * TRIM
 * Binary weights are repeated unit capacitors, all on slow1: 8, 4, 2 and 1.
 XTRIM3_0 slow1 code3 unit3_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM3_0 unit3_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XCTRIM3_0 unit3_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
 XTRIM3_1 slow1 code3 unit3_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM3_1 unit3_1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XCTRIM3_1 unit3_1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
 XTRIM3_2 slow1 code3 unit3_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM3_2 unit3_2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XCTRIM3_2 unit3_2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
 XTRIM3_3 slow1 code3 unit3_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM3_3 unit3_3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XCTRIM3_3 unit3_3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
 XTRIM3_4 slow1 code3 unit3_4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM3_4 unit3_4 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XCTRIM3_4 unit3_4 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
 XTRIM3_5 slow1 code3 unit3_5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM3_5 unit3_5 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XCTRIM3_5 unit3_5 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
 XTRIM3_6 slow1 code3 unit3_6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM3_6 unit3_6 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XCTRIM3_6 unit3_6 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
 XTRIM3_7 slow1 code3 unit3_7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM3_7 unit3_7 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XCTRIM3_7 unit3_7 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
 XTRIM2_0 slow1 code2 unit2_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM2_0 unit2_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XCTRIM2_0 unit2_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
 XTRIM2_1 slow1 code2 unit2_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM2_1 unit2_1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XCTRIM2_1 unit2_1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
 XTRIM2_2 slow1 code2 unit2_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM2_2 unit2_2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XCTRIM2_2 unit2_2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
 XTRIM2_3 slow1 code2 unit2_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM2_3 unit2_3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XCTRIM2_3 unit2_3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
 XTRIM1_0 slow1 code1 unit1_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM1_0 unit1_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XCTRIM1_0 unit1_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
 XTRIM1_1 slow1 code1 unit1_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM1_1 unit1_1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XCTRIM1_1 unit1_1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
 XTRIM0_0 slow1 code0 unit0_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM0_0 unit0_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit step, 3.8 fF
+XCTRIM0_0 unit0_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
 
 * OFFSET STAGE
 * Tracking current only, so the STB to STBR offset follows the search path over process and supply
@@ -93,7 +93,7 @@ XPSW2 slow2 out1 feed2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XNSW2 slow2 out1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset of the slow node
 XPSENSE2 out2 slow2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, low trip point
 XNSENSE2 out2 slow2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, low trip point
-XCSLOW2 slow2 VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ sets the offset, about 18 fF
+XCSLOW2 slow2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ sets the offset, about 25 fF
 
 * STROBE PULSES
 * Each tap is squared by two inverters before the pulse gate, so a slow tap edge under mismatch
