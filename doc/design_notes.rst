@@ -100,7 +100,9 @@ Whole-circuit benches
   once for the .control ``run`` and once more for batch mode, and the second pass failed the param
   measure, so ``supply_mw`` had no value after 65 CPU-minutes. The power deck has no .control section
   now. The CPU-time line came from ``rusage cputime``, which prints nothing in ngspice 45, so the decks
-  use ``rusage time``.
+  use ``rusage time``. The cell, FML and delay-line block decks still printed no CPU time, since their
+  .control sections ended without it; they now end with ``rusage time`` too, and a run of the five
+  block benches at tt printed a figure for each.
 - **A hand re-run of a mismatch sample gave other results.** The sample re-run outside sign-off lacked
   the ``.spiceinit`` that sets ngspice's ``hsa`` compatibility, and its mismatch differed. Copying the
   ``.spiceinit`` of the sign-off run into the folder reproduced the sample exactly.

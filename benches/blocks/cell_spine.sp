@@ -262,6 +262,7 @@ let t_sml_ns = t_sml_s*1e9
 let t_fml_ns = t_fml_s*1e9
 echo "t_sml_ns = $&t_sml_ns"
 echo "t_fml_ns = $&t_fml_ns"
+rusage time
 .endc
 
 .end

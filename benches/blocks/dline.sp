@@ -125,5 +125,6 @@ echo "pulse_replica_ns = $&pulse_replica_ns"
 echo "bias_ua = $&bias_ua"
 echo "stray_pulses = $&stray_pulses"
 print delay
+rusage time
 .endc
 .end

@@ -58,6 +58,7 @@ let fall_worst = (fall_a + fall_b + abs(fall_a - fall_b))/2
 let rise_worst = (rise_a + rise_b + abs(rise_a - rise_b))/2
 let stb_to_match_ns = 1e9*(fall_worst + rise_worst + abs(fall_worst - rise_worst))/2
 echo "stb_to_match_ns = $&stb_to_match_ns"
+rusage time
 .endc
 
 .end
