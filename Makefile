@@ -7,11 +7,13 @@ CORNER ?= ss_cold
 VDD ?= 1.62
 T ?= -20
 JOBS ?= $(shell nproc)
+# A whole-circuit run holds about 3.6 GB, so at most five run at once on 24 GB.
+WHOLE_JOBS ?= 5
 
 COSIM := build/cosim/ht_cosim.so
 GENERATED := netlist/ht_array.sp netlist/heist_tag_core.sp tests/cases/top_stimulus.sp tests/cases/top_expected.json tests/cases/top_powerup.sp
 
-.PHONY: all cosim netlists typ corners mc cal blocks crossings model-check flow plots test clean
+.PHONY: all cosim netlists typ corners mc cal blocks crossings bridge-sweep model-check flow plots test clean
 
 all: cosim netlists
 
@@ -37,7 +39,7 @@ typ: all
 	signoff sim $(CONFIG) top --corner tt -j $(JOBS)
 
 corners: all
-	signoff sim $(CONFIG) top --corner $(CORNERS) -j $(JOBS)
+	signoff sim $(CONFIG) top --corner $(CORNERS) -j $(WHOLE_JOBS)
 
 mc: all
 	signoff sim $(CONFIG) yield --corner ss_cold --at vdd=$(VDD),temp=$(T) -j $(JOBS)
@@ -60,6 +62,13 @@ blocks: all
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
 crossings: all
 	signoff sim benches/crossings.toml blk_cell blk_fml blk_dline blk_sldrv blk_wrdrv --corner $(CROSSINGS) -j $(JOBS)
+
+# The whole-circuit pattern with the logic's output delay from 1 ps to 1 ns, at the corners the design
+# review names for the adjacent-row writes, run outside CI (nine runs, about 3 CPU-hours).
+BRIDGE_CORNERS := ss_cold,ff_hot,fs_hot
+BRIDGE_DELAYS := 1e-12,5e-10,1e-9
+bridge-sweep: all
+	signoff sim $(CONFIG) top --corner $(BRIDGE_CORNERS) --at bridge_delay=$(BRIDGE_DELAYS) -j $(WHOLE_JOBS) --out build/bridge
 
 # DATASHEET PLOTS
 # Drawn from the folder of the last whole sign-off run.

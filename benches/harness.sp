@@ -1,5 +1,7 @@
 * LOGIC
-.model ctrl_logic d_cosim(simulation="$ROOT/build/cosim/ht_cosim.so" delay=100p)
+* The logic's output delay is kept off the clk-to-match path. make bridge-sweep sets it from 1 ps to 1 ns.
+.param bridge_delay=100p
+.model ctrl_logic d_cosim(simulation="$ROOT/build/cosim/ht_cosim.so" delay={bridge_delay})
 .model bridge_in adc_bridge(in_low=0.4 in_high=0.6 rise_delay=1p fall_delay=1p)
 .model bridge_core adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
