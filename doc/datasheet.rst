@@ -9,8 +9,10 @@ Two replica words let the logic choose, at reset, the shortest strobe code at wh
 single-bit miss still reads correctly, and it holds that code with one guard step.
 
 Every figure here is from a schematic simulation: the array is not drawn yet, so no figure comes from
-an extracted layout. Each names the bench that made it, run with ``signoff`` on the revision that
-carries this page.
+an extracted layout. Each names the bench that made it. Unless a figure names another run, it is
+from the whole ``signoff run signoff/heist_tag.toml`` that ``.ci/run`` made on a clean clone of the
+revision that set the delay line's trim units to 5.3 fF (8e04d57); the revisions after it change no
+circuit.
 
 Operation
 ---------
@@ -92,11 +94,11 @@ sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
      - Bench
    * - Search time, clk to match, far-end single-bit miss (ns)
      - at most 5
-     - 1.27
-     - 3.20
-     - 0.86
-     - 1.71
-     - 1.14
+     - 1.40
+     - 3.62
+     - 0.92
+     - 1.89
+     - 1.23
      - ``top``
    * - Wrong match outputs in the pattern after calibration
      - 0
@@ -109,10 +111,10 @@ sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
    * - Held code
      -
      - 1
-     - 10
+     - 8
      - 1
      - 1
-     - 4
+     - 3
      - ``top``
    * - Calibration, cycles from reset release to ``cal_done``
      - at most 32
@@ -136,7 +138,7 @@ sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
      - 0
      - 0
      - 0
-     - 4
+     - 0
      - ``cross``
 
 .. list-table::
@@ -149,31 +151,32 @@ sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
      - Bench
    * - Supply power at 50 MHz on random data, tt (mW)
      - at most 0.7
-     - 0.468
+     - 0.466
      - ``power``
    * - Master-line refill after a miss in both segments (Cm VDD)
      - at most 0.65
-     - 0.441 at tt (Cm 78.0 fF), 0.493 at ss_cold, 0.464 at ff_hot
+     - 0.434 at tt (Cm 78.0 fF), 0.442 at ss_cold, 0.470 at ff_hot
      - ``refill``
    * - Critical-row yield at ss_cold, 40 mismatch samples, code from the nominal circuit
      - at least 0.975
-     - 1.0 (40 of 40, smallest margin 531 ps)
+     - 1.0 (40 of 40, smallest margin 905 ps)
      - ``yield``
    * - Model search time against the transistors, tt (%)
      - at most 10
-     - 0.24 (1.277 against 1.280 ns)
+     - 0.20 (1.402 against 1.404 ns)
      - ``model``
 
-At fs both calibrations at 1.62 V find no passing code, and a code held at 1.98 V misses by up to
-114 ps at 1.62 V and 85 C; this row is open. The power figure covers the macro's own supply and precharge supply, without the logic. The refill
-figures at ss_cold and ff_hot come from one run outside CI.
+In the ``cross`` row the smallest margin is 116 ps, at fs_hot, between a miss's FML reaching 0.2 VDD
+and the strobe. The power figure covers the macro's own supply and precharge supply, without the
+logic. The refill figures at ss_cold and ff_hot come from
+``signoff sim signoff/heist_tag.toml refill --corner ss_cold,ff_hot``, outside CI, on the same circuits.
 
 Search path
 -----------
 
 Stage delays of a far-end single-bit miss from the ``model`` bench, which characterises each stage on
 the reduced deck (critical row, replicas, delay line, timing and search-line drivers) at the code the
-nominal calibration holds. The tt column is from the whole run; the ss_cold column, the path bench
+nominal calibration holds. The tt column is from the CI run named above; the ss_cold column, the path bench
 at the slow corner, is from ``signoff sim signoff/heist_tag.toml model --corner ss_cold`` on the
 same circuits.
 
@@ -202,26 +205,26 @@ same circuits.
    * - SML past the threshold to FML at 0.2 VDD
      - 0.312
      - 0.898
-   * - START to STB at the held code (1 at tt, 11 at ss_cold)
-     - 0.573
-     - 2.202
+   * - START to STB at the held code (1 at tt, 9 at ss_cold)
+     - 0.697
+     - 2.651
    * - strobe buffer
      - 0.136
      - 0.213
    * - sense latch, STB to match output
      - 0.189
-     - 0.289
+     - 0.287
    * - search time, model
-     - 1.277
-     - 3.277
+     - 1.402
+     - 3.725
    * - search time, transistors of the reduced deck
-     - 1.280
-     - 3.275
+     - 1.404
+     - 3.724
 
 Delay line
 ----------
 
-The delay line is one current-starved stage with a binary trim of 15 unit capacitors, then an offset
+The delay line is one current-starved stage with a binary trim of 15 unit capacitors of 5.3 fF, then an offset
 stage on the tracking current alone. The replica strobe STBR is taken after the trimmed stage and
 the array strobe STB after the offset stage, so the offset covers the critical row's spread and the
 drift of a held code between supply and temperature extremes. The bias draws 31 uA at tt, which
@@ -244,29 +247,29 @@ the power figure includes. Figures from ``blk_dline``:
      - 0.240
      - 0.155
    * - D(15), START to STBR at code 15
-     - 0.497
-     - 1.180
-     - 0.261
-     - 0.706
-     - 0.396
+     - 0.602
+     - 1.453
+     - 0.306
+     - 0.858
+     - 0.475
    * - smallest step between codes
+     - 0.016
+     - 0.051
+     - 0.007
+     - 0.027
      - 0.012
-     - 0.038
-     - 0.006
-     - 0.020
-     - 0.010
    * - largest step between codes
+     - 0.031
+     - 0.088
+     - 0.013
+     - 0.049
      - 0.024
-     - 0.066
-     - 0.010
-     - 0.036
-     - 0.019
    * - tap offset, STBR to STB
-     - 0.529
-     - 1.477
-     - 0.301
-     - 0.746
-     - 0.430
+     - 0.651
+     - 1.892
+     - 0.354
+     - 0.914
+     - 0.527
    * - STB pulse width
      - 0.394
      - 0.630
@@ -288,5 +291,8 @@ Limitations
 - The array is not drawn, so the search time is not yet judged on an extracted array.
 - At tt, ff_hot and sf_cold code 0 already passes, so the held code sits at the bottom of the range
   and the guard step is the only quantization margin left there.
-- The search time at ss_cold misses the 3 ns goal, because the tap offset was lengthened to cover a
-  code held at 1.98 V and used at 1.62 V.
+- The search time at ss_cold (3.62 ns) misses the 3 ns goal, because the trim units and the tap
+  offset were enlarged so that a code held at one supply and temperature extreme still reads at the
+  others, and so that the range reaches fs at 1.62 V. At the nominal ss_cold condition the strobe
+  then comes 1.6 ns after a miss's FML has reached 0.2 VDD (``model``, ``model_margin_ps``), so most
+  of that offset is slack there.

@@ -36,8 +36,8 @@ Findings on the first plan
        after they close.
      - ``top`` writes complementary data to rows 13 and 14 back to back and searches both.
        ``blk_wrdrv`` writes complementary data to adjacent rows back to back and prints
-       ``write_errors``. The run with bridge delays from 0 to 1 ns at ss_cold, ff_hot and fs_hot has
-       not been made yet, and is listed as pending.
+       ``write_errors``. ``make bridge-sweep`` runs ``top`` at ss_cold, ff_hot and fs_hot with the
+       logic's output delay at 1 ps, 0.5 ns and 1 ns, outside CI; all nine runs gave 0 wrong outputs.
    * - R3
      - Calibration stops where replica A's latch trips, and one guard step cannot also carry the FML
        to 0.2 VDD and cover 2 sigma of mismatch at ss_cold.

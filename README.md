@@ -32,31 +32,35 @@ and hold that 4-bit code with one guard step.
 ## Results
 
 Every figure below is from a schematic simulation (no block is drawn yet) of the named bench, from
-one whole `signoff run signoff/heist_tag.toml` on this revision's circuits, at the corner given.
-CI makes the whole table again. The datasheet (`doc/datasheet.rst`) has the figures by corner.
+the whole `signoff run signoff/heist_tag.toml` that `.ci/run` made on a clean clone of the revision
+that set the delay line's trim units to 5.3 fF (8e04d57), at the corner given; the revisions after
+it change no circuit. CI makes the whole table again. The datasheet (`doc/datasheet.rst`) has the figures by corner.
 
 | Row | Limit | Figure | Corner | Run | View |
 |---|---|---|---|---|---|
-| Search time, far-end single-bit miss | at most 5 ns | 3.20 ns (tt 1.27, ff_hot 0.86, sf_cold 1.71, fs_hot 1.14) | ss_cold worst | `top` | schematic |
+| Search time, far-end single-bit miss | at most 5 ns | 3.62 ns (tt 1.40, ff_hot 0.92, sf_cold 1.89, fs_hot 1.23) | ss_cold worst | `top` | schematic |
 | Pattern after calibration, wrong outputs (typical) | 0 | 0 | tt | `top` | schematic |
 | Pattern after calibration, wrong outputs | 0 | 0 | all five | `top` | schematic |
-| Yield, 40 mismatch samples of the critical row | at least 0.975 | 1.0 (40 of 40, smallest margin 531 ps) | ss_cold | `yield` | schematic |
-| Master-line refill after a miss in both segments | at most 0.65 Cm VDD | 0.441 (Cm 78.0 fF) | tt | `refill` | schematic |
+| Yield, 40 mismatch samples of the critical row | at least 0.975 | 1.0 (40 of 40, smallest margin 905 ps) | ss_cold | `yield` | schematic |
+| Master-line refill after a miss in both segments | at most 0.65 Cm VDD | 0.434 (Cm 78.0 fF) | tt | `refill` | schematic |
 | Calibration settling | at most 32 cycles | 10 cycles | all five | `cal` | schematic |
 | Calibrated code against the sweep | at most 1 step | 0 steps | all five | `cal` | schematic |
-| Supply power, 50 MHz, random data | at most 0.7 mW | 0.468 mW | tt | `power` | schematic |
-| Model search time against the transistors | at most 10 % | 0.24 % | tt | `model` | model and schematic |
+| Supply power, 50 MHz, random data | at most 0.7 mW | 0.466 mW | tt | `power` | schematic |
+| Model search time against the transistors | at most 10 % | 0.20 % | tt | `model` | model and schematic |
 | Logic testbenches, failures and unknown bits after reset | 0, 0 | 0, 0 | none | `logic` (Icarus, SystemVerilog and cocotb) | RTL |
 | Routed logic, setup and hold slack, violations | at least 0 ns, 0 | 0.24 ns, 0.26 ns, 0 | ss 1.60 V -40 C and ff 1.95 V -40 C Liberty, 5 % derate | `flow` | routed |
-| Code held at one supply and temperature extreme, used at another (project row) | 0 failures | 0 at tt, ss_cold, ff_hot, sf_cold; 4 at fs_hot (open) | all five processes | `cross` | schematic |
+| Code held at one supply and temperature extreme, used at another (project row) | 0 failures | 0 (smallest margin 116 ps, at fs_hot) | all five processes | `cross` | schematic |
 
 The stretch goals: calibration settles in 10 cycles (goal 16), and the search time misses the 3 ns
-goal at ss_cold (3.20 ns), because the tap offset was lengthened for the code held across supply and
-temperature. The held code is 1 at tt, ff_hot and sf_cold, 4 at fs_hot and 10 at ss_cold, so code 0
-already passes at three corners and the delay line's range does not yet centre the first passing code.
-The power figure excludes the co-simulated logic. Refill at ss_cold and ff_hot (0.493 and 0.464),
-and every block bench at four crossings beyond the corners (`make crossings`), were run once outside
-CI; every block row held there.
+goal at ss_cold (3.62 ns), because the trim units and the tap offset were enlarged so that a code
+held at one supply and temperature extreme reads at the others. The held code is 1 at tt, ff_hot and
+sf_cold, 3 at fs_hot and 8 at ss_cold, so code 0 already passes at three corners and the delay line's
+range does not centre the first passing code. The power figure excludes the co-simulated logic.
+Refill at ss_cold and ff_hot (0.442 and 0.470), every block bench at four crossings beyond the
+corners (`make crossings`), and the whole-circuit pattern with the logic's output delay at 1 ps,
+0.5 ns and 1 ns at ss_cold, ff_hot and fs_hot (`make bridge-sweep`) were run once outside CI on the
+same circuits; every block row held, and all nine bridge runs gave 0 wrong outputs, with the
+search time within 6 ps of the CI run at each corner.
 
 The rows not yet met, and the parts not yet built, are listed with their reasons in
 `signoff/pending`.
