@@ -99,6 +99,7 @@ SIGNOFF OPEN has every failure on the pending list.
 | `make mc VDD=1.62 T=-20` | the yield bench with its mismatch samples at the slow corner |
 | `make blocks` | every block bench at every corner |
 | `make crossings` | every block bench at the crossings beyond the corners |
+| `make bridge-sweep` | the whole-circuit pattern at ss_cold, ff_hot and fs_hot with the logic's output delay from 1 ps to 1 ns |
 | `make model-check` | the model's search time against the transistors' at tt |
 | `make flow` | the logic through the kit's OpenROAD flow, with slow and fast timing |
 | `make plots` | the datasheet's plots from the last whole sign-off run |
