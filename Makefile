@@ -1,6 +1,7 @@
 # heist-tag build and benches
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/heist_tag.toml
 CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 CORNER ?= ss_cold
@@ -13,9 +14,9 @@ WHOLE_JOBS ?= 5
 COSIM := build/cosim/ht_cosim.so
 GENERATED := netlist/ht_array.sp netlist/heist_tag_core.sp tests/cases/top_stimulus.sp tests/cases/top_expected.json tests/cases/top_powerup.sp
 
-.PHONY: all cosim netlists typ corners mc cal blocks crossings bridge-sweep model-check flow plots test clean
+.PHONY: all cosim netlists layout typ corners mc cal blocks crossings bridge-sweep model-check flow plots test clean
 
-all: cosim netlists
+all: cosim netlists layout
 
 # LOGIC FOR CO-SIMULATION
 # vlnggen names its library after the first .v file, and maps vector bits by the port order of
@@ -33,6 +34,12 @@ cosim: $(COSIM)
 netlists:
 	$(PYTHON) scripts/gen_netlists.py netlist
 	$(PYTHON) scripts/make_stimulus.py tests/cases
+
+# LAYOUT
+# The GDS stays in build/; the picture is committed for the datasheet.
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/ht_array.py build/layout/ht_array.gds doc/img/ht_array.png
 
 # WHOLE CIRCUIT
 typ: all

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from heist_tag import measure  # noqa: E402
+from heist_tag import extraction, measure  # noqa: E402
 
 
 def main():
@@ -17,6 +17,12 @@ def main():
             raise measure.MeasureError(f"word 0 does not read {wanted} in cycle {cycle}, so the cycles are not a miss and a match")
     cm = measure.printed_value(folder / "run.log", "cm_ff") * 1e-15
     print(f"refill_cm_ff = {cm * 1e15:.3f}")
+
+    # The run's own copy of the extracted array, which the deck simulated
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        raise measure.MeasureError(f"{cells} is missing")
+    print(f"mml_wiring_ff = {extraction.wiring_ff(cells.read_text(), 'ht_array', 'mml_0'):.3f}")
     ratio = measure.refill_ratio(table, record, cm, vdd)
     print(f"ratio = {ratio:.4f}")
 
