@@ -43,7 +43,7 @@ def main():
     codes, failures = {}, 0
     for condition in CONDITIONS:
         code, passes = yield_bench.nominal_code(folder, headers[condition], netlist, condition[0], f"cal_{tag(condition)}")
-        sweep = " ".join("p" if passed else "-" for passed in passes)
+        sweep = " ".join("p" if passed else "-" if passed is False else "." for passed in passes)
         if code is None:
             failures += 1
             code = 15

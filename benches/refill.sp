@@ -22,6 +22,8 @@ iprobe 0 xcore.xarr.mml_0 dc 0 ac 1
 .save v(xcore.xarr.mml_0) i(vpre) v(clk) v(match0)
 
 .control
+* The refill ratio moved by 5 % under xtrtol=7 at tt, so this deck keeps trtol at ngspice's own 1.
+unset xtrtol
 ac lin 1 100meg 100meg
 let cm_ff = imag(1/v(xcore.xarr.mml_0))/(2*pi*100e6)*1e15
 print cm_ff

@@ -1,7 +1,8 @@
 """Yield of the critical row at one mismatch sample, with the code calibrated on the nominal circuit.
 
-Runs a reduced deck twice: a static code sweep on the nominal circuit (mismatch switched off after the
-header), then the sample itself at the code the logic would hold (first passing code plus one)."""
+Runs a reduced deck twice: the logic's successive-approximation search of the code on the nominal circuit
+(mismatch switched off after the header), then the sample itself at the code the logic would hold (first
+passing code plus one), with a far-end single-bit miss in each segment."""
 import os
 import subprocess
 import sys
@@ -13,10 +14,23 @@ from heist_tag import measure, pattern  # noqa: E402
 
 KEY = pattern.CAL_KEY
 PERIOD_NS, FIRST_NS = pattern.PERIOD_NS, pattern.FIRST_EDGE_NS
+RECORD = {"period_ns": PERIOD_NS, "first_edge_ns": FIRST_NS, "sample_ns": pattern.SAMPLE_NS}
 ROWS = {"crit": KEY ^ 1, "repa": KEY ^ 1, "repb": KEY}
 OTHER_ROWS = 15
 SL_GATE_FF = 0.75           # one compare gate with its overlaps, for the 15 rows left out
 COLUMN_WIRE_FF = 8.1
+CODES = 16
+FIRST_WIDTH = 8             # the first probe splits the 16 codes in half
+PROBES = FIRST_WIDTH.bit_length()
+SAVED = ["clk", "stb", "rep_a", "rep_b", "fml_crit", "match_crit"] + [f"xdl.code{bit}" for bit in range(4)]
+
+# SAMPLE SEARCHES
+# The critical row holds the key with bit 0 inverted. Each miss is preceded by a match, so the latched
+# output toggles. Bit 0 is the far end of segment 0 and bit 15 that of segment 1.
+MISS0, MISS1 = KEY, KEY ^ 0x8001
+SAMPLE_KEYS = [KEY ^ 1, MISS0, KEY ^ 1, MISS1]
+JUDGED = {"miss0": 1, "match": 2, "miss1": 3}
+LATCHED = {"miss0": 0, "match": 1, "miss1": 0}
 
 
 def pwl(levels, volts="vdd"):
@@ -29,7 +43,12 @@ def pwl(levels, volts="vdd"):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(header, netlist, keys, codes, nominal, output):
+def sample_time(cycle):
+    """Where the latched outputs of a cycle are read, in seconds."""
+    return measure.edge_time(RECORD, cycle) + RECORD["sample_ns"] * 1e-9
+
+
+def deck(header, netlist, keys, code, nominal, control):
     lines = [f"* yield run {'nominal' if nominal else 'sample'}", f".include {header}"]
     if nominal:
         lines.append(".param MC_MM_SWITCH=0")
@@ -50,9 +69,9 @@ def deck(header, netlist, keys, codes, nominal, output):
                   f"cslb{bit} slb{bit} 0 {OTHER_ROWS * SL_GATE_FF + COLUMN_WIRE_FF:g}f"]
 
     # DELAY LINE
+    # The code sources are plain DC, so that the search can alter them between cycles.
     for bit in range(4):
-        levels = [code >> bit & 1 for code in codes]
-        lines += [f"vcode{bit} code_src{bit} 0 {pwl(levels)}",
+        lines += [f"vcode{bit} code_src{bit} 0 dc {{{code >> bit & 1}*vdd}}",
                   f"xbcode{bit} code_src{bit} 0 0 vpwr vpwr code{bit} sky130_fd_sc_hd__buf_2"]
     lines.append("xdl start code0 code1 code2 code3 latg stb stbr vpwr 0 ht_dline")
     lines.append("cstb stb 0 8f")
@@ -78,10 +97,89 @@ def deck(header, netlist, keys, codes, nominal, output):
     for start in range(0, len(ics), 8):
         lines.append(".ic " + " ".join(ics[start:start + 8]))
 
-    stop = FIRST_NS + len(keys) * PERIOD_NS
-    lines += [".options klu bypass=1", ".control", f"tran 20p {stop:g}n 0 1n", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {output} v(clk) v(stb) v(rep_a) v(rep_b) v(fml_crit) v(match_crit)", "rusage time", ".endc", ".end"]
+    lines += [".save " + " ".join(f"v({name})" for name in SAVED), ".options klu bypass=1", ".control"]
+    lines += control
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def fixed_control(cycles, output):
+    stop = FIRST_NS + cycles * PERIOD_NS
+    return [f"tran 20p {stop:g}n 0 1n", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {output} " + " ".join(f"v({name})" for name in SAVED), "rusage time"]
+
+
+def change_time(cycle):
+    """Where the inputs change after a cycle, in its low phase, in seconds."""
+    return measure.edge_time(RECORD, cycle) + pattern.INPUT_DELAY_NS * 1e-9
+
+
+def search_control(vdd, output):
+    """The logic's search as a .control loop. The run pauses where the inputs change after each probe,
+    reads the replica outputs that the latches still hold there, and alters the code for the next probe."""
+    lines = ["let base = 0", f"let width = {FIRST_WIDTH}", f"let probe = {FIRST_WIDTH - 1}", "let probed = 0",
+             f"stop when time > {change_time(0):.6e}",
+             f"tran 20p {change_time(PROBES - 1) * 1e9 + 1:g}n 0 1n",
+             f"while probed < {PROBES}",
+             "let last = length(time) - 1",
+             f"let passed = (v(rep_a)[last] lt {0.4 * vdd:.6g}) * (v(rep_b)[last] gt {0.6 * vdd:.6g})",
+             "if passed eq 0",
+             "let base = probe + 1",
+             "end",
+             "let width = floor(width / 2)",
+             "let probe = base + width - 1",
+             "let probed = probed + 1",
+             f"if probed < {PROBES}"]
+    for bit in range(4):
+        lines += [f"let level = {vdd:.6g} * (floor(probe / {1 << bit}) - 2 * floor(probe / {2 << bit}))",
+                  f"alter vcode{bit} dc = $&level"]
+    lines += ["delete all",
+              f"let when = {change_time(0):.6e} + probed * {PERIOD_NS * 1e-9:.6e}",
+              "stop when time > $&when",
+              "resume",
+              "end",
+              "end",
+              "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {output} " + " ".join(f"v({name})" for name in SAVED), "rusage time"]
+    return lines
+
+
+def first_pass(searched):
+    """The first passing code that a successive-approximation search settles on, from its probes as
+    (code, passed) in the order run. The probes must be exactly those the logic would choose."""
+    base, width = 0, FIRST_WIDTH
+    for index, (code, passed) in enumerate(searched):
+        if width == 0 or code != base + width - 1:
+            raise measure.MeasureError(f"probe {index} ran code {code}, where the search asks for "
+                                       f"{base + width - 1 if width else 'none'}")
+        if not passed:
+            base = code + 1
+        width //= 2
+    if width:
+        raise measure.MeasureError(f"the search stopped after {len(searched)} probes")
+    return base
+
+
+def held_code(first):
+    """The first passing code plus the guard step, or None where no code is left to spare."""
+    return first + 1 if first < CODES - 1 else None
+
+
+def replicas_pass(table, cycle, vdd):
+    when = sample_time(cycle)
+    return measure.logic_at(table, "rep_a", when, vdd) == 0 and measure.logic_at(table, "rep_b", when, vdd) == 1
+
+
+def code_in_use(table, cycle, vdd):
+    """The code held by the delay line's latches in the high phase of a cycle."""
+    bits = [measure.logic_at(table, f"xdl.code{bit}", sample_time(cycle), vdd) for bit in range(4)]
+    if None in bits:
+        raise measure.MeasureError(f"the latched code is not at a logic level in cycle {cycle}")
+    return sum(bit << index for index, bit in enumerate(bits))
+
+
+def searched_codes(table, vdd):
+    return [(code_in_use(table, cycle, vdd), replicas_pass(table, cycle, vdd)) for cycle in range(PROBES)]
 
 
 def run(folder, name, text):
@@ -96,52 +194,67 @@ def run(folder, name, text):
 
 
 def nominal_code(folder, header, netlist, vdd, name="nominal"):
-    """Static sweep of the replicas with mismatch off, and the code the logic would hold."""
-    record = {"period_ns": PERIOD_NS, "first_edge_ns": FIRST_NS, "sample_ns": pattern.SAMPLE_NS}
-    keys, codes = [KEY] * 17, [0] + list(range(16))
-    table = run(folder, name, deck(header, netlist, keys, codes, True, f"{name}.txt"))
-    passes = []
-    for code in range(16):
-        when = measure.edge_time(record, 1 + code) + record["sample_ns"] * 1e-9
-        passes.append(measure.logic_at(table, "rep_a", when, vdd) == 0 and measure.logic_at(table, "rep_b", when, vdd) == 1)
-    return measure.sweep_code(passes), passes
+    """The logic's search of the replicas with mismatch off, and the code it would hold. Also returns,
+    for each code, whether it passed, or None where the search did not run it."""
+    control = search_control(vdd, f"{name}.txt")
+    table = run(folder, name, deck(header, netlist, [KEY] * PROBES, FIRST_WIDTH - 1, True, control))
+    searched = searched_codes(table, vdd)
+    passes = [None] * CODES
+    for code, passed in searched:
+        passes[code] = passed
+    return held_code(first_pass(searched)), passes
+
+
+def judge(table, vdd):
+    """FML levels at the strobe and margins of the two far-end misses and the match, and the verdict."""
+    result, latched = {}, {}
+    for label, cycle in JUDGED.items():
+        edge = measure.edge_time(RECORD, cycle)
+        strobe = measure.crossing(table, "stb", vdd / 2, edge, edge + 10e-9, rising=True)
+        if strobe is None:
+            raise measure.MeasureError(f"no strobe in cycle {cycle}")
+        result[f"{label}_frac"] = measure.level_at(table, "fml_crit", strobe) / vdd
+        if label != "match":
+            low = measure.crossing(table, "fml_crit", 0.2 * vdd, edge, edge + 10e-9, rising=False)
+            result[f"margin{label[-1]}_ps"] = (strobe - low) * 1e12 if low is not None else None
+        latched[label] = measure.logic_at(table, "match_crit", sample_time(cycle), vdd)
+    margins = [result["margin0_ps"], result["margin1_ps"]]
+    result["margin_ps"] = None if None in margins else min(margins)
+    result["miss_frac"] = max(result["miss0_frac"], result["miss1_frac"])
+    result["latched"] = latched
+    result["passed"] = (result["miss_frac"] < 0.2 and result["match_frac"] > 0.8 and latched == LATCHED)
+    return result
 
 
 def judge_search(folder, header, netlist, vdd, code, name="sample"):
-    """A far-end single-bit miss, then a match, on the critical row at a fixed code."""
-    record = {"period_ns": PERIOD_NS, "first_edge_ns": FIRST_NS, "sample_ns": pattern.SAMPLE_NS}
-    keys = [KEY ^ 1, KEY ^ 1, KEY, KEY ^ 1]
-    table = run(folder, name, deck(header, netlist, keys, [code] * 4, False, f"{name}.txt"))
-    miss_frac = measure.level_at_strobe(table, record, 2, "fml_crit", vdd, "stb")
-    match_frac = measure.level_at_strobe(table, record, 3, "fml_crit", vdd, "stb")
-    edge = measure.edge_time(record, 2)
-    strobe = measure.crossing(table, "stb", vdd / 2, edge, edge + 10e-9, rising=True)
-    low = measure.crossing(table, "fml_crit", 0.2 * vdd, edge, edge + 10e-9, rising=False)
-    latched_miss = measure.logic_at(table, "match_crit", edge + record["sample_ns"] * 1e-9, vdd)
-    latched_match = measure.logic_at(table, "match_crit", measure.edge_time(record, 3) + record["sample_ns"] * 1e-9, vdd)
-    return {"miss_frac": miss_frac, "match_frac": match_frac,
-            "margin_ps": (strobe - low) * 1e12 if low is not None else None,
-            "passed": miss_frac < 0.2 and match_frac > 0.8 and latched_miss == 0 and latched_match == 1}
+    """A far-end single-bit miss in each segment, each after a match, on the critical row at a fixed code."""
+    control = fixed_control(len(SAMPLE_KEYS), f"{name}.txt")
+    return judge(run(folder, name, deck(header, netlist, SAMPLE_KEYS, code, False, control)), vdd)
 
 
 def main():
     folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    # NOMINAL SWEEP
+    # NOMINAL SEARCH
     code, passes = nominal_code(folder, header, netlist, vdd)
-    print("nominal sweep: " + " ".join("pass" if passed else "fail" for passed in passes))
+    print("nominal search: " + ", ".join(f"code {code} {'pass' if passed else 'fail'}"
+                                         for code, passed in enumerate(passes) if passed is not None))
     if code is None:
-        raise measure.MeasureError("the nominal sweep leaves no code with a spare step")
+        raise measure.MeasureError("the nominal search leaves no code with a spare step")
     print(f"yield_code = {code}")
 
     # MISMATCH SAMPLE
     result = judge_search(folder, header, netlist, vdd, code)
-    print(f"fml_miss_frac = {result['miss_frac']:.4f}")
-    print(f"fml_match_frac = {result['match_frac']:.4f}")
-    if result["margin_ps"] is None:
-        print("margin: the FML never reaches 0.2 VDD before the strobe window ends")
-    else:
+    for label in JUDGED:
+        print(f"fml_{label}_frac = {result[label + '_frac']:.4f}")
+    for segment in (0, 1):
+        margin = result[f"margin{segment}_ps"]
+        if margin is None:
+            print(f"margin{segment}: the FML never reaches 0.2 VDD before the strobe window ends")
+        else:
+            print(f"margin{segment}_ps = {margin:.1f}")
+    if result["margin_ps"] is not None:
         print(f"margin_ps = {result['margin_ps']:.1f}")
     print(f"pass = {int(result['passed'])}")
 

@@ -2,6 +2,7 @@ blk_cell one word of ht_cell, ht_spine and ht_fml
 .include ../../netlist/ht_cell.sp
 .include ../../netlist/ht_spine.sp
 .include ../../netlist/ht_fml.sp
+.include ../../netlist/ht_dline.sp
 
 vdd vdd 0 {vdd}
 
@@ -182,6 +183,16 @@ rslb15 0 slb15 1k
 csl15 sl15 0 8.1f
 cslb15 slb15 0 8.1f
 
+* DELAY LINE AT CODE 15
+* Started with the search lines, as the timing block starts it, so its array strobe is the latest that
+* any code can give at this corner. A far-end single-bit miss must read below 0.2 VDD there, or no code
+* of the delay line can read it.
+rstart evall start 1k
+rlatg pre_src latg 1k
+xdl start vdd vdd vdd vdd latg stb_late stbr_late vdd 0 ht_dline
+cstb_late stb_late 0 62f $ 18 sense latches and 8 fF of wire
+cstbr_late stbr_late 0 6f $ two replica latches
+
 * THRESHOLD COPY
 * A second spine with its FML held at 50 mV and SML0 swept. The pull-down threshold is the linear
 * extrapolation of its drain current from the point of peak transconductance, less half the drain voltage.
@@ -218,7 +229,7 @@ let vth_pd_v = mean(vth_line*at_peak)/mean(at_peak)
 echo "vth_pd_v = $&vth_pd_v"
 set vth = $&vth_pd_v
 
-save v(vdd) v(mml) v(sml0) v(sml1) v(fml) v(slb0) v(xc0.q) v(xc1.q) v(xc2.q) v(xc3.q) v(xc4.q) v(xc5.q) v(xc6.q) v(xc7.q) v(xc8.q) v(xc9.q) v(xc10.q) v(xc11.q) v(xc12.q) v(xc13.q) v(xc14.q) v(xc15.q)
+save v(vdd) v(mml) v(sml0) v(sml1) v(fml) v(slb0) v(stb_late) v(xc0.q) v(xc1.q) v(xc2.q) v(xc3.q) v(xc4.q) v(xc5.q) v(xc6.q) v(xc7.q) v(xc8.q) v(xc9.q) v(xc10.q) v(xc11.q) v(xc12.q) v(xc13.q) v(xc14.q) v(xc15.q)
 tran 20p 100n
 let half = v(vdd)[0]/2
 let err = (v(xc0.q) lt half) + (v(xc1.q) gt half) + (v(xc2.q) lt half) + (v(xc3.q) gt half) + (v(xc4.q) gt half) + (v(xc5.q) lt half) + (v(xc6.q) gt half) + (v(xc7.q) lt half) + (v(xc8.q) lt half) + (v(xc9.q) lt half) + (v(xc10.q) gt half) + (v(xc11.q) gt half) + (v(xc12.q) gt half) + (v(xc13.q) gt half) + (v(xc14.q) lt half) + (v(xc15.q) lt half)
@@ -255,6 +266,13 @@ let bal2_v = (bal2_0 + bal2_1 - abs(bal2_0 - bal2_1))/2
 echo "bal2_v = $&bal2_v"
 let bal2_margin_v = bal2_v - $vth
 echo "bal2_margin_v = $&bal2_margin_v"
+
+meas tran late_strobe_s when v(stb_late)=$&half rise=1 td=40n
+meas tran fml_late find v(fml) at=$&late_strobe_s
+let late_strobe_ns = late_strobe_s*1e9 - 40.5
+let fml_late_frac = fml_late/(2*half)
+echo "late_strobe_ns = $&late_strobe_ns"
+echo "fml_late_frac = $&fml_late_frac"
 
 meas tran t_sml_s trig v(slb0) val=$&half td=40n rise=1 targ v(sml0) val=$vth td=40n rise=1
 meas tran t_fml_s trig v(slb0) val=$&half td=40n rise=1 targ v(fml) val=$&half td=40n fall=1

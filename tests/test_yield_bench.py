@@ -1,0 +1,206 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import yield_bench  # noqa: E402
+from heist_tag import measure  # noqa: E402
+
+VDD = 1.62
+STEP = 5e-12
+
+
+def logic_search(first):
+    """The logic's calibration written as in the RTL, for a circuit whose first passing code is first."""
+    base, bit_index, probe, searched = 0, 3, 7, []
+    while True:
+        passed = probe >= first
+        searched.append((probe, passed))
+        if bit_index == 0:
+            if passed and base != 15:
+                return searched, base + 1
+            if not passed and base < 14:
+                return searched, base + 2
+            return searched, None
+        next_base = base if passed else base + (1 << bit_index)
+        base, probe, bit_index = next_base, next_base + ((1 << bit_index) >> 1) - 1, bit_index - 1
+
+
+# SEARCH
+
+def test_first_pass_known_answers():
+    assert yield_bench.first_pass([(7, False), (11, True), (9, True), (8, True)]) == 8
+    assert yield_bench.first_pass([(7, True), (3, True), (1, True), (0, True)]) == 0
+    assert yield_bench.first_pass([(7, False), (11, False), (13, False), (14, False)]) == 15
+    assert yield_bench.held_code(8) == 9
+    assert yield_bench.held_code(14) == 15
+    assert yield_bench.held_code(15) is None
+
+
+@pytest.mark.parametrize("first", range(17))
+def test_search_agrees_with_the_logic_and_the_sweep(first):
+    searched, logic_code = logic_search(first)
+    held = yield_bench.held_code(yield_bench.first_pass(searched))
+    sweep = measure.sweep_code([code >= first for code in range(16)])
+    assert held == logic_code == sweep
+
+
+@pytest.mark.parametrize("searched", [
+    [(3, False), (11, True), (9, True), (8, True)],
+    [(7, False), (3, True), (9, True), (8, True)],
+    [(7, False), (11, True), (9, True)],
+    [(7, False), (11, True), (9, True), (8, True), (8, True)],
+    [],
+])
+def test_search_refuses_probes_the_logic_would_not_run(searched):
+    with pytest.raises(measure.MeasureError):
+        yield_bench.first_pass(searched)
+
+
+def test_control_loop_sets_each_code_bit_in_order():
+    lines = yield_bench.search_control(VDD, "out.txt")
+    levels = [line for line in lines if line.startswith("let level")]
+    alters = [line for line in lines if line.startswith("alter")]
+    assert [line.split()[1] for line in alters] == [f"vcode{bit}" for bit in range(4)]
+    for bit, line in enumerate(levels):
+        expression = line.split("=", 1)[1].replace("floor", "math.floor")
+        for code in range(16):
+            value = eval(expression, {"math": math, "probe": code})
+            assert value == pytest.approx(VDD * (code >> bit & 1))
+
+
+def test_control_loop_pauses_where_the_inputs_change():
+    lines = yield_bench.search_control(VDD, "out.txt")
+    first_stop = float(re.search(r"time > (\S+)", lines[4]).group(1))
+    assert first_stop == pytest.approx(17e-9)
+    assert yield_bench.change_time(3) - yield_bench.sample_time(3) == pytest.approx(3e-9)
+
+
+def code_table(codes, passes):
+    time = np.arange(0, 85e-9, STEP)
+    table = {"time": time}
+    edges = [measure.edge_time(yield_bench.RECORD, cycle) for cycle in range(len(codes))]
+    for bit in range(4):
+        points = [(point, codes[cycle] >> bit & 1) for cycle, edge in enumerate(edges)
+                  for point in (edge - 2e-9, edge + 11e-9)]
+        table[f"xdl.code{bit}"] = VDD * np.interp(time, *zip(*points))
+    points = [(point, 0 if passed else 1) for edge, passed in zip(edges, passes) for point in (edge + 1e-9, edge + 19e-9)]
+    table["rep_a"] = VDD * np.interp(time, *zip(*points))
+    table["rep_b"] = np.full_like(time, VDD)
+    return table
+
+
+def test_searched_codes_read_from_the_waveform():
+    table = code_table([7, 11, 9, 8], [False, True, True, True])
+    assert yield_bench.searched_codes(table, VDD) == [(7, False), (11, True), (9, True), (8, True)]
+
+
+def test_searched_codes_refuse_a_code_at_mid_rail():
+    table = code_table([7, 11, 9, 8], [False, True, True, True])
+    table["xdl.code2"] = np.full_like(table["time"], VDD / 2)
+    with pytest.raises(measure.MeasureError):
+        yield_bench.searched_codes(table, VDD)
+
+
+def test_searched_codes_need_the_replica_outputs():
+    table = code_table([7, 11, 9, 8], [False, True, True, True])
+    del table["rep_b"]
+    with pytest.raises(measure.MeasureError):
+        yield_bench.searched_codes(table, VDD)
+
+
+# SAMPLE
+
+def sample_table(strobes_ns, lows_ns, latched=(1, 0, 1, 0), floor_frac=0.0):
+    """Critical-row waveforms: strobes_ns and lows_ns give, for cycles 1 to 3, the strobe rise and the FML's
+    crossing of 0.2 VDD after the edge (None for no fall). FML falls linearly from VDD to floor_frac VDD."""
+    time = np.arange(0, 85e-9, STEP)
+    stb, fml, match = [(0.0, 0.0)], [(0.0, VDD)], [(0.0, latched[0] * VDD)]
+    for cycle in (1, 2, 3):
+        edge = measure.edge_time(yield_bench.RECORD, cycle)
+        rise = edge + strobes_ns[cycle - 1] * 1e-9
+        stb += [(rise - 25e-12, 0.0), (rise + 25e-12, VDD), (rise + 0.5e-9, VDD), (rise + 0.55e-9, 0.0)]
+        match += [(rise + 0.6e-9, match[-1][1]), (rise + 0.7e-9, latched[cycle] * VDD)]
+        low = lows_ns[cycle - 1]
+        if low is not None:
+            # 1 ns from VDD to the floor, through 0.2 VDD at the given time
+            start = edge + low * 1e-9 - (0.8 - floor_frac) / (1 - floor_frac) * 1e-9
+            fml += [(start, VDD), (start + 1e-9, floor_frac * VDD), (edge + 10.5e-9, floor_frac * VDD),
+                    (edge + 10.6e-9, VDD)]
+    return {"time": time, "stb": np.interp(time, *zip(*stb)), "fml_crit": np.interp(time, *zip(*fml)),
+            "match_crit": np.interp(time, *zip(*match))}
+
+
+def test_judge_known_margins():
+    result = yield_bench.judge(sample_table([3.0, 3.0, 3.2], [2.5, None, 2.0]), VDD)
+    assert result["margin0_ps"] == pytest.approx(500, abs=2)
+    assert result["margin1_ps"] == pytest.approx(1200, abs=2)
+    assert result["margin_ps"] == pytest.approx(500, abs=2)
+    assert result["miss0_frac"] < 0.01 and result["miss1_frac"] < 0.01
+    assert result["match_frac"] == pytest.approx(1.0)
+    assert result["passed"]
+
+
+@pytest.mark.parametrize("lows, worst_key", [([2.5, None, 2.8], "margin1_ps"), ([2.8, None, 2.5], "margin0_ps")])
+def test_judge_takes_the_smaller_margin_in_either_order(lows, worst_key):
+    result = yield_bench.judge(sample_table([3.0, 3.0, 3.0], lows), VDD)
+    assert result["margin_ps"] == pytest.approx(200, abs=2)
+    assert result[worst_key] == pytest.approx(200, abs=2)
+
+
+def test_judge_fails_a_slow_segment_one():
+    result = yield_bench.judge(sample_table([3.0, 3.0, 3.0], [2.0, None, 3.4]), VDD)
+    assert result["margin0_ps"] == pytest.approx(1000, abs=2)
+    assert result["margin1_ps"] == pytest.approx(-400, abs=2)
+    assert result["miss1_frac"] > 0.2
+    assert not result["passed"]
+
+
+def test_judge_fails_a_miss_that_stops_above_the_limit():
+    result = yield_bench.judge(sample_table([3.0, 3.0, 3.0], [2.0, None, 2.0], floor_frac=0.25), VDD)
+    assert result["margin_ps"] is None
+    assert result["miss0_frac"] == pytest.approx(0.25, abs=0.01)
+    assert not result["passed"]
+
+
+def test_judge_fails_a_sagging_match():
+    table = sample_table([3.0, 3.0, 3.0], [2.0, None, 2.0])
+    edge = measure.edge_time(yield_bench.RECORD, 2)
+    sag = (table["time"] > edge) & (table["time"] < edge + 10e-9)
+    table["fml_crit"][sag] = 0.75 * VDD
+    result = yield_bench.judge(table, VDD)
+    assert result["match_frac"] == pytest.approx(0.75)
+    assert not result["passed"]
+
+
+@pytest.mark.parametrize("latched", [(1, 1, 1, 0), (1, 0, 0, 0), (1, 0, 1, 1)])
+def test_judge_fails_a_wrong_latched_output(latched):
+    result = yield_bench.judge(sample_table([3.0, 3.0, 3.0], [2.0, None, 2.0], latched), VDD)
+    assert not result["passed"]
+
+
+def test_judge_fails_without_a_strobe_or_a_column(tmp_path):
+    table = sample_table([3.0, 3.0, 3.0], [2.0, None, 2.0])
+    table["stb"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError):
+        yield_bench.judge(table, VDD)
+    table = sample_table([3.0, 3.0, 3.0], [2.0, None, 2.0])
+    del table["match_crit"]
+    with pytest.raises(measure.MeasureError):
+        yield_bench.judge(table, VDD)
+    garbled = tmp_path / "sample.txt"
+    garbled.write_text("time v(stb)\n0 0\n1e-9 x\n2e-9 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(garbled)
+
+
+def test_sample_keys_miss_each_segment_at_its_far_end():
+    stored = yield_bench.ROWS["crit"]
+    assert yield_bench.SAMPLE_KEYS[yield_bench.JUDGED["miss0"]] ^ stored == 1 << 0
+    assert yield_bench.SAMPLE_KEYS[yield_bench.JUDGED["miss1"]] ^ stored == 1 << 15
+    assert yield_bench.SAMPLE_KEYS[yield_bench.JUDGED["match"]] == stored
+    assert yield_bench.SAMPLE_KEYS[0] == stored
