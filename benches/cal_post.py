@@ -12,11 +12,8 @@ def main():
     table = measure.read_table(folder / "cal.txt")
     record = measure.load_record(Path(__file__).resolve().parent.parent / "tests/cases/cal_expected.json")
 
-    passes = measure.replica_sweep(table, record, vdd)
-    print("sweep: " + " ".join("pass" if passed else "fail" for passed in passes))
-    swept = measure.sweep_code(passes)
-
-    release = record["second_reset"] + pattern.RESET_CYCLES
+    # LOGIC CALIBRATION
+    release = pattern.CAL_RESET + pattern.RESET_CYCLES
     cycles = measure.settling_cycles(table, record, release, vdd)
     print(f"cycles = {cycles}")
     held = measure.held_code(table, record, vdd)
@@ -24,11 +21,16 @@ def main():
     print(f"held_code = {held}")
     print(f"cal_fail = {failed}")
 
-    first_search = release + record["sweep_first"] - pattern.RESET_CYCLES
-    print(f"tag_errors = {measure.tag_errors(table, record, first_search, release - 1 + cycles, vdd)}")
-    cycle, word = record["far_end_misses"][0]
-    print(f"fml_strobe_frac = {measure.level_at_strobe(table, record, cycle, f'xcore.fml{word}', vdd):.4f}")
+    # The confirming search runs at the held code with replica A as a far-end single-bit miss, and the
+    # array strobe fires with the replica strobe, so replica A's FML stands for the critical row's.
+    confirm = release - 1 + cycles
+    print(f"tag_errors = {measure.tag_errors(table, record, pattern.CAL_FIRST_SEARCH, confirm, vdd)}")
+    print(f"fml_strobe_frac = {measure.level_at_strobe(table, record, confirm, 'xcore.fml16', vdd):.4f}")
 
+    # STATIC SWEEP
+    passes = measure.replica_sweep(table, record, pattern.SWEEP_CODES, vdd)
+    print("sweep: " + " ".join("pass" if passed else "fail" for passed in passes))
+    swept = measure.sweep_code(passes)
     if swept is None:
         print("no code with a spare step in the sweep, so code_error is not given")
     elif failed != 0:

@@ -17,9 +17,12 @@ v_zero u_zero 0 0
 + v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 .options klu bypass=1
-.tran 20p 945n 0 1n
+.tran 20p 735n 0 1n
 
 .control
+* At ss_cold the analog trtol (xtrtol=7) gave a search time 0.15 ns shorter than the trtol of 1 that
+* ngspice sets for XSPICE devices, so this deck drops xtrtol whatever the start-up file sets.
+unset xtrtol
 run
 set wr_singlescale
 set wr_vecnames

@@ -16,10 +16,22 @@ def main():
         print(f"miss: {miss}")
     print(f"errors = {len(misses)}")
     print(f"held_code = {measure.held_code(table, record, vdd)}")
+
+    # SEARCH TIME
+    # The latest output of the timed cycles, with the latest of each edge for comparison.
     try:
-        print(f"search_ns = {measure.search_time(table, record, vdd) * 1e9:.4f}")
+        delays = measure.timed_delays(table, record, vdd)
+        search = measure.latest_output(table, record, vdd)
     except measure.MeasureError as error:
         print(f"search time not measured: {error}")
+        return
+    for (cycle, word, edge), seconds in sorted(delays.items()):
+        print(f"cycle {cycle} match{word} {edge}: {seconds * 1e9:.4f} ns")
+    for edge in measure.EDGES:
+        latest = max((seconds for key, seconds in delays.items() if key[2] == edge), default=None)
+        if latest is not None:
+            print(f"search_{edge}_ns = {latest * 1e9:.4f}")
+    print(f"search_ns = {search * 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -25,7 +25,7 @@ Findings on the first plan
      - high
      - Every core input passes a latch that is transparent in the low phase and closed before EVAL
        rises.
-     - ``top`` searches complementary keys back to back on matching words (cycles 53 to 55 of the
+     - ``top`` searches complementary keys back to back on matching words (cycles 29 to 31 of the
        typical pattern). ``blk_sldrv`` prints ``sl_idle_peak_frac`` through a key change every cycle;
        the project holds it at 0.1 at every corner.
    * - R2
@@ -34,7 +34,8 @@ Findings on the first plan
      - high
      - The input latches open only after the word lines and search lines are low, and WLEN rises only
        after they close.
-     - ``top`` writes complementary data to rows 13 and 14 back to back and searches both.
+     - ``top`` writes complementary data to rows 12 and 13 back to back (cycles 24 and 25) and searches
+       both.
        ``blk_wrdrv`` writes complementary data to adjacent rows back to back and prints
        ``write_errors``. ``make bridge-sweep`` runs ``top`` at ss_cold, ff_hot and fs_hot with the
        logic's output delay at 1 ps, 0.5 ns and 1 ns, outside CI; all nine runs gave 0 wrong outputs.
@@ -144,3 +145,51 @@ Second review of the plan
        it failed at tt and ss (a code held at 1.98 V, searched at 1.62 V and 85 C, by 41 and 17 ps).
        The trimmed range then missed fs at 1.62 V and -20 C, where no code passed. With 5.3 fF trim
        units and a 25 fF offset the row holds 0 failures at all five corners.
+
+Review of the first landing
+---------------------------
+
+The landed circuit was read again with CI rerun on a clean clone. T1, T2 and T5 (the delay-line bias,
+the range of the first passing code, and the model against the extracted macro) are open and are
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 35
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T3
+     - Every yield sample searched the critical row with a bit-0 miss only, so a slow stack or
+       pull-down in segment 1 counted as a pass.
+     - medium
+     - Every sample searches a far-end miss in each segment (bit 0 and bit 15) after a match. Both
+       misses must read below 0.2 VDD at the strobe, the match above 0.8 VDD, and the latched
+       outputs must be right.
+     - ``yield`` prints ``margin0_ps`` and ``margin1_ps`` for each sample. Over 40 samples at ss_cold
+       the smallest were 904 ps and 890 ps, 40 of 40 passing, at code 8 (the nominal code is now
+       found by the logic's own four-probe search, checked against the full sweep at all five
+       corners).
+   * - T4
+     - The phase order was checked at VDD/2 only. A precharge opening while an lvt stack still
+       conducts into a slave line under reset is a crowbar from VPRE.
+     - medium
+     - None was needed in the timing block, since every margin below is positive.
+     - ``blk_sldrv`` now also holds ``ht_wrdrv`` with a write cycle and measures SL and SLB below
+       0.1 VDD against PRE_N below 0.9 VDD and SMLRST above 0.1 VDD, and WL below 0.1 VDD against
+       PRE_N. The smallest of these is folded into ``order_margin_ns``: 0.095 ns at tt, 0.170 at
+       ss_cold, 0.077 at ff_hot, 0.119 at sf_cold and 0.082 at fs_hot (SL against SMLRST sets it
+       everywhere).
+   * - T6
+     - ``search_ns`` took the far-end miss's falling output only, while a word turning from miss to
+       match came 0.04 to 0.07 ns later.
+     - low
+     - The pattern ends with two timed cycles (35 and 36). In each, the word that matched in the cycle
+       before turns into a far-end single-bit miss (word 15 at bit 0, then word 14 at bit 15) while
+       another word turns into a match. ``search_ns`` is the latest output of those cycles, either
+       edge, interpolated at VDD/2.
+     - ``top`` prints ``search_rise_ns``, ``search_fall_ns`` and ``search_ns`` at every corner. The
+       rising output sets the figure at every corner but ss_cold, where the falling one is later.

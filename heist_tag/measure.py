@@ -89,22 +89,49 @@ def pattern_errors(table, record, vdd):
     return misses
 
 
+def output_delay(table, record, cycle, word, rising, vdd):
+    """Time from the clk pin rising in a cycle to a match output's edge in its high phase, each at VDD/2."""
+    edge = edge_time(record, cycle)
+    clock = crossing(table, "clk", vdd / 2, edge - 1e-9, edge + 2e-9, rising=True)
+    if clock is None:
+        raise MeasureError(f"no rising clk edge near cycle {cycle}")
+    output = crossing(table, f"match{word}", vdd / 2, clock, edge + record["period_ns"] * 0.5e-9, rising)
+    if output is None:
+        raise MeasureError(f"match{word} does not {'rise' if rising else 'fall'} in the high phase of cycle {cycle}")
+    return output - clock
+
+
 def search_time(table, record, vdd):
-    """Worst time from the clk pin rising to a far-end miss's match output falling, each at VDD/2."""
-    period, first = record["period_ns"] * 1e-9, record["first_edge_ns"] * 1e-9
-    worst = None
-    for cycle, word in record["far_end_misses"]:
-        edge = first + cycle * period
-        clock = crossing(table, "clk", vdd / 2, edge - 1e-9, edge + 2e-9, rising=True)
-        if clock is None:
-            raise MeasureError(f"no rising clk edge near cycle {cycle}")
-        output = crossing(table, f"match{word}", vdd / 2, clock, edge + period / 2, rising=False)
-        if output is None:
-            raise MeasureError(f"match{word} does not fall in the high phase of cycle {cycle}")
-        worst = max(worst or 0.0, output - clock)
-    if worst is None:
+    """Worst time from the clk pin rising to a far-end miss's match output falling."""
+    delays = [output_delay(table, record, cycle, word, False, vdd) for cycle, word in record["far_end_misses"]]
+    if not delays:
         raise MeasureError("the pattern names no far-end miss")
-    return worst
+    return max(delays)
+
+
+EDGES = {"rise": True, "fall": False}
+
+
+def timed_delays(table, record, vdd):
+    """Clock-to-output time of every output that the record lists for a timed cycle, by (cycle, word, edge)."""
+    outputs = record.get("timed_outputs")
+    if not outputs:
+        raise MeasureError("the record names no timed output")
+    delays = {}
+    for output in outputs:
+        try:
+            cycle, word, edge = int(output["cycle"]), int(output["word"]), output["edge"]
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"a timed output is not a cycle, word and edge: {output}") from None
+        if edge not in EDGES:
+            raise MeasureError(f"a timed output has the edge {edge!r}, not rise or fall")
+        delays[(cycle, word, edge)] = output_delay(table, record, cycle, word, EDGES[edge], vdd)
+    return delays
+
+
+def latest_output(table, record, vdd):
+    """Search time: the latest output of the timed cycles, either edge, from the clk pin at VDD/2."""
+    return max(timed_delays(table, record, vdd).values())
 
 
 def held_code(table, record, vdd):
@@ -134,10 +161,10 @@ def edge_time(record, cycle):
     return (record["first_edge_ns"] + cycle * record["period_ns"]) * 1e-9
 
 
-def replica_sweep(table, record, vdd):
-    """Per code, whether replica A read a miss and replica B a match in the sweep under the trim override."""
+def replica_sweep(table, record, codes, vdd):
+    """Per code from 0, whether replica A read a miss and replica B a match in the sweep under the trim override."""
     results = []
-    for code in range(16):
+    for code in range(codes):
         when = edge_time(record, record["sweep_first"] + code) + record["sample_ns"] * 1e-9
         replica_a, replica_b = logic_at(table, "rep_o0", when, vdd), logic_at(table, "rep_o1", when, vdd)
         results.append(replica_a == 0 and replica_b == 1)

@@ -25,6 +25,7 @@ class Cycle:
     trim_en: int = 0
     trim_code: int = 0
     note: str = ""
+    timed: bool = False     # its toggling outputs set the search time
 
 
 def search(stored, key):
@@ -38,61 +39,65 @@ def mismatched_segments(word, key):
 
 def typical_pattern(seed=2026):
     """Writes and searches covering zero, one and two mismatched segments, a single-bit miss in every
-    position, complementary keys and writes back to back, a search dropped under a write, and idle cycles."""
+    position, complementary keys and writes back to back, a search dropped under a write, an idle
+    cycle, and two timed cycles in which one word turns into a far-end single-bit miss while another
+    turns into a match."""
     rng = random.Random(seed)
     cycles = [Cycle(rst_n=0, note="reset") for _ in range(RESET_CYCLES)]
     cycles += [Cycle(note="calibration") for _ in range(USER_START - RESET_CYCLES)]
 
-    # Every word one bit away from the base key, word 15 at bit 0 and word 0 at bit 15.
+    # WORDS
+    # Words 0 to 11 are one bit off the base key at bits 14 down to 3, word 13 at bit 15, and word 14 is
+    # the base itself. Word 12 holds the complement of word 13 and is written just before it. Word 15
+    # first holds word 13 with bit 2 inverted, and the write under the dropped search turns it into the
+    # base with bit 0 inverted. Bits 1 and 2 get their single-bit misses from words 12 and 15 before that.
     base = rng.getrandbits(BITS)
-    words = [base ^ (1 << (BITS - 1 - w)) for w in range(WORDS)]
+    words = [base ^ (1 << (14 - w)) for w in range(12)]
+    words += [base ^ 0x7FFF, base ^ 0x8000, base, base ^ 0x8004]
     for w, word in enumerate(words):
-        cycles.append(Cycle(we=1, waddr=w, wdata=word, note=f"write word {w}"))
+        note = f"write word {w}" + (", complement of word 12" if w == 13 else "")
+        cycles.append(Cycle(we=1, waddr=w, wdata=word, note=note))
 
-    cycles.append(Cycle(se=1, key=base, note="single-bit miss in every position"))
-    for w in (15, 0, 8, 7):
-        cycles.append(Cycle(se=1, key=words[w], note=f"match word {w}"))
-        cycles.append(Cycle(se=1, key=base, note=f"far-end miss on word {w}" if w in (15, 0) else f"miss on word {w}"))
+    # COMPLEMENTARY KEYS
+    cycles.append(Cycle(se=1, key=words[12] ^ 0x0002, note="bit-1 miss on word 12"))
+    cycles.append(Cycle(se=1, key=words[13], note="match word 13"))
+    cycles.append(Cycle(se=1, key=words[12], note="match word 12, complementary key"))
+    cycles.append(Cycle(se=1, key=words[13], note="match word 13, complementary key"))
 
-    # Complementary data to adjacent rows, then complementary keys, both back to back.
-    other = rng.getrandbits(BITS)
-    cycles.append(Cycle(we=1, waddr=13, wdata=other, note="write word 13"))
-    cycles.append(Cycle(we=1, waddr=14, wdata=other ^ 0xFFFF, note="write word 14, complement"))
-    cycles.append(Cycle(se=1, key=other, note="match word 13"))
-    cycles.append(Cycle(se=1, key=other ^ 0xFFFF, note="match word 14, complementary key"))
-    cycles.append(Cycle(se=1, key=other, note="match word 13, complementary key"))
-
-    # A search dropped under a write, then idle cycles.
-    third = rng.getrandbits(BITS)
-    cycles.append(Cycle(se=1, we=1, waddr=3, wdata=third, key=third, note="search and write together"))
+    # DROPPED SEARCH AND IDLE
+    cycles.append(Cycle(se=1, we=1, waddr=15, wdata=base ^ 1, key=base ^ 1, note="search and write together"))
     cycles.append(Cycle(note="idle"))
-    cycles.append(Cycle(se=1, key=third, note="match word 3"))
-    cycles.append(Cycle(note="idle"))
-    cycles.append(Cycle(se=1, key=words[15], note="match word 15"))
+    cycles.append(Cycle(se=1, key=base ^ 1, note="match word 15"))
+
+    # TIMED CYCLES
+    # Each turns the word that matched in the cycle before into a far-end single-bit miss, bit 0 and
+    # then bit 15, while another word turns into a match.
+    cycles.append(Cycle(se=1, key=base, timed=True, note="match word 14, far-end miss on word 15"))
+    cycles.append(Cycle(se=1, key=base ^ 0x8000, timed=True, note="match word 13, far-end miss on word 14"))
     return cycles
 
 
 # CALIBRATION PATTERN
-# Reset is released in the low phase of cycle 1 and passes two synchroniser stages, and the replicas
-# are written in cycles 5 and 6. Under the trim override the search of code n runs in cycle 7 + n;
-# the logic's own calibration searches four codes from cycle 7 and confirms the held one in cycle 11.
-SWEEP_FIRST = 7
-SECOND_RESET = 23
-CAL_USER_START = 35
+# Reset is released in the low phase of cycle 1 and passes two synchroniser stages. The logic writes the
+# replicas in cycles 5 and 6, searches four codes from cycle 7 and confirms the held one in cycle 11.
+# The static sweep then runs in user mode under the trim override, code n in cycle 12 + n, on the
+# replicas that the logic wrote. It stops at code 14, because a first pass at 15 leaves no guard step
+# and gives no sweep code either way.
+CAL_RESET = 0
+SECOND_RESET = CAL_RESET    # the name under which make_stimulus records it
+CAL_FIRST_SEARCH = 7
+CAL_USER_START = USER_START
+SWEEP_FIRST = CAL_USER_START
+SWEEP_CODES = 15
 
 
 def calibration_pattern():
-    """A static sweep of the code under the trim override, a reset, the logic's own calibration, then
-    a far-end miss on word 15 at the held code."""
-    cycles = [Cycle(rst_n=0, trim_en=1, note="reset") for _ in range(RESET_CYCLES)]
-    cycles += [Cycle(trim_en=1, note="replica writes") for _ in range(SWEEP_FIRST - RESET_CYCLES)]
-    cycles += [Cycle(trim_en=1, trim_code=code, note=f"sweep code {code}") for code in range(16)]
-    cycles += [Cycle(rst_n=0, note="reset") for _ in range(RESET_CYCLES)]
-    cycles += [Cycle(note="calibration") for _ in range(CAL_USER_START - len(cycles))]
-    cycles.append(Cycle(we=1, waddr=15, wdata=CAL_KEY ^ 1, note="write word 15"))
-    cycles.append(Cycle(se=1, key=CAL_KEY, note="far-end miss on word 15"))
-    cycles.append(Cycle(se=1, key=CAL_KEY ^ 1, note="match word 15"))
-    cycles.append(Cycle(note="idle"))
+    """The logic's own calibration after reset, then a static sweep of the code under the trim override.
+    The key stays at the calibration key throughout, so the search lines see the same key in both."""
+    cycles = [Cycle(rst_n=0, key=CAL_KEY, note="reset") for _ in range(RESET_CYCLES)]
+    cycles += [Cycle(key=CAL_KEY, note="calibration") for _ in range(CAL_USER_START - RESET_CYCLES)]
+    cycles += [Cycle(se=1, key=CAL_KEY, trim_en=1, trim_code=code, note=f"sweep code {code}")
+               for code in range(SWEEP_CODES)]
     return cycles
 
 
@@ -160,6 +165,20 @@ def far_end_misses(cycles):
     return found
 
 
+def timed_outputs(cycles):
+    """Every output that toggles in a timed cycle, with its edge, from the expected match flags."""
+    if not any(cycle.timed for cycle in cycles):
+        return []
+    rows = {row["cycle"]: row["match"] for row in expected(cycles)}
+    found = []
+    for index, cycle in enumerate(cycles):
+        if cycle.timed:
+            before, after = rows[index - 1], rows[index]
+            found += [{"cycle": index, "word": word, "edge": "rise" if after[word] else "fall"}
+                      for word in range(WORDS) if before[word] != after[word]]
+    return found
+
+
 def edge_ns(cycle):
     return FIRST_EDGE_NS + cycle * PERIOD_NS
 
@@ -187,8 +206,12 @@ def stimulus(cycles, name="top"):
 
 
 def timing_record(cycles):
-    return {"cycles": len(cycles), "period_ns": PERIOD_NS, "first_edge_ns": FIRST_EDGE_NS, "sample_ns": SAMPLE_NS,
-            "input_delay_ns": INPUT_DELAY_NS, "far_end_misses": far_end_misses(cycles)}
+    record = {"cycles": len(cycles), "period_ns": PERIOD_NS, "first_edge_ns": FIRST_EDGE_NS, "sample_ns": SAMPLE_NS,
+              "input_delay_ns": INPUT_DELAY_NS, "far_end_misses": far_end_misses(cycles)}
+    timed = timed_outputs(cycles)
+    if timed:
+        record["timed_outputs"] = timed
+    return record
 
 
 def write_case(folder, name, cycles, record):
@@ -206,7 +229,7 @@ def powerup(seed=7, rows=18):
             parts = []
             for bit in half:
                 high = rng.getrandbits(1)
-                cell = f"xcore.xarr.xc{row}_{bit}"
-                parts.append(f"v({cell}.q)={{{'vdd' if high else '0'}}} v({cell}.qb)={{{'0' if high else 'vdd'}}}")
+                cell = f"xcore.xarr.xc{row}_{bit}"  # flat names of the extracted array
+                parts.append(f"v({cell}_q)={{{'vdd' if high else '0'}}} v({cell}_qb)={{{'0' if high else 'vdd'}}}")
             lines.append(".ic " + " ".join(parts))
     return "\n".join(lines) + "\n"

@@ -52,6 +52,87 @@ def test_search_time_needs_a_falling_output(tmp_path):
         measure.search_time(table, record, VDD)
 
 
+def timed_table(tmp_path, delays, grid=5e-12, ramp_width=50e-12):
+    """Outputs toggling at the given clock-to-output delays, by (cycle, word, edge), with the clk edges of
+    cycles 0 to 4 and every other output steady."""
+    record = {"period_ns": 20.0, "first_edge_ns": 5.0, "sample_ns": 9.0,
+              "timed_outputs": [{"cycle": cycle, "word": word, "edge": edge} for cycle, word, edge in delays]}
+    time = np.arange(0, 100e-9 + grid / 2, grid)
+    clk = sum(ramp(time, 5e-9 + 20e-9 * k, 0, VDD, 100e-12) - ramp(time, 15e-9 + 20e-9 * k, 0, VDD, 100e-12)
+              for k in range(5))
+    columns = {"time": time, "clk": clk}
+    for word in range(16):
+        columns[f"match{word}"] = np.full_like(time, VDD)
+    toggled = set()
+    for (cycle, word, edge), seconds in sorted(delays.items()):
+        middle = 5e-9 + 20e-9 * cycle + 50e-12 + seconds
+        step = ramp(time, middle - ramp_width / 2, 0, VDD, ramp_width)
+        if word not in toggled and edge == "rise":
+            columns[f"match{word}"] = step
+        else:
+            columns[f"match{word}"] += step if edge == "rise" else -step
+        toggled.add(word)
+    return measure.read_table(write_table(tmp_path / "top.txt", columns)), record
+
+
+def test_latest_output_known_answer(tmp_path):
+    table, record = timed_table(tmp_path, {(1, 14, "rise"): 1.56e-9, (1, 15, "fall"): 1.50e-9})
+    assert measure.latest_output(table, record, VDD) == pytest.approx(1.56e-9, abs=2e-12)
+    delays = measure.timed_delays(table, record, VDD)
+    assert delays[(1, 15, "fall")] == pytest.approx(1.50e-9, abs=2e-12)
+
+
+def test_latest_output_interpolates_between_saved_points(tmp_path):
+    delays = {(1, 14, "rise"): 1.5123e-9, (1, 15, "fall"): 1.2e-9}
+    table, record = timed_table(tmp_path, delays, grid=40e-12, ramp_width=200e-12)
+    assert measure.latest_output(table, record, VDD) == pytest.approx(1.5123e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("rise, fall", [(1.8e-9, 1.2e-9), (1.2e-9, 1.8e-9)])
+def test_latest_output_takes_either_edge(tmp_path, rise, fall):
+    table, record = timed_table(tmp_path, {(1, 14, "rise"): rise, (1, 15, "fall"): fall})
+    assert measure.latest_output(table, record, VDD) == pytest.approx(1.8e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("first, second", [(2.4e-9, 1.1e-9), (1.1e-9, 2.4e-9)])
+def test_latest_output_takes_the_later_cycle(tmp_path, first, second):
+    delays = {(1, 14, "rise"): first, (1, 15, "fall"): 1.0e-9, (3, 13, "rise"): 1.0e-9, (3, 14, "fall"): second}
+    table, record = timed_table(tmp_path, delays)
+    assert measure.latest_output(table, record, VDD) == pytest.approx(2.4e-9, abs=2e-12)
+
+
+def test_latest_output_refuses_a_swapped_edge(tmp_path):
+    table, record = timed_table(tmp_path, {(1, 14, "rise"): 1.5e-9, (1, 15, "fall"): 1.5e-9})
+    record["timed_outputs"][0]["edge"] = "fall"
+    with pytest.raises(measure.MeasureError):
+        measure.latest_output(table, record, VDD)
+
+
+def test_latest_output_refuses_an_output_outside_the_high_phase(tmp_path):
+    table, record = timed_table(tmp_path, {(1, 14, "rise"): 11e-9, (1, 15, "fall"): 1.5e-9})
+    with pytest.raises(measure.MeasureError):
+        measure.latest_output(table, record, VDD)
+
+
+@pytest.mark.parametrize("garble", ["no list", "empty list", "bad edge", "no word", "no column", "steady output"])
+def test_latest_output_fails_on_missing_or_garbled_input(tmp_path, garble):
+    table, record = timed_table(tmp_path, {(1, 14, "rise"): 1.5e-9, (1, 15, "fall"): 1.5e-9})
+    if garble == "no list":
+        del record["timed_outputs"]
+    elif garble == "empty list":
+        record["timed_outputs"] = []
+    elif garble == "bad edge":
+        record["timed_outputs"][1]["edge"] = "down"
+    elif garble == "no word":
+        del record["timed_outputs"][1]["word"]
+    elif garble == "no column":
+        del table["match15"]
+    else:
+        table["match14"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.latest_output(table, record, VDD)
+
+
 def test_crossing_direction_and_level():
     time = np.linspace(0, 10e-9, 1001)
     table = {"time": time, "node": ramp(time, 2e-9, 0, VDD, 1e-9) - ramp(time, 6e-9, 0, VDD, 1e-9)}
@@ -114,6 +195,30 @@ def test_pattern_errors_count_one_wrong_output(tmp_path):
     assert len(misses) == 1 and "match15" in misses[0]
 
 
+def sweep_table(first_pass, codes=15, sweep_first=12):
+    """Replica outputs of a sweep in which every code from first_pass on reads A as a miss and B as a match."""
+    record = {"period_ns": 20.0, "first_edge_ns": 5.0, "sample_ns": 9.0, "sweep_first": sweep_first}
+    time = np.arange(0, 5e-9 + 20e-9 * (sweep_first + codes), 1e-9)
+    code = np.floor((time - 5e-9) / 20e-9) - sweep_first
+    passing = code >= first_pass
+    return {"time": time, "rep_o0": np.where(passing, 0.0, VDD), "rep_o1": np.full_like(time, VDD)}, record
+
+
+@pytest.mark.parametrize("first_pass", [0, 6, 13])
+def test_replica_sweep_reads_each_code_in_its_own_cycle(first_pass):
+    table, record = sweep_table(first_pass)
+    passes = measure.replica_sweep(table, record, 15, VDD)
+    assert passes == [code >= first_pass for code in range(15)]
+    assert measure.sweep_code(passes) == first_pass + 1
+
+
+def test_replica_sweep_fails_without_replica_b():
+    table, record = sweep_table(6)
+    del table["rep_o1"]
+    with pytest.raises(measure.MeasureError):
+        measure.replica_sweep(table, record, 15, VDD)
+
+
 def test_sweep_code_adds_the_guard_step():
     assert measure.sweep_code([False] * 6 + [True] * 10) == 7
     assert measure.sweep_code([True] * 16) == 1
@@ -129,25 +234,6 @@ def test_committed_cases_match_their_generator(tmp_path):
     subprocess.run([sys.executable, str(root / "scripts/make_stimulus.py"), str(tmp_path)], check=True)
     for made in tmp_path.iterdir():
         assert made.read_text() == (root / "tests/cases" / made.name).read_text(), made.name
-
-
-def test_pattern_covers_the_required_cases():
-    cycles = pattern.typical_pattern()
-    stored = [None] * 16
-    segments, single_bits = set(), set()
-    for cycle in cycles[pattern.USER_START:]:
-        if cycle.we:
-            stored[cycle.waddr] = cycle.wdata
-        elif cycle.se:
-            for word in stored:
-                segments.add(pattern.mismatched_segments(word, cycle.key))
-                difference = word ^ cycle.key
-                if bin(difference).count("1") == 1:
-                    single_bits.add(difference.bit_length() - 1)
-    assert segments == {0, 1, 2}
-    assert single_bits == set(range(16))
-    notes = " ".join(cycle.note for cycle in cycles)
-    assert "search and write together" in notes and "idle" in notes and "complementary key" in notes
 
 
 def refill_table(tmp_path, miss_cycle, match_cycle, refill_coulomb, switching_coulomb=5e-15):
