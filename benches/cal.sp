@@ -20,9 +20,9 @@ v_zero u_zero 0 0
 .tran 20p 535n 0 1n
 
 .control
-* XSPICE devices make ngspice lower trtol to 1 for the whole circuit, which doubles the time points;
-* xtrtol keeps the analog default.
-set xtrtol=7
+* At tt the analog trtol (xtrtol=7) let code 0 pass the sweep where the trtol of 1 that ngspice sets for
+* XSPICE devices first passed at code 1, so this deck drops xtrtol whatever the start-up file sets.
+unset xtrtol
 run
 set wr_singlescale
 set wr_vecnames

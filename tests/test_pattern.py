@@ -121,10 +121,10 @@ def tran_stop_ns(deck):
     return float(stop[1]), text
 
 
-@pytest.mark.parametrize("deck, trtol", [("benches/top.sp", "unset xtrtol"), ("benches/cal.sp", "set xtrtol=7")])
-def test_decks_run_through_the_last_high_phase_and_set_the_trtol(deck, trtol):
+@pytest.mark.parametrize("deck", ["benches/top.sp", "benches/cal.sp"])
+def test_decks_run_through_the_last_high_phase_with_the_trtol_of_xspice(deck):
     cycles = pattern.typical_pattern() if "top" in deck else pattern.calibration_pattern()
     stop, text = tran_stop_ns(deck)
     assert pattern.edge_ns(len(cycles) - 1) + pattern.PERIOD_NS / 2 <= stop < pattern.edge_ns(len(cycles))
     control = text[text.index(".control"):]
-    assert re.search(rf"^{trtol}$", control, re.M) and control.index(trtol) < control.index("\nrun")
+    assert re.search(r"^unset xtrtol$", control, re.M) and control.index("unset xtrtol") < control.index("\nrun")
