@@ -8,11 +8,11 @@ eight bits with a slave line each, so a mismatch shares charge instead of discha
 Two replica words let the logic choose, at reset, the shortest strobe code at which a far-end
 single-bit miss still reads correctly, and it holds that code with one guard step.
 
-Every figure here is from a schematic simulation: the array is not drawn yet, so no figure comes from
-an extracted layout. Each names the bench that made it. Unless a figure names another run, it is
-from the whole ``signoff run signoff/heist_tag.toml`` that ``.ci/run`` made on a clean clone of the
-revision that set the delay line's trim units to 5.3 fF (8e04d57); the revisions after it change no
-circuit.
+The array is drawn and extracted (capacitance only), and ``top``, ``cal``, ``refill``, ``power`` and
+``array`` simulate its extracted netlist with the other blocks as schematics. ``yield``, ``cross``,
+``model`` and the block benches are schematic runs. Each figure names the bench that made it. Unless
+a figure names another run, it is from the ``.ci/run`` made on a clean clone of 2862faa; the ``cal``
+figures are from the ``.ci/run`` of 296a24a, which changed only the ``cal`` deck.
 
 Operation
 ---------
@@ -92,13 +92,13 @@ sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
      - sf_cold
      - fs_hot
      - Bench
-   * - Search time, clk to match, far-end single-bit miss (ns)
+   * - Search time, clk to the latest match output of the timed cycles (ns)
      - at most 5
-     - 1.40
-     - 3.62
-     - 0.92
-     - 1.89
-     - 1.23
+     - 1.45
+     - 3.84
+     - 0.95
+     - 1.94
+     - 1.30
      - ``top``
    * - Wrong match outputs in the pattern after calibration
      - 0
@@ -110,11 +110,11 @@ sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
      - ``top``
    * - Held code
      -
+     - 2
+     - 10
      - 1
-     - 8
      - 1
-     - 1
-     - 3
+     - 5
      - ``top``
    * - Calibration, cycles from reset release to ``cal_done``
      - at most 32
@@ -151,25 +151,64 @@ sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
      - Bench
    * - Supply power at 50 MHz on random data, tt (mW)
      - at most 0.7
-     - 0.466
+     - 0.568
      - ``power``
    * - Master-line refill after a miss in both segments (Cm VDD)
      - at most 0.65
-     - 0.434 at tt (Cm 78.0 fF), 0.442 at ss_cold, 0.470 at ff_hot
+     - 0.473 at tt (Cm 87.0 fF, of which 18.7 fF is extracted wiring)
      - ``refill``
    * - Critical-row yield at ss_cold, 40 mismatch samples, code from the nominal circuit
      - at least 0.975
-     - 1.0 (40 of 40, smallest margin 905 ps)
+     - 1.0 (40 of 40, smallest margins 904 ps in segment 0 and 890 ps in segment 1)
      - ``yield``
    * - Model search time against the transistors, tt (%)
      - at most 10
      - 0.20 (1.402 against 1.404 ns)
      - ``model``
 
-In the ``cross`` row the smallest margin is 116 ps, at fs_hot, between a miss's FML reaching 0.2 VDD
+In the ``cross`` row the smallest margin is 75 ps, at fs_hot, between a miss's FML reaching 0.2 VDD
 and the strobe. The power figure covers the macro's own supply and precharge supply, without the
-logic. The refill figures at ss_cold and ff_hot come from
-``signoff sim signoff/heist_tag.toml refill --corner ss_cold,ff_hot``, outside CI, on the same circuits.
+logic. The refill at ss_cold and ff_hot has not been run on the extracted array.
+
+Layout
+------
+
+The array is drawn by ``layout/ht_array.py`` (klayout.db, logic rules) and signed off alone by
+``signoff run signoff/ht_array.toml``: DRC clean in KLayout and Magic, LVS matched in Netgen, and the
+``array`` bench at 0 wrong reads at tt, ss_cold and ff_hot on the extracted netlist (worst miss and
+match levels are printed by the bench). The cell is 2.90 by 4.30 um, the spine 12.45 by 4.30 um, and
+the array 5037 um2 (the ``lvs`` figure), or 19.7 um2 per stored bit. Rows are mirrored in pairs about
+their rails, segment 1 is mirrored about the spine, every word and both replicas use the same cells,
+the replicas are the two rows farthest from the search-line pins, and a dummy column stands at each
+edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Extracted wiring, row 0 (fF)
+     - drawn
+     - earlier estimate
+   * - master line
+     - 18.7
+     - 9.6
+   * - each slave line
+     - 7.5
+     - 4.8
+   * - FML
+     - 6.3
+     - 5.3
+   * - word line
+     - 20.2
+     - 9.6
+   * - search line
+     - 22.1
+     - 8.1
+   * - bit line
+     - 21.9
+     - 8.1
+
+.. image:: img/ht_array.png
 
 Search path
 -----------
@@ -288,10 +327,12 @@ The plots are drawn by ``make plots`` (``scripts/plot_datasheet.py``) from the r
 Limitations
 -----------
 
-- The array is not drawn, so the search time is not yet judged on an extracted array.
+- Only the array is drawn. The periphery is simulated as schematics with estimated wire loads, and
+  the reduced decks of ``yield``, ``cross`` and ``model`` still use the schematic cells with typed-in
+  loads.
 - At tt, ff_hot and sf_cold code 0 already passes, so the held code sits at the bottom of the range
   and the guard step is the only quantization margin left there.
-- The search time at ss_cold (3.62 ns) misses the 3 ns goal, because the trim units and the tap
+- The search time at ss_cold (3.84 ns) misses the 3 ns goal, because the trim units and the tap
   offset were enlarged so that a code held at one supply and temperature extreme still reads at the
   others, and so that the range reaches fs at 1.62 V. At the nominal ss_cold condition the strobe
   then comes 1.6 ns after a miss's FML has reached 0.2 VDD (``model``, ``model_margin_ps``), so most

@@ -118,3 +118,39 @@ Periphery
   at ff_hot, ``sl_idle_peak_frac`` and ``write_errors`` still passed, because the latch's own delay
   covered the early opening. Only the ordering margins caught it, so ``order_margin_ns`` is held as a
   row.
+
+Drawn array
+-----------
+
+These came up while drawing, extracting and putting back the array. The layout figures are from
+``signoff run signoff/ht_array.toml``; the simulated ones name their bench.
+
+- **Contact rows broke the mcon spacing.** The rail contacts were first placed at the licon pitch of
+  0.34 um, which leaves 0.17 um between mcons where 0.19 um is the rule, and a met1 pad that enclosed
+  an mcon by 0.055 um on every side failed the rule of 0.06 um on two opposite sides. The mcons now
+  sit on a 0.36 um pitch and every pad has 0.06 um in at least one direction.
+- **The n-tap ran to the edge of the array.** The tap strips run through every cell, so at the outer
+  edges the n-well enclosed them by nothing instead of 0.18 um. The edge dummies now start their taps
+  0.3 um in from the array's edge.
+- **A poly contact sat 0.23 um from the p-tap.** The search-line gate contacts below the compare
+  stacks are counted against the p-tap as p-diffusion, which needs 0.235 um. They were moved up
+  0.01 um.
+- **The extracted wiring is heavier than the estimate.** The search lines carry 22 fF of wiring against
+  the 8.1 fF estimated, the bit lines 22 fF, a word line 20 fF against 9.6 fF, the master line 18.7 fF
+  against 9.6 fF and each slave line 7.5 fF against 4.8 fF, mostly coupling between neighbouring
+  met2 columns over 77 um. Cm rose from 78 to 87 fF (``refill`` at tt). With the extracted array
+  ``top`` at ss_cold holds code 10 instead of 8, and still reads every output right.
+- **xtrtol moves the whole-circuit figures.** With ``set xtrtol=7`` the refill ratio at tt read 0.498
+  against 0.473 with ngspice's own trtol of 1, and the search time at ss_cold 3.69 ns against 3.84 ns
+  (0.97 against 0.95 ns at ff_hot). In ``cal`` code 0 passed the tt sweep where trtol 1 first passes
+  at code 1, and at fs_hot the sweep stepped from a pass at code 1 to a fail at code 2, so the
+  logic's confirming search failed and ``cal`` gave no figure in the CI run of 2862faa. ``top``,
+  ``cal`` and ``refill`` therefore keep trtol at 1, which roughly doubles their CPU time. Only
+  ``power`` runs with xtrtol=7, where the figure moved by under 1 % (0.568 against 0.563 mW at tt).
+- **A bench node named vdd was split from its own net.** On an instance line of about 100 nodes or
+  more, ngspice 45 took the node ``vdd`` for the parameter and made a separate node of it, so the
+  first ``array`` run had every pull-up floating at 1.07 V and still counted no wrong read. The deck's
+  supply is named ``vpwr``, as in the core.
+- **The yield bench's code search first changed its code too early.** Moving the trim code 9 ns after
+  the clock edge, not 12 ns as the sweep did, gave code 1 at fs_hot where the sweep gives 2. The search
+  now changes it at the same point as the sweep, and holds the sweep's code at all five corners.

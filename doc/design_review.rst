@@ -191,5 +191,6 @@ listed in ``signoff/pending``.
        before turns into a far-end single-bit miss (word 15 at bit 0, then word 14 at bit 15) while
        another word turns into a match. ``search_ns`` is the latest output of those cycles, either
        edge, interpolated at VDD/2.
-     - ``top`` prints ``search_rise_ns``, ``search_fall_ns`` and ``search_ns`` at every corner. The
-       rising output sets the figure at every corner but ss_cold, where the falling one is later.
+     - ``top`` prints ``search_rise_ns``, ``search_fall_ns`` and ``search_ns`` at every corner. In the
+       CI run of 2862faa the rising output came 0.03 to 0.06 ns after the falling one and set the
+       figure at every corner (3.84 against 3.78 ns at ss_cold).

@@ -31,39 +31,65 @@ and hold that 4-bit code with one guard step.
 
 ## Results
 
-Every figure below is from a schematic simulation (no block is drawn yet) of the named bench, from
-the whole `signoff run signoff/heist_tag.toml` that `.ci/run` made on a clean clone of the revision
-that set the delay line's trim units to 5.3 fF (8e04d57), at the corner given; the revisions after
-it change no circuit. CI makes the whole table again. The datasheet (`doc/datasheet.rst`) has the figures by corner.
+The array is drawn, and every whole-circuit bench (`top`, `cal`, `refill`, `power`) and the `array`
+bench simulate its extracted netlist (Magic, capacitance only). The other blocks are still schematics
+with estimated wire loads, and the reduced decks of `yield`, `cross` and `model` use the schematic
+cells. Unless a row names another run, each figure is from the `.ci/run` made on a clean clone of
+2862faa, at the corner given. The `cal` figures are from the `.ci/run` of 296a24a, which changed only
+the `cal` deck, to ngspice's own trtol of 1 (see the design notes). CI makes the whole table again.
+The datasheet (`doc/datasheet.rst`) has the figures by corner.
 
 | Row | Limit | Figure | Corner | Run | View |
 |---|---|---|---|---|---|
-| Search time, far-end single-bit miss | at most 5 ns | 3.62 ns (tt 1.40, ff_hot 0.92, sf_cold 1.89, fs_hot 1.23) | ss_cold worst | `top` | schematic |
-| Pattern after calibration, wrong outputs (typical) | 0 | 0 | tt | `top` | schematic |
-| Pattern after calibration, wrong outputs | 0 | 0 | all five | `top` | schematic |
-| Yield, 40 mismatch samples of the critical row | at least 0.975 | 1.0 (40 of 40, smallest margin 905 ps) | ss_cold | `yield` | schematic |
-| Master-line refill after a miss in both segments | at most 0.65 Cm VDD | 0.434 (Cm 78.0 fF) | tt | `refill` | schematic |
-| Calibration settling | at most 32 cycles | 10 cycles | all five | `cal` | schematic |
-| Calibrated code against the sweep | at most 1 step | 0 steps | all five | `cal` | schematic |
-| Supply power, 50 MHz, random data | at most 0.7 mW | 0.466 mW | tt | `power` | schematic |
+| Search time, latest output of the timed cycles, either edge | at most 5 ns | 3.84 ns (tt 1.45, ff_hot 0.95, sf_cold 1.94, fs_hot 1.30) | ss_cold worst | `top` | extracted array |
+| Pattern after calibration, wrong outputs (typical) | 0 | 0 | tt | `top` | extracted array |
+| Pattern after calibration, wrong outputs | 0 | 0 | all five | `top` | extracted array |
+| Yield, 40 mismatch samples of the critical row, a far-end miss in each segment | at least 0.975 | 1.0 (40 of 40, smallest margins 904 ps in segment 0 and 890 ps in segment 1) | ss_cold | `yield` | schematic |
+| Master-line refill after a miss in both segments | at most 0.65 Cm VDD | 0.473 (Cm 87.0 fF, of which 18.7 fF extracted wiring) | tt | `refill` | extracted array |
+| Calibration settling | at most 32 cycles | 10 cycles (fs_hot still running when this was written) | tt, ss_cold, ff_hot, sf_cold | `cal` | extracted array |
+| Calibrated code against the sweep | at most 1 step | 0 steps (held codes 2, 10, 1, 1) | tt, ss_cold, ff_hot, sf_cold | `cal` | extracted array |
+| Supply power, 50 MHz, random data | at most 0.7 mW | 0.568 mW | tt | `power` | extracted array |
 | Model search time against the transistors | at most 10 % | 0.20 % | tt | `model` | model and schematic |
 | Logic testbenches, failures and unknown bits after reset | 0, 0 | 0, 0 | none | `logic` (Icarus, SystemVerilog and cocotb) | RTL |
 | Routed logic, setup and hold slack, violations | at least 0 ns, 0 | 0.24 ns, 0.26 ns, 0 | ss 1.60 V -40 C and ff 1.95 V -40 C Liberty, 5 % derate | `flow` | routed |
-| Code held at one supply and temperature extreme, used at another (project row) | 0 failures | 0 (smallest margin 116 ps, at fs_hot) | all five processes | `cross` | schematic |
+| Code held at one supply and temperature extreme, used at another (project row) | 0 failures | 0 (smallest margin 75 ps, at fs_hot) | all five processes | `cross` | schematic |
+| Extracted array alone, wrong reads (`signoff/ht_array.toml`) | 0 | 0 | tt, ss_cold, ff_hot | `array` | extracted array |
+| DRC (KLayout, Magic), LVS, layout fault | clean, match, caught | clean, match, caught | | `signoff run signoff/ht_array.toml` | layout |
 
-The stretch goals: calibration settles in 10 cycles (goal 16), and the search time misses the 3 ns
-goal at ss_cold (3.62 ns), because the trim units and the tap offset were enlarged so that a code
-held at one supply and temperature extreme reads at the others. The held code is 1 at tt, ff_hot and
-sf_cold, 3 at fs_hot and 8 at ss_cold, so code 0 already passes at three corners and the delay line's
-range does not centre the first passing code. The power figure excludes the co-simulated logic.
-Refill at ss_cold and ff_hot (0.442 and 0.470), every block bench at four crossings beyond the
-corners (`make crossings`), and the whole-circuit pattern with the logic's output delay at 1 ps,
-0.5 ns and 1 ns at ss_cold, ff_hot and fs_hot (`make bridge-sweep`) were run once outside CI on the
-same circuits; every block row held, and all nine bridge runs gave 0 wrong outputs, with the
-search time within 6 ps of the CI run at each corner.
+The held codes in `top` are 2 at tt, 10 at ss_cold, 1 at ff_hot and sf_cold, and 5 at fs_hot. The
+search time is set by a word turning from miss to match at every corner. It misses the 3 ns stretch
+goal at ss_cold. The power figure excludes the co-simulated logic. That CI run took 66 minutes and
+275 CPU-minutes on an 8-core machine (`top` 118, `cal` 53, `yield` 23, `refill` 21, `cross` 18,
+`power` 13, `array` 11), against the 45 minutes and 150 CPU-minutes aimed at; with `cal` at trtol 1 it
+takes about 40 CPU-minutes more. This is listed in `signoff/pending`.
+
+The refill at ss_cold and ff_hot, the block benches at the crossings (`make crossings`) and the
+bridge-delay sweep (`make bridge-sweep`) were last run on the schematic array and the earlier
+pattern, and have not been run again on the extracted array.
 
 The rows not yet met, and the parts not yet built, are listed with their reasons in
 `signoff/pending`.
+
+## Layout
+
+The array is drawn by `layout/ht_array.py` with klayout.db under the kit's logic rules, and signed off
+alone by `signoff run signoff/ht_array.toml` (DRC in KLayout and Magic, LVS in Netgen, capacitance
+extraction in Magic). It holds three cells:
+
+| Cell | Size (um) | Contents |
+|---|---|---|
+| `ht_cell` | 2.90 x 4.30 | compare stacks (lvt) next to the ground rail and p-tap, storage devices above, pull-ups under the supply rail and n-tap |
+| `ht_dummy` | 2.90 x 4.30 | the same devices with every signal on VGND; the word line passes over it |
+| `ht_spine` | 12.45 x 4.30 | slave-line resets, two-finger lvt FML pull-downs, the 3.5 x 2 um MOS capacitor, the master-line precharge |
+
+Rows are mirrored in pairs about their shared rails, and segment 1 is mirrored about the spine, so
+bit 0 and bit 15 are the far ends of their segments. Every word and both replicas use the same cells;
+the replicas are rows 16 and 17, at the far end of the search lines, whose pins are on the bottom
+edge with the bit lines and the spine's PRE_N, SMLRST and VPRE (met2). The word lines are pinned on
+the left edge (met1) and the FMLs on the right edge (met3). A dummy column stands at each edge. The
+drawn area is 5037 um2 (the `lvs` figure), or 19.7 um2 per stored bit.
+
+![ht_array](doc/img/ht_array.png)
 
 ## Blocks
 
@@ -76,13 +102,14 @@ The rows not yet met, and the parts not yet built, are listed with their reasons
 | `ht_sldrv` | `netlist/ht_sldrv.sp` | key latch and SL/SLB drivers for one bit |
 | `ht_wrdrv` | `netlist/ht_wrdrv.sp` | write-data latches and bit-line drivers, row latches and word-line drivers |
 | `ht_timing` | `netlist/ht_timing.sp` | se/we latches and the phase generation |
-| `ht_array` | `netlist/ht_array.sp` | 18 rows with wire loads, written by `scripts/gen_netlists.py` |
+| `ht_array` | `netlist/ht_array.sp`, `layout/ht_array.py` | 18 rows and the edge dummies, written by `scripts/gen_netlists.py`; drawn by a klayout.db script |
 | `heist_tag_core` | `netlist/heist_tag_core.sp` | the analog macro, written by `scripts/gen_netlists.py` |
 | `ht_ctrl` | `rtl/ht_ctrl.sv` | the logic, co-simulated through d_cosim with Verilator |
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD-flow-scripts under
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout with
+its Python module, OpenROAD-flow-scripts under
 `$FLOW_HOME`, Python 3 with numpy, pytest, cocotb and matplotlib, the SKY130 kit under `$PDK_ROOT`,
 and the `signoff` command, which judges every row of the
 specification. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in
@@ -102,8 +129,10 @@ SIGNOFF OPEN has every failure on the pending list.
 | `make bridge-sweep` | the whole-circuit pattern at ss_cold, ff_hot and fs_hot with the logic's output delay from 1 ps to 1 ns |
 | `make model-check` | the model's search time against the transistors' at tt |
 | `make flow` | the logic through the kit's OpenROAD flow, with slow and fast timing |
+| `make layout` | draws the array into `build/layout/ht_array.gds` and its picture into `doc/img/ht_array.png` |
 | `make plots` | the datasheet's plots from the last whole sign-off run |
-| `signoff run signoff/heist_tag.toml` | the whole sign-off, as CI runs it |
+| `signoff run signoff/heist_tag.toml` | the whole sign-off of the macro, as CI runs it |
+| `signoff run signoff/ht_array.toml` | DRC, LVS and extraction of the drawn array, its `array` bench and the layout fault |
 
 The logic sees the macro's inputs through flat vectors, because ngspice's Verilator shim maps at most
 32 bits per port. `make` checks that Verilator kept the port order that the benches' bridge lists
