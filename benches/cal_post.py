@@ -1,4 +1,4 @@
-"""Compares the logic's calibrated code with the static sweep and prints cycles and code_error."""
+"""Compares the logic's calibrated code with the static sweep window and prints cycles and code_error."""
 import os
 import sys
 from pathlib import Path
@@ -27,17 +27,20 @@ def main():
     print(f"tag_errors = {measure.tag_errors(table, record, pattern.CAL_FIRST_SEARCH, confirm, vdd)}")
     print(f"fml_strobe_frac = {measure.level_at_strobe(table, record, confirm, 'xcore.fml16', vdd):.4f}")
 
-    # STATIC SWEEP
-    passes = measure.replica_sweep(table, record, pattern.SWEEP_CODES, vdd)
-    print("sweep: " + " ".join("pass" if passed else "fail" for passed in passes))
-    swept = measure.sweep_code(passes)
+    # SWEEP WINDOW
+    window = measure.window_sweep(table, record, vdd)
+    print("sweep: " + " ".join(f"{code}:{'pass' if passed else 'fail'}" for code, passed in window))
+    swept, bound = measure.window_code(window)
     if swept is None:
         print("no code with a spare step in the sweep, so code_error is not given")
     elif failed != 0:
         print("cal_fail is set, so code_error is not given")
     else:
+        error = measure.code_error(held, swept, bound)
+        if bound != "exact":
+            print(f"the sweep code is {bound} the one below, from the window's edge, so code_error is a lower bound")
         print(f"sweep_code = {swept}")
-        print(f"code_error = {abs(held - swept)}")
+        print(f"code_error = {error}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,8 @@ heist-tag supply power at 50 MHz on random data
 .include ../netlist/heist_tag_core.sp
 .include harness.sp
 .include ../tests/cases/power_stimulus.sp
-.include ../tests/cases/top_powerup.sp
+* The words are held from power-up, which saves sixteen write cycles; top writes them.
+.include ../tests/cases/power_powerup.sp
 
 * SUPPLIES
 * The logic's drivers have their own source, so vdd and vpre carry the macro alone.
@@ -18,10 +19,10 @@ v_zero u_zero 0 0
 .options klu bypass=1
 * No .control section: ngspice -b runs a deck that has .meas lines and a .control 'run' twice,
 * and the second pass fails the param measure. Batch mode prints the analysis time at its end.
-.tran 20p 805n 0 1n
+.tran 20p 485n 0 1n
 
-* twelve random searches, cycles 28 to 39
-.meas tran charge_core integ i(vdd) from=565n to=805n
-.meas tran charge_pre integ i(vpre) from=565n to=805n
+* twelve random searches, cycles 12 to 23
+.meas tran charge_core integ i(vdd) from=245n to=485n
+.meas tran charge_pre integ i(vpre) from=245n to=485n
 .meas tran supply_mw param='-(charge_core + charge_pre)*vdd/240e-9*1e3'
 .end

@@ -2,7 +2,8 @@ heist-tag master-line refill charge after a miss in both segments
 .include ../netlist/heist_tag_core.sp
 .include harness.sp
 .include ../tests/cases/refill_stimulus.sp
-.include ../tests/cases/top_powerup.sp
+* The words are held from power-up, which saves sixteen write cycles; top writes them.
+.include ../tests/cases/refill_powerup.sp
 
 * SUPPLIES
 vdd vpwr 0 {vdd}
@@ -27,7 +28,7 @@ unset xtrtol
 ac lin 1 100meg 100meg
 let cm_ff = imag(1/v(xcore.xarr.mml_0))/(2*pi*100e6)*1e15
 print cm_ff
-tran 20p 645n 0 1n
+tran 20p 325n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata refill.txt v(clk) i(vpre) v(match0)

@@ -20,9 +20,9 @@ v_zero u_zero 0 0
 .tran 20p 735n 0 1n
 
 .control
-* At ss_cold the analog trtol (xtrtol=7) gave a search time 0.15 ns shorter than the trtol of 1 that
-* ngspice sets for XSPICE devices, so this deck drops xtrtol whatever the start-up file sets.
-unset xtrtol
+* ngspice lowers trtol to 1 with XSPICE devices. A trtol of 3 runs 1.6 times faster and moved the search
+* time by under 0.04 ns at the five corners, where 7 moved it by 0.15 ns at ss_cold.
+set xtrtol=3
 run
 set wr_singlescale
 set wr_vecnames

@@ -154,3 +154,36 @@ These came up while drawing, extracting and putting back the array. The layout f
 - **The yield bench's code search first changed its code too early.** Moving the trim code 9 ns after
   the clock edge, not 12 ns as the sweep did, gave code 1 at fs_hot where the sweep gives 2. The search
   now changes it at the same point as the sweep, and holds the sweep's code at all five corners.
+
+CI cost
+-------
+
+The CPU times below are ngspice's own analysis times in single ``signoff sim`` runs of one bench at
+one corner, on the machine of the CI figures in the README.
+
+- **Each whole-circuit operating point took about 65 s.** With ``rusage all`` the operating point of
+  ``top`` took 89 Newton iterations at about 0.75 s each, where a transient iteration takes 15 ms.
+  Without the power-up ``.ic`` lines the same operating point took 1.3 s, and ``.nodeset`` in their
+  place cost as much as ``.ic``. ngspice's ``CKTload`` clears the matrix row of every ``.ic`` node by
+  looking up each of the 31,433 equations in that row, at every iteration. The power-up state now sets q alone, and the
+  operating point puts qb at its complement (within 21 nV), which saves about 27 s a run.
+- **The sweep of fifteen codes made ``cal`` 27 cycles long.** The row needs only the distance from
+  the held code to the sweep's first passing code plus the guard step. The deck now stops in cycle 11,
+  reads the held code, and sets four codes from three below it on the trim inputs, so an error of 0
+  or 1 is found exactly and a larger one shows as at least 2. ``cal`` is 16 cycles, and each corner
+  took 8.5 to 10 CPU-minutes. It gave the same held codes and the same error of 0 at all five corners
+  as the full sweep.
+- **Writing sixteen words took half of ``refill`` and ``power``.** Both decks now hold their words
+  from power-up, and only ``top`` writes the array. ``power`` read 0.568 mW as before. The refill
+  ratio moved from 0.473 to 0.510 at tt, although word 0's master and slave lines and the strobe
+  matched within 2 mV and 1 ps in the two runs: the miss cycle drew 6 fC more from VPRE during the
+  precharge at the falling edge, out of about 1290 fC that the other fifteen words draw every cycle.
+  That source was not traced further. The figure is a difference of two cycles of the whole VPRE
+  charge, so it carries about 8 % of history and step-size noise, and the limit of 0.65 still leaves
+  a margin of 0.14.
+- **trtol 3 for ``top``.** ``top`` ran with trtol 3 at all five corners in 13.5 to 15 CPU-minutes a
+  corner, against about 24 at trtol 1. Every output was right, and the search time came within 0.01 ns
+  of the trtol-1 figures of the README (given to two decimals) at tt, ss_cold, ff_hot and fs_hot, and
+  about 0.035 ns later at sf_cold (1.976 against 1.94 ns). The held code fell by one step at tt (1 against 2) and at fs_hot (4 against 5), where
+  the replica race at the first passing code is within the step-size noise. ``cal``, which judges the
+  code, and ``refill`` stay at trtol 1.

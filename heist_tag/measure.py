@@ -161,22 +161,54 @@ def edge_time(record, cycle):
     return (record["first_edge_ns"] + cycle * record["period_ns"]) * 1e-9
 
 
-def replica_sweep(table, record, codes, vdd):
-    """Per code from 0, whether replica A read a miss and replica B a match in the sweep under the trim override."""
-    results = []
-    for code in range(codes):
-        when = edge_time(record, record["sweep_first"] + code) + record["sample_ns"] * 1e-9
-        replica_a, replica_b = logic_at(table, "rep_o0", when, vdd), logic_at(table, "rep_o1", when, vdd)
-        results.append(replica_a == 0 and replica_b == 1)
-    return results
-
-
 def sweep_code(passes):
     """The first passing code plus the guard step, or None where no code passes with a step to spare."""
     first = next((code for code, passed in enumerate(passes) if passed), None)
     if first is None or first >= 15:
         return None
     return first + 1
+
+
+def window_sweep(table, record, vdd):
+    """(code, passed) for each cycle of the sweep window: the code read off the core's code inputs, and
+    whether replica A read a miss and replica B a match."""
+    results = []
+    for cycle in range(record["sweep_first"], record["sweep_first"] + record["sweep_codes"]):
+        when = edge_time(record, cycle) + record["sample_ns"] * 1e-9
+        bits = [logic_at(table, f"code{bit}_i", when, vdd) for bit in range(4)]
+        if None in bits:
+            raise MeasureError(f"the code inputs are not at a logic level in cycle {cycle}")
+        replica_a, replica_b = logic_at(table, "rep_o0", when, vdd), logic_at(table, "rep_o1", when, vdd)
+        results.append((sum(bit << index for index, bit in enumerate(bits)), replica_a == 0 and replica_b == 1))
+    codes = [code for code, _ in results]
+    if codes != list(range(codes[0], codes[0] + len(codes))):
+        raise MeasureError(f"the sweep window's codes {codes} do not rise one a cycle")
+    return results
+
+
+def window_code(window, last_code=14):
+    """The sweep's code (first pass plus the guard step) from a window of consecutive codes, as (code,
+    bound). bound is 'exact'; 'at most' where the window's first code above 0 already passes; 'at least'
+    where no code of the window passes and codes up to last_code were left out; and code is None where
+    no code up to last_code passes."""
+    first = next((code for code, passed in window if passed), None)
+    if first is None:
+        top = window[-1][0]
+        return (None, "exact") if top >= last_code else (top + 2, "at least")
+    if first == window[0][0] and first > 0:
+        return first + 1, "at most"
+    return first + 1, "exact"
+
+
+def code_error(held, swept, bound):
+    """The distance from the held code to the sweep's, or its lower bound where the sweep's code is a
+    bound; a bound that leaves an error of 0 or 1 open is not a figure."""
+    if bound == "exact":
+        return abs(held - swept)
+    error = held - swept if bound == "at most" else swept - held
+    if error < 2:
+        raise MeasureError(f"a sweep code {bound} {swept} leaves the error from held code {held} undecided")
+    return error
 
 
 def settling_cycles(table, record, release_cycle, vdd):

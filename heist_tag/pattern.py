@@ -80,24 +80,32 @@ def typical_pattern(seed=2026):
 # CALIBRATION PATTERN
 # Reset is released in the low phase of cycle 1 and passes two synchroniser stages. The logic writes the
 # replicas in cycles 5 and 6, searches four codes from cycle 7 and confirms the held one in cycle 11.
-# The static sweep then runs in user mode under the trim override, code n in cycle 12 + n, on the
-# replicas that the logic wrote. It stops at code 14, because a first pass at 15 leaves no guard step
-# and gives no sweep code either way.
+# A static sweep then runs in user mode under the trim override, on the replicas that the logic wrote,
+# over a window of four codes from three below the held code (clamped to codes 0 to 14). The cal deck
+# reads the held code in cycle 11 and sets the window's codes on the trim inputs, so the codes here
+# are placeholders. A first pass at 15 leaves no guard step and gives no sweep code either way.
 CAL_RESET = 0
 SECOND_RESET = CAL_RESET    # the name under which make_stimulus records it
 CAL_FIRST_SEARCH = 7
 CAL_USER_START = USER_START
 SWEEP_FIRST = CAL_USER_START
-SWEEP_CODES = 15
+SWEEP_CODES = 4
+SWEEP_LAST_CODE = 14
+
+
+def sweep_window(held):
+    """The first code of the sweep window for a held code: the first pass lies one below the held code,
+    so a window from three below it decides a code error of 0 or 1 exactly and a larger one as at least 2."""
+    return min(max(held - 3, 0), SWEEP_LAST_CODE - SWEEP_CODES + 1)
 
 
 def calibration_pattern():
-    """The logic's own calibration after reset, then a static sweep of the code under the trim override.
-    The key stays at the calibration key throughout, so the search lines see the same key in both."""
+    """The logic's own calibration after reset, then the sweep window under the trim override. The key
+    stays at the calibration key throughout, so the search lines see the same key in both."""
     cycles = [Cycle(rst_n=0, key=CAL_KEY, note="reset") for _ in range(RESET_CYCLES)]
     cycles += [Cycle(key=CAL_KEY, note="calibration") for _ in range(CAL_USER_START - RESET_CYCLES)]
-    cycles += [Cycle(se=1, key=CAL_KEY, trim_en=1, trim_code=code, note=f"sweep code {code}")
-               for code in range(SWEEP_CODES)]
+    cycles += [Cycle(se=1, key=CAL_KEY, trim_en=1, note=f"sweep window code {step}")
+               for step in range(SWEEP_CODES)]
     return cycles
 
 
@@ -112,34 +120,36 @@ def random_words(rng):
 
 
 def power_pattern(seed=50):
-    """Random words, then a search on a random key every cycle."""
+    """Random words held from power-up, then a search on a random key every cycle. Returns the cycles and
+    the stored words."""
     rng = random.Random(seed)
     cycles = [Cycle(rst_n=0, note="reset") for _ in range(RESET_CYCLES)]
     cycles += [Cycle(note="calibration") for _ in range(USER_START - RESET_CYCLES)]
-    cycles += [Cycle(we=1, waddr=w, wdata=word, note=f"write word {w}") for w, word in enumerate(random_words(rng))]
+    words = random_words(rng)
     cycles += [Cycle(se=1, key=rng.getrandbits(BITS), note="random search") for _ in range(POWER_SEARCHES)]
-    return cycles
+    return cycles, words
 
 
 def refill_pattern(seed=51):
     """Word 0 misses in both segments in one cycle and matches in the next, with every other word
-    storing the complement of its data, so the two cycles differ only in word 0."""
+    storing the complement of its data, so the two cycles differ only in word 0. Returns the cycles and
+    the stored words."""
     rng = random.Random(seed)
     data = rng.getrandbits(BITS)
+    words = [data if w == REFILL_WORD else data ^ 0xFFFF for w in range(WORDS)]
     cycles = [Cycle(rst_n=0, note="reset") for _ in range(RESET_CYCLES)]
     cycles += [Cycle(note="calibration") for _ in range(USER_START - RESET_CYCLES)]
-    for w in range(WORDS):
-        cycles.append(Cycle(we=1, waddr=w, wdata=data if w == REFILL_WORD else data ^ 0xFFFF, note=f"write word {w}"))
     cycles.append(Cycle(se=1, key=data, note="warm-up match"))
     cycles.append(Cycle(se=1, key=data ^ BOTH_SEGMENTS, note="miss in both segments"))
     cycles.append(Cycle(se=1, key=data, note="match"))
     cycles.append(Cycle(se=1, key=data, note="match"))
-    return cycles
+    return cycles, words
 
 
-def expected(cycles):
-    """Per cycle from the first user search on: the expected match flags and match_valid."""
-    stored = [None] * WORDS
+def expected(cycles, stored=None):
+    """Per cycle from the first user search on: the expected match flags and match_valid, from the words
+    held at power-up, if any, and the writes."""
+    stored = list(stored) if stored else [None] * WORDS
     held, rows = None, []
     for index, cycle in enumerate(cycles):
         if index < USER_START:
@@ -219,17 +229,24 @@ def write_case(folder, name, cycles, record):
     (folder / f"{name}_expected.json").write_text(json.dumps(timing_record(cycles) | record, indent=1) + "\n")
 
 
-def powerup(seed=7, rows=18):
-    """A seeded power-up state for every storage node, since a symmetric cell left at its metastable
-    point would half-open every compare stack."""
+def powerup(seed=7, rows=18, words=None):
+    """A seeded power-up state for every cell, since a symmetric cell left at its metastable point would
+    half-open every compare stack. Given words, the user rows hold them from power-up. Only q is set:
+    ngspice scans every node of the matrix for each .ic node at every operating-point iteration, so
+    setting qb as well cost about 27 s more for each whole-circuit run, and the operating point puts
+    qb at the complement anyway."""
     rng = random.Random(seed)
-    lines = ["* Generated by scripts/make_stimulus.py; seeded power-up state of every storage node."]
+    lines = ["* Generated by scripts/make_stimulus.py; " +
+             ("the words of the pattern, and a seeded state in the replicas." if words else
+              "seeded power-up state of every cell.")]
     for row in range(rows):
         for half in (range(0, 8), range(8, 16)):
             parts = []
             for bit in half:
                 high = rng.getrandbits(1)
+                if words and row < len(words):
+                    high = words[row] >> bit & 1
                 cell = f"xcore.xarr.xc{row}_{bit}"  # flat names of the extracted array
-                parts.append(f"v({cell}_q)={{{'vdd' if high else '0'}}} v({cell}_qb)={{{'0' if high else 'vdd'}}}")
+                parts.append(f"v({cell}_q)={{{'vdd' if high else '0'}}}")
             lines.append(".ic " + " ".join(parts))
     return "\n".join(lines) + "\n"

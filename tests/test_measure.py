@@ -195,28 +195,58 @@ def test_pattern_errors_count_one_wrong_output(tmp_path):
     assert len(misses) == 1 and "match15" in misses[0]
 
 
-def sweep_table(first_pass, codes=15, sweep_first=12):
-    """Replica outputs of a sweep in which every code from first_pass on reads A as a miss and B as a match."""
-    record = {"period_ns": 20.0, "first_edge_ns": 5.0, "sample_ns": 9.0, "sweep_first": sweep_first}
+def window_table(first_code, first_pass, codes=4, sweep_first=12):
+    """Code inputs and replica outputs of a sweep window from first_code, in which every code from
+    first_pass on reads A as a miss and B as a match."""
+    record = {"period_ns": 20.0, "first_edge_ns": 5.0, "sample_ns": 9.0, "sweep_first": sweep_first,
+              "sweep_codes": codes}
     time = np.arange(0, 5e-9 + 20e-9 * (sweep_first + codes), 1e-9)
-    code = np.floor((time - 5e-9) / 20e-9) - sweep_first
-    passing = code >= first_pass
-    return {"time": time, "rep_o0": np.where(passing, 0.0, VDD), "rep_o1": np.full_like(time, VDD)}, record
+    code = first_code + np.maximum(np.floor((time - 5e-9) / 20e-9) - sweep_first, 0)
+    table = {"time": time, "rep_o0": np.where(code >= first_pass, 0.0, VDD), "rep_o1": np.full_like(time, VDD)}
+    for bit in range(4):
+        table[f"code{bit}_i"] = VDD * (np.floor(code / 2 ** bit) % 2)
+    return table, record
 
 
-@pytest.mark.parametrize("first_pass", [0, 6, 13])
-def test_replica_sweep_reads_each_code_in_its_own_cycle(first_pass):
-    table, record = sweep_table(first_pass)
-    passes = measure.replica_sweep(table, record, 15, VDD)
-    assert passes == [code >= first_pass for code in range(15)]
-    assert measure.sweep_code(passes) == first_pass + 1
+@pytest.mark.parametrize("first_code, first_pass", [(0, 0), (5, 7), (9, 13), (11, 11)])
+def test_window_sweep_reads_each_code_in_its_own_cycle(first_code, first_pass):
+    table, record = window_table(first_code, first_pass)
+    window = measure.window_sweep(table, record, VDD)
+    assert window == [(code, code >= first_pass) for code in range(first_code, first_code + 4)]
 
 
-def test_replica_sweep_fails_without_replica_b():
-    table, record = sweep_table(6)
-    del table["rep_o1"]
+def test_window_sweep_fails_without_replica_b_or_a_code_bit():
+    for missing in ("rep_o1", "code2_i"):
+        table, record = window_table(5, 7)
+        del table[missing]
+        with pytest.raises(measure.MeasureError):
+            measure.window_sweep(table, record, VDD)
+
+
+def test_window_sweep_fails_when_the_codes_do_not_rise_one_a_cycle():
+    table, record = window_table(5, 7)
+    table["code1_i"] = np.zeros_like(table["time"])        # codes 5, 4, 5, 4... read 5, 4, 5, 8 -> not rising
     with pytest.raises(measure.MeasureError):
-        measure.replica_sweep(table, record, 15, VDD)
+        measure.window_sweep(table, record, VDD)
+
+
+def test_window_code_exact_and_bounded():
+    assert measure.window_code([(5, False), (6, False), (7, True), (8, True)]) == (8, "exact")
+    assert measure.window_code([(0, True), (1, True), (2, True), (3, True)]) == (1, "exact")
+    assert measure.window_code([(5, True), (6, True), (7, True), (8, True)]) == (6, "at most")
+    assert measure.window_code([(5, False), (6, False), (7, False), (8, False)]) == (10, "at least")
+    assert measure.window_code([(11, False), (12, False), (13, False), (14, False)]) == (None, "exact")
+    assert measure.window_code([(11, False), (12, False), (13, False), (14, True)]) == (15, "exact")
+
+
+def test_code_error_in_both_directions_and_undecided_bounds():
+    assert measure.code_error(8, 7, "exact") == 1 and measure.code_error(7, 8, "exact") == 1
+    assert measure.code_error(8, 6, "at most") == 2
+    assert measure.code_error(8, 10, "at least") == 2
+    with pytest.raises(measure.MeasureError):
+        measure.code_error(8, 7, "at most")
+    with pytest.raises(measure.MeasureError):
+        measure.code_error(8, 9, "at least")
 
 
 def test_sweep_code_adds_the_guard_step():

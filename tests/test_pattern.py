@@ -102,16 +102,56 @@ def test_record_names_the_timed_outputs_and_far_end_misses():
     assert "timed_outputs" not in pattern.timing_record(pattern.calibration_pattern())
 
 
-def test_calibration_pattern_calibrates_then_sweeps():
+def test_calibration_pattern_calibrates_then_sweeps_a_window():
     cycles = pattern.calibration_pattern()
     assert [cycle.rst_n for cycle in cycles[:pattern.RESET_CYCLES + 1]] == [0] * pattern.RESET_CYCLES + [1]
     assert all(cycle.rst_n for cycle in cycles[pattern.RESET_CYCLES:])
     assert all(cycle.key == pattern.CAL_KEY for cycle in cycles)
     assert not any(cycle.trim_en or cycle.se or cycle.we for cycle in cycles[:pattern.CAL_USER_START])
     sweep = cycles[pattern.SWEEP_FIRST:]
-    assert [cycle.trim_code for cycle in sweep] == list(range(pattern.SWEEP_CODES))
+    assert len(sweep) == pattern.SWEEP_CODES == 4
     assert all(cycle.trim_en and cycle.se and not cycle.we for cycle in sweep)
-    assert pattern.SWEEP_CODES == 15 and pattern.CAL_RESET == 0
+
+
+@pytest.mark.parametrize("held, first", [(0, 0), (2, 0), (3, 0), (4, 1), (10, 7), (14, 11), (15, 11)])
+def test_sweep_window_starts_three_below_the_held_code_within_the_codes(held, first):
+    assert pattern.sweep_window(held) == first
+
+
+def test_cal_deck_sets_the_window_as_the_pattern_places_it():
+    text = (ROOT / "benches/cal.sp").read_text()
+    assert "let first = held - 3" in text and "if first > 11" in text
+    assert pattern.sweep_window(99) == 11 and pattern.sweep_window(-5) == 0
+    changes = [pattern.edge_ns(pattern.SWEEP_FIRST - 1 + step) + pattern.INPUT_DELAY_NS for step in range(4)]
+    for bit in range(4):
+        line = re.search(rf"^alter @v_trim{bit}\[pwl\] = \[(.*)\]$", text, re.M)
+        assert line, f"no window for trim bit {bit}"
+        times = [float(token[:-1]) for token in line[1].split() if token.endswith("n")]
+        assert times[0::2] == changes and times[1::2] == [change + 0.1 for change in changes]
+        assert re.findall(rf"\$&b{bit}(\d)", line[1]) == ["0", "0", "1", "1", "2", "2", "3"]
+    stop = float(re.search(r"^stop when time > ([0-9.]+)n$", text, re.M)[1])
+    confirm = pattern.edge_ns(pattern.CAL_USER_START - 1)
+    assert confirm < stop < confirm + pattern.PERIOD_NS / 2 - 1 and stop < changes[0] - 1
+
+
+def test_preloaded_patterns_search_the_words_they_hold():
+    for cycles, words in (pattern.power_pattern(), pattern.refill_pattern()):
+        assert len(words) == pattern.WORDS and not any(cycle.we for cycle in cycles)
+        rows = pattern.expected(cycles, words)
+        for row in rows:
+            assert row["match"] == pattern.search(words, cycles[row["cycle"]].key)
+    with pytest.raises(ValueError):
+        pattern.expected(pattern.power_pattern()[0])
+
+
+def test_powerup_holds_the_given_words_in_the_user_rows():
+    words = [0x0001 << word for word in range(16)]
+    text = pattern.powerup(words=words)
+    for word in (0, 9, 15):
+        for bit in range(16):
+            level = "{vdd}" if bit == word else "{0}"
+            assert f"v(xcore.xarr.xc{word}_{bit}_q)={level}" in text
+    assert text.count("_q)=") == 18 * 16
 
 
 def tran_stop_ns(deck):
@@ -122,9 +162,27 @@ def tran_stop_ns(deck):
 
 
 @pytest.mark.parametrize("deck", ["benches/top.sp", "benches/cal.sp"])
-def test_decks_run_through_the_last_high_phase_with_the_trtol_of_xspice(deck):
+def test_decks_run_through_the_last_high_phase_with_their_trtol(deck):
     cycles = pattern.typical_pattern() if "top" in deck else pattern.calibration_pattern()
     stop, text = tran_stop_ns(deck)
     assert pattern.edge_ns(len(cycles) - 1) + pattern.PERIOD_NS / 2 <= stop < pattern.edge_ns(len(cycles))
     control = text[text.index(".control"):]
-    assert re.search(r"^unset xtrtol$", control, re.M) and control.index("unset xtrtol") < control.index("\nrun")
+    setting = "set xtrtol=3" if "top" in deck else "unset xtrtol"
+    assert re.search(rf"^{setting}$", control, re.M) and control.index(setting) < control.index("\nrun")
+
+
+def test_power_deck_integrates_over_the_random_searches():
+    cycles, _ = pattern.power_pattern()
+    stop, text = tran_stop_ns("benches/power.sp")
+    start, end = pattern.edge_ns(pattern.USER_START), pattern.edge_ns(pattern.USER_START + pattern.POWER_SEARCHES)
+    assert len(cycles) == pattern.USER_START + pattern.POWER_SEARCHES and stop == end
+    for supply in ("vdd", "vpre"):
+        assert re.search(rf"integ i\({supply}\) from={start:g}n to={end:g}n$", text, re.M)
+    assert f"/{(end - start):g}e-9" in text
+
+
+def test_refill_deck_runs_through_its_last_cycle():
+    cycles, _ = pattern.refill_pattern()
+    text = (ROOT / "benches/refill.sp").read_text()
+    stop = float(re.search(r"^tran\s+\S+\s+([0-9.]+)n\b", text, re.M)[1])
+    assert stop == pattern.edge_ns(len(cycles))

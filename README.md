@@ -122,7 +122,7 @@ SIGNOFF OPEN has every failure on the pending list.
 | `make test` | builds the co-simulation library and runs the tests (the project's test command) |
 | `make typ` | the whole circuit at tt: calibration, then the typical write and search pattern |
 | `make corners` | the same at every corner |
-| `make cal CORNER=ss_cold` | the static code sweep, then the logic's own calibration, at one corner |
+| `make cal CORNER=ss_cold` | the logic's own calibration, then a static sweep of four codes around its held code, at one corner |
 | `make mc VDD=1.62 T=-20` | the yield bench with its mismatch samples at the slow corner |
 | `make blocks` | every block bench at every corner |
 | `make crossings` | every block bench at the crossings beyond the corners |
