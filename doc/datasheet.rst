@@ -11,8 +11,7 @@ single-bit miss still reads correctly, and it holds that code with one guard ste
 The array is drawn and extracted (capacitance only), and ``top``, ``cal``, ``refill``, ``power`` and
 ``array`` simulate its extracted netlist with the other blocks as schematics. ``yield``, ``cross``,
 ``model`` and the block benches are schematic runs. Each figure names the bench that made it. Unless
-a figure names another run, it is from the ``.ci/run`` made on a clean clone of 2862faa; the ``cal``
-figures are from the ``.ci/run`` of 296a24a, which changed only the ``cal`` deck.
+a figure names another run, it is from the ``.ci/run`` made on a clean clone of 9f5d06d.
 
 Operation
 ---------
@@ -95,10 +94,10 @@ sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
    * - Search time, clk to the latest match output of the timed cycles (ns)
      - at most 5
      - 1.45
-     - 3.84
-     - 0.95
-     - 1.94
-     - 1.30
+     - 3.82
+     - 0.96
+     - 1.97
+     - 1.29
      - ``top``
    * - Wrong match outputs in the pattern after calibration
      - 0
@@ -108,13 +107,21 @@ sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
      - 0
      - 0
      - ``top``
-   * - Held code
+   * - Held code, trtol 1
      -
      - 2
      - 10
      - 1
      - 1
      - 5
+     - ``cal``
+   * - Held code, trtol 3
+     -
+     - 1
+     - 10
+     - 1
+     - 1
+     - 4
      - ``top``
    * - Calibration, cycles from reset release to ``cal_done``
      - at most 32
@@ -155,7 +162,7 @@ sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
      - ``power``
    * - Master-line refill after a miss in both segments (Cm VDD)
      - at most 0.65
-     - 0.473 at tt (Cm 87.0 fF, of which 18.7 fF is extracted wiring)
+     - 0.513 at tt (Cm 87.0 fF, of which 18.7 fF is extracted wiring)
      - ``refill``
    * - Critical-row yield at ss_cold, 40 mismatch samples, code from the nominal circuit
      - at least 0.975
@@ -168,7 +175,10 @@ sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
 
 In the ``cross`` row the smallest margin is 75 ps, at fs_hot, between a miss's FML reaching 0.2 VDD
 and the strobe. The power figure covers the macro's own supply and precharge supply, without the
-logic. The refill at ss_cold and ff_hot has not been run on the extracted array.
+logic. ``top`` runs at ngspice's trtol of 3 and ``cal`` at 1, and the held code differs by one step at
+tt and fs_hot, where the replica race at the first passing code is within the step-size noise.
+``refill`` and ``power`` hold their words from power-up. The refill at ss_cold and ff_hot has not
+been run on the extracted array.
 
 Layout
 ------
@@ -332,7 +342,7 @@ Limitations
   loads.
 - At tt, ff_hot and sf_cold code 0 already passes, so the held code sits at the bottom of the range
   and the guard step is the only quantization margin left there.
-- The search time at ss_cold (3.84 ns) misses the 3 ns goal, because the trim units and the tap
+- The search time at ss_cold (3.82 ns) misses the 3 ns goal, because the trim units and the tap
   offset were enlarged so that a code held at one supply and temperature extreme still reads at the
   others, and so that the range reaches fs at 1.62 V. At the nominal ss_cold condition the strobe
   then comes 1.6 ns after a miss's FML has reached 0.2 VDD (``model``, ``model_margin_ps``), so most

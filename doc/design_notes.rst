@@ -145,8 +145,9 @@ These came up while drawing, extracting and putting back the array. The layout f
   (0.97 against 0.95 ns at ff_hot). In ``cal`` code 0 passed the tt sweep where trtol 1 first passes
   at code 1, and at fs_hot the sweep stepped from a pass at code 1 to a fail at code 2, so the
   logic's confirming search failed and ``cal`` gave no figure in the CI run of 2862faa. ``top``,
-  ``cal`` and ``refill`` therefore keep trtol at 1, which roughly doubles their CPU time. Only
+  ``cal`` and ``refill`` therefore kept trtol at 1, which roughly doubles their CPU time. Only
   ``power`` runs with xtrtol=7, where the figure moved by under 1 % (0.568 against 0.563 mW at tt).
+  ``top`` later moved to trtol 3 (below, under CI cost).
 - **A bench node named vdd was split from its own net.** On an instance line of about 100 nodes or
   more, ngspice 45 took the node ``vdd`` for the parameter and made a separate node of it, so the
   first ``array`` run had every pull-up floating at 1.07 V and still counted no wrong read. The deck's
@@ -165,25 +166,35 @@ one corner, on the machine of the CI figures in the README.
   ``top`` took 89 Newton iterations at about 0.75 s each, where a transient iteration takes 15 ms.
   Without the power-up ``.ic`` lines the same operating point took 1.3 s, and ``.nodeset`` in their
   place cost as much as ``.ic``. ngspice's ``CKTload`` clears the matrix row of every ``.ic`` node by
-  looking up each of the 31,433 equations in that row, at every iteration. The power-up state now sets q alone, and the
-  operating point puts qb at its complement (within 21 nV), which saves about 27 s a run.
-- **The sweep of fifteen codes made ``cal`` 27 cycles long.** The row needs only the distance from
-  the held code to the sweep's first passing code plus the guard step. The deck now stops in cycle 11,
-  reads the held code, and sets four codes from three below it on the trim inputs, so an error of 0
-  or 1 is found exactly and a larger one shows as at least 2. ``cal`` is 16 cycles, and each corner
-  took 8.5 to 10 CPU-minutes. It gave the same held codes and the same error of 0 at all five corners
-  as the full sweep.
-- **Writing sixteen words took half of ``refill`` and ``power``.** Both decks now hold their words
-  from power-up, and only ``top`` writes the array. ``power`` read 0.568 mW as before. The refill
-  ratio moved from 0.473 to 0.510 at tt, although word 0's master and slave lines and the strobe
-  matched within 2 mV and 1 ps in the two runs: the miss cycle drew 6 fC more from VPRE during the
-  precharge at the falling edge, out of about 1290 fC that the other fifteen words draw every cycle.
-  That source was not traced further. The figure is a difference of two cycles of the whole VPRE
-  charge, so it carries about 8 % of history and step-size noise, and the limit of 0.65 still leaves
-  a margin of 0.14.
+  looking up each of the 31,433 equations in that row, at every iteration. The power-up state now sets q
+  alone, and the operating point puts qb at its complement (within 21 nV), which saves about 27 s a run.
+- **The sweep of fifteen codes made ``cal`` 27 cycles long.** The row needs only the distance from the
+  held code to the sweep's first passing code plus the guard step. The deck now stops in cycle 11, reads
+  the held code, and sets four codes from three below it on the trim inputs, so an error of 0 or 1 is
+  found exactly and a larger one shows as at least 2. ``cal`` is 16 cycles, and each corner took 8.5 to
+  10 CPU-minutes. It gave the same held codes and the same error of 0 at all five corners as the full
+  sweep.
+- **Writing sixteen words took half of ``refill`` and ``power``.** Both decks now hold their words from
+  power-up, and only ``top`` writes the array. ``power`` read 0.568 mW as before. The refill ratio moved
+  from 0.473 to 0.510 at tt in a ``signoff sim`` run (0.513 in CI), although word 0's master and slave
+  lines and the strobe matched within 2 mV and 1 ps in the two runs: the miss cycle drew 6 fC more from
+  VPRE during the precharge at the falling edge, out of about 1290 fC that the other fifteen words draw
+  every cycle. That source was not traced further. The figure is a difference of two cycles of the whole
+  VPRE charge, so it carries about 8 % of history and step-size noise, and the limit of 0.65 still
+  leaves a margin of 0.14.
 - **trtol 3 for ``top``.** ``top`` ran with trtol 3 at all five corners in 13.5 to 15 CPU-minutes a
   corner, against about 24 at trtol 1. Every output was right, and the search time came within 0.01 ns
   of the trtol-1 figures of the README (given to two decimals) at tt, ss_cold, ff_hot and fs_hot, and
-  about 0.035 ns later at sf_cold (1.976 against 1.94 ns). The held code fell by one step at tt (1 against 2) and at fs_hot (4 against 5), where
-  the replica race at the first passing code is within the step-size noise. ``cal``, which judges the
-  code, and ``refill`` stay at trtol 1.
+  about 0.035 ns later at sf_cold (1.976 against 1.94 ns). The held code fell by one step at tt (1
+  against 2) and at fs_hot (4 against 5), where the replica race at the first passing code is within the
+  step-size noise. ``cal``, which judges the code, and ``refill`` stay at trtol 1.
+- **CI still costs more than 150 CPU-minutes.** Three attempts were made on the whole-circuit runs:
+  xtrtol=7 (kept for ``power`` only, above), shorter ``top`` and ``cal`` patterns (37 and 27 cycles),
+  and the four changes of this section. The ``.ci/run`` on a clean clone of 9f5d06d then took 44.5
+  minutes and 205 CPU-minutes on an 8-core machine, against 76 minutes and 329 CPU-minutes before.
+  ``top`` still needs 37 cycles at five corners, because the pattern writes all sixteen words, and at 13
+  to 15 CPU-minutes a corner it alone takes 65 of the 150 CPU-minutes. A cycle of the whole circuit
+  costs about 20 s, set by 31,433 equations for about 5,800 devices (the kit's BSIM4 cards have body and
+  source and drain resistances, which add internal nodes), about 200 time points and four Newton
+  iterations a point (``rusage all`` in a ``top`` run of seven cycles at tt). The row stays open in
+  ``signoff/pending`` with this figure.

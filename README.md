@@ -35,19 +35,18 @@ The array is drawn, and every whole-circuit bench (`top`, `cal`, `refill`, `powe
 bench simulate its extracted netlist (Magic, capacitance only). The other blocks are still schematics
 with estimated wire loads, and the reduced decks of `yield`, `cross` and `model` use the schematic
 cells. Unless a row names another run, each figure is from the `.ci/run` made on a clean clone of
-2862faa, at the corner given. The `cal` figures are from the `.ci/run` of 296a24a, which changed only
-the `cal` deck, to ngspice's own trtol of 1 (see the design notes). CI makes the whole table again.
+9f5d06d (empty HOME, 8-core machine), at the corner given. CI makes the whole table again.
 The datasheet (`doc/datasheet.rst`) has the figures by corner.
 
 | Row | Limit | Figure | Corner | Run | View |
 |---|---|---|---|---|---|
-| Search time, latest output of the timed cycles, either edge | at most 5 ns | 3.84 ns (tt 1.45, ff_hot 0.95, sf_cold 1.94, fs_hot 1.30) | ss_cold worst | `top` | extracted array |
+| Search time, latest output of the timed cycles, either edge | at most 5 ns | 3.82 ns (tt 1.45, ff_hot 0.96, sf_cold 1.97, fs_hot 1.29) | ss_cold worst | `top` | extracted array |
 | Pattern after calibration, wrong outputs (typical) | 0 | 0 | tt | `top` | extracted array |
 | Pattern after calibration, wrong outputs | 0 | 0 | all five | `top` | extracted array |
 | Yield, 40 mismatch samples of the critical row, a far-end miss in each segment | at least 0.975 | 1.0 (40 of 40, smallest margins 904 ps in segment 0 and 890 ps in segment 1) | ss_cold | `yield` | schematic |
-| Master-line refill after a miss in both segments | at most 0.65 Cm VDD | 0.473 (Cm 87.0 fF, of which 18.7 fF extracted wiring) | tt | `refill` | extracted array |
-| Calibration settling | at most 32 cycles | 10 cycles (fs_hot still running when this was written) | tt, ss_cold, ff_hot, sf_cold | `cal` | extracted array |
-| Calibrated code against the sweep | at most 1 step | 0 steps (held codes 2, 10, 1, 1) | tt, ss_cold, ff_hot, sf_cold | `cal` | extracted array |
+| Master-line refill after a miss in both segments | at most 0.65 Cm VDD | 0.513 (Cm 87.0 fF, of which 18.7 fF extracted wiring) | tt | `refill` | extracted array |
+| Calibration settling | at most 32 cycles | 10 cycles | all five | `cal` | extracted array |
+| Calibrated code against the sweep | at most 1 step | 0 steps (held codes 2, 10, 1, 1, 5) | all five | `cal` | extracted array |
 | Supply power, 50 MHz, random data | at most 0.7 mW | 0.568 mW | tt | `power` | extracted array |
 | Model search time against the transistors | at most 10 % | 0.20 % | tt | `model` | model and schematic |
 | Logic testbenches, failures and unknown bits after reset | 0, 0 | 0, 0 | none | `logic` (Icarus, SystemVerilog and cocotb) | RTL |
@@ -56,12 +55,17 @@ The datasheet (`doc/datasheet.rst`) has the figures by corner.
 | Extracted array alone, wrong reads (`signoff/ht_array.toml`) | 0 | 0 | tt, ss_cold, ff_hot | `array` | extracted array |
 | DRC (KLayout, Magic), LVS, layout fault | clean, match, caught | clean, match, caught | | `signoff run signoff/ht_array.toml` | layout |
 
-The held codes in `top` are 2 at tt, 10 at ss_cold, 1 at ff_hot and sf_cold, and 5 at fs_hot. The
+The held codes in `cal`, which runs at ngspice's trtol of 1, are 2 at tt, 10 at ss_cold, 1 at ff_hot
+and sf_cold, and 5 at fs_hot. `top` runs at trtol 3 and held 1 at tt and 4 at fs_hot, one step lower,
+where the replica race at the first passing code is within the step-size noise (design notes). The
 search time is set by a word turning from miss to match at every corner. It misses the 3 ns stretch
-goal at ss_cold. The power figure excludes the co-simulated logic. That CI run took 66 minutes and
-275 CPU-minutes on an 8-core machine (`top` 118, `cal` 53, `yield` 23, `refill` 21, `cross` 18,
-`power` 13, `array` 11), against the 45 minutes and 150 CPU-minutes aimed at; with `cal` at trtol 1 it
-takes about 40 CPU-minutes more. This is listed in `signoff/pending`.
+goal at ss_cold. `refill` and `power` hold their words from power-up and only `top` writes the array.
+The power figure excludes the co-simulated logic.
+
+That CI run took 44.5 minutes and 205 CPU-minutes of user and system time on an 8-core machine. The
+benches' ngspice analysis time was 184 CPU-minutes: `top` 65, `cal` 44, `yield` 18, `cross` 16,
+`refill` 9, `array` 9, `blk_sldrv` 7, `power` 7, the other block benches and `model` 9. The 150
+CPU-minutes aimed at are not met (`signoff/pending`, with the three attempts in the design notes).
 
 The refill at ss_cold and ff_hot, the block benches at the crossings (`make crossings`) and the
 bridge-delay sweep (`make bridge-sweep`) were last run on the schematic array and the earlier
