@@ -177,8 +177,8 @@ In the ``cross`` row the smallest margin is 75 ps, at fs_hot, between a miss's F
 and the strobe. The power figure covers the macro's own supply and precharge supply, without the
 logic. ``top`` runs at ngspice's trtol of 3 and ``cal`` at 1, and the held code differs by one step at
 tt and fs_hot, where the replica race at the first passing code is within the step-size noise.
-``refill`` and ``power`` hold their words from power-up. The refill at ss_cold and ff_hot has not
-been run on the extracted array.
+``refill`` and ``power`` hold their words from power-up. The refill read 0.477 Cm VDD at ss_cold
+and 0.504 at ff_hot on the extracted array (``signoff sim`` of 9f5d06d, outside CI).
 
 Layout
 ------

@@ -38,7 +38,8 @@ Findings on the first plan
        both.
        ``blk_wrdrv`` writes complementary data to adjacent rows back to back and prints
        ``write_errors``. ``make bridge-sweep`` runs ``top`` at ss_cold, ff_hot and fs_hot with the
-       logic's output delay at 1 ps, 0.5 ns and 1 ns, outside CI; all nine runs gave 0 wrong outputs.
+       logic's output delay at 1 ps, 0.5 ns and 1 ns, outside CI; all nine runs gave 0 wrong outputs,
+       on the schematic array and again on the extracted array of 9f5d06d.
    * - R3
      - Calibration stops where replica A's latch trips, and one guard step cannot also carry the FML
        to 0.2 VDD and cover 2 sigma of mismatch at ss_cold.

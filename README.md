@@ -67,9 +67,13 @@ benches' ngspice analysis time was 184 CPU-minutes: `top` 65, `cal` 44, `yield` 
 `refill` 9, `array` 9, `blk_sldrv` 7, `power` 7, the other block benches and `model` 9. The 150
 CPU-minutes aimed at are not met (`signoff/pending`, with the three attempts in the design notes).
 
-The refill at ss_cold and ff_hot, the block benches at the crossings (`make crossings`) and the
-bridge-delay sweep (`make bridge-sweep`) were last run on the schematic array and the earlier
-pattern, and have not been run again on the extracted array.
+Runs outside CI, on the same commit with the extracted array (`signoff sim`):
+
+| Run | Result |
+|---|---|
+| `refill` at ss_cold and ff_hot | 0.477 and 0.504 Cm VDD (Cm 87.9 and 86.0 fF) |
+| `make crossings` (block benches, schematic) | every block row met at the four crossings |
+| `make bridge-sweep` (`top` at ss_cold, ff_hot and fs_hot, logic output delay 1 ps, 0.5 ns and 1 ns) | 0 wrong outputs in all nine runs; search time 3.87, 3.68 and 3.71 ns at ss_cold (held codes 10, 9 and 9), 0.96 ns at ff_hot and 1.29 ns at fs_hot at every delay |
 
 The rows not yet met, and the parts not yet built, are listed with their reasons in
 `signoff/pending`.
