@@ -30,7 +30,7 @@ def main():
     # SWEEP WINDOW
     window = measure.window_sweep(table, record, vdd)
     print("sweep: " + " ".join(f"{code}:{'pass' if passed else 'fail'}" for code, passed in window))
-    swept, bound = measure.window_code(window)
+    swept, bound = measure.window_code(window, pattern.SWEEP_LAST_CODE)
     if swept is None:
         print("no code with a spare step in the sweep, so code_error is not given")
     elif failed != 0:

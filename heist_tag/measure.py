@@ -191,13 +191,14 @@ def window_code(window, last_code=14):
     bound). bound is 'exact'; 'at most' where the window's first code above 0 already passes; 'at least'
     where no code of the window passes and codes up to last_code were left out; and code is None where
     no code up to last_code passes."""
-    first = next((code for code, passed in window if passed), None)
-    if first is None:
+    start = window[0][0]
+    swept = sweep_code([False] * start + [passed for _, passed in window])
+    if swept is None:
         top = window[-1][0]
         return (None, "exact") if top >= last_code else (top + 2, "at least")
-    if first == window[0][0] and first > 0:
-        return first + 1, "at most"
-    return first + 1, "exact"
+    if swept == start + 1 and start > 0:
+        return swept, "at most"
+    return swept, "exact"
 
 
 def code_error(held, swept, bound):
