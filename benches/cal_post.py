@@ -1,4 +1,3 @@
-"""Compares the logic's calibrated code with the static sweep window and prints cycles and code_error."""
 import os
 import sys
 from pathlib import Path

@@ -1,6 +1,3 @@
-"""Calibrate at one supply and temperature extreme, then search at the other three with the held code.
-
-The corner gives the process; the bench replaces the header's supply and temperature. Mismatch is off."""
 import os
 import re
 import sys
@@ -29,6 +26,34 @@ def tag(condition):
     return f"{vdd:g}v_{temp:g}c".replace("-", "m").replace(".", "p")
 
 
+def calibration(searched):
+    """(held code, first passing code, failed) of a calibration from its probes in the order run. A
+    calibration that leaves no code with a spare step hands the macro over at code 15, as the logic does."""
+    first = yield_bench.first_pass(searched)
+    held = yield_bench.held_code(first)
+    if held is None:
+        return yield_bench.CODES - 1, first, True
+    return held, first, False
+
+
+def sweep_text(passes):
+    return " ".join("p" if passed else "-" if passed is False else "." for passed in passes)
+
+
+def search_margin(result):
+    """The margin of a search in ps. A miss that never reached 0.2 VDD has none and counts as minus infinity."""
+    return result["margin_ps"] if result["margin_ps"] is not None else float("-inf")
+
+
+def verdict(calibrations, searches):
+    """Failures over the calibrations and the searches, the worst search margin, and the smallest first
+    passing code."""
+    failures = sum(failed for _, _, failed in calibrations) + sum(not result["passed"] for result in searches)
+    worst = min((search_margin(result) for result in searches), default=None)
+    first_min = min((first for _, first, _ in calibrations), default=None)
+    return failures, worst, first_min
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -39,38 +64,40 @@ def main():
         headers[condition].write_text(header_at(header_text, *condition))
 
     # CALIBRATION AT EACH EXTREME
-    # A failed calibration hands the macro over at code 15, as the logic does, and counts as a failure.
-    codes, failures = {}, 0
+    calibrations = {}
     for condition in CONDITIONS:
-        code, passes = yield_bench.nominal_code(folder, headers[condition], netlist, condition[0], f"cal_{tag(condition)}")
-        sweep = " ".join("p" if passed else "-" if passed is False else "." for passed in passes)
-        if code is None:
-            failures += 1
-            code = 15
-            print(f"calibration at {condition[0]:g} V, {condition[1]:g} C FAILS, no code with a spare step ({sweep}); code 15 is used")
+        probes = yield_bench.nominal_search(folder, headers[condition], netlist, condition[0], f"cal_{tag(condition)}")
+        calibrations[condition] = calibration(probes)
+        held, first, failed = calibrations[condition]
+        sweep = sweep_text(yield_bench.sweep_passes(probes))
+        if failed:
+            print(f"calibration at {condition[0]:g} V, {condition[1]:g} C FAILS, first passing code {first}, "
+                  f"no code with a spare step ({sweep}); code {held} is used")
         else:
-            print(f"held code at {condition[0]:g} V, {condition[1]:g} C: {code} ({sweep})")
-        codes[condition] = code
+            print(f"held code at {condition[0]:g} V, {condition[1]:g} C: {held}, first passing code {first} ({sweep})")
 
     # SEARCHES AT THE OTHER EXTREMES
-    worst = None
+    searches = []
     for calibrated in CONDITIONS:
+        code = calibrations[calibrated][0]
         for searched in CONDITIONS:
             if searched == calibrated:
                 continue
             name = f"search_{tag(searched)}_code_{tag(calibrated)}"
-            result = yield_bench.judge_search(folder, headers[searched], netlist, searched[0], codes[calibrated], name)
-            failures += not result["passed"]
-            margin = result["margin_ps"] if result["margin_ps"] is not None else float("-inf")
-            worst = margin if worst is None else min(worst, margin)
+            result = yield_bench.judge_search(folder, headers[searched], netlist, searched[0], code, name)
+            searches.append(result)
             print(f"calibrated at {calibrated[0]:g} V, {calibrated[1]:g} C, searched at {searched[0]:g} V, {searched[1]:g} C: "
-                  f"code {codes[calibrated]}, miss FML {result['miss_frac']:.3f} VDD, match FML {result['match_frac']:.3f} VDD, "
-                  f"margin {margin:.0f} ps, {'pass' if result['passed'] else 'FAIL'}")
+                  f"code {code}, miss FML {result['miss_frac']:.3f} VDD, match FML {result['match_frac']:.3f} VDD, "
+                  f"margin {search_margin(result):.0f} ps, {'pass' if result['passed'] else 'FAIL'}")
+
+    # SUMMARY
+    failures, worst, first_min = verdict(list(calibrations.values()), searches)
     print(f"failures = {failures}")
     if worst == float("-inf"):
         print("worst margin: a miss's FML never reached 0.2 VDD before the strobe window ended")
     else:
         print(f"worst_margin_ps = {worst:.1f}")
+    print(f"first_passing_code_min = {first_min}")
 
 
 if __name__ == "__main__":

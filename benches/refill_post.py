@@ -1,4 +1,3 @@
-"""Prints the master-line refill ratio of word 0 from the refill bench's VPRE current."""
 import os
 import sys
 from pathlib import Path

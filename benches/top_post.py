@@ -1,4 +1,3 @@
-"""Judges the typical pattern from the waveforms of the top bench and prints errors and search_ns."""
 import os
 import sys
 from pathlib import Path

@@ -1,8 +1,3 @@
-"""Yield of the critical row at one mismatch sample, with the code calibrated on the nominal circuit.
-
-Runs a reduced deck twice: the logic's successive-approximation search of the code on the nominal circuit
-(mismatch switched off after the header), then the sample itself at the code the logic would hold (first
-passing code plus one), with a far-end single-bit miss in each segment."""
 import os
 import subprocess
 import sys
@@ -193,16 +188,27 @@ def run(folder, name, text):
     return measure.read_table(folder / f"{name}.txt")
 
 
-def nominal_code(folder, header, netlist, vdd, name="nominal"):
-    """The logic's search of the replicas with mismatch off, and the code it would hold. Also returns,
-    for each code, whether it passed, or None where the search did not run it."""
+def nominal_search(folder, header, netlist, vdd, name="nominal"):
+    """The logic's search of the replicas with mismatch off, as (code, passed) for each probe in the
+    order run."""
     control = search_control(vdd, f"{name}.txt")
     table = run(folder, name, deck(header, netlist, [KEY] * PROBES, FIRST_WIDTH - 1, True, control))
-    searched = searched_codes(table, vdd)
+    return searched_codes(table, vdd)
+
+
+def sweep_passes(searched):
+    """For each code, whether it passed, or None where the search did not run it."""
     passes = [None] * CODES
     for code, passed in searched:
         passes[code] = passed
-    return held_code(first_pass(searched)), passes
+    return passes
+
+
+def nominal_code(folder, header, netlist, vdd, name="nominal"):
+    """The code the logic would hold after its search with mismatch off, and for each code whether it
+    passed."""
+    searched = nominal_search(folder, header, netlist, vdd, name)
+    return held_code(first_pass(searched)), sweep_passes(searched)
 
 
 def judge(table, vdd):

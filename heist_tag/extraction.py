@@ -1,4 +1,3 @@
-"""Wiring capacitance of a net in an extracted netlist, for the figures printed beside the simulated ones."""
 import re
 
 from heist_tag.measure import MeasureError

@@ -1,4 +1,3 @@
-"""Measurements on the whole-circuit waveforms that ngspice writes with wrdata."""
 import json
 import math
 from pathlib import Path
@@ -172,6 +171,8 @@ def sweep_code(passes):
 def window_sweep(table, record, vdd):
     """(code, passed) for each cycle of the sweep window: the code read off the core's code inputs, and
     whether replica A read a miss and replica B a match."""
+    if record["sweep_codes"] < 1:
+        raise MeasureError("the record names no cycle in the sweep window")
     results = []
     for cycle in range(record["sweep_first"], record["sweep_first"] + record["sweep_codes"]):
         when = edge_time(record, cycle) + record["sample_ns"] * 1e-9

@@ -1,4 +1,3 @@
-"""Access pattern of the whole-circuit benches and the CAM function that gives its expected outputs."""
 import dataclasses
 import json
 import random

@@ -230,6 +230,25 @@ def test_window_sweep_fails_when_the_codes_do_not_rise_one_a_cycle():
         measure.window_sweep(table, record, VDD)
 
 
+def test_window_sweep_needs_a_miss_on_replica_a_and_a_match_on_replica_b():
+    table, record = window_table(5, 7)
+    table["rep_o1"] = np.where(table["code3_i"] > VDD / 2, 0.0, VDD)
+    assert measure.window_sweep(table, record, VDD) == [(5, False), (6, False), (7, True), (8, False)]
+    table, record = window_table(5, 7)
+    table["rep_o0"], table["rep_o1"] = table["rep_o1"], table["rep_o0"]
+    assert measure.window_sweep(table, record, VDD) == [(code, False) for code in range(5, 9)]
+
+
+def test_window_sweep_fails_on_a_mid_rail_code_bit_or_an_empty_window():
+    table, record = window_table(5, 7)
+    table["code0_i"] = np.full_like(table["time"], VDD / 2)
+    with pytest.raises(measure.MeasureError):
+        measure.window_sweep(table, record, VDD)
+    table, record = window_table(5, 7)
+    with pytest.raises(measure.MeasureError):
+        measure.window_sweep(table, dict(record, sweep_codes=0), VDD)
+
+
 def test_window_code_exact_and_bounded():
     assert measure.window_code([(5, False), (6, False), (7, True), (8, True)]) == (8, "exact")
     assert measure.window_code([(0, True), (1, True), (2, True), (3, True)]) == (1, "exact")
@@ -312,3 +331,151 @@ def test_printed_value_reads_the_last_and_fails_when_absent(tmp_path):
     log.write_text("cm_ff = nonsense\n")
     with pytest.raises(measure.MeasureError):
         measure.printed_value(log, "cm_ff")
+
+
+# CALIBRATION BENCH
+
+CAL_RECORD = {"period_ns": 20.0, "first_edge_ns": 5.0, "sample_ns": 9.0, "input_delay_ns": 12.0, "user_start": 12}
+
+
+def clock(time, cycles):
+    return sum(ramp(time, 5e-9 + 20e-9 * k, 0, VDD, 100e-12) - ramp(time, 15e-9 + 20e-9 * k, 0, VDD, 100e-12)
+               for k in range(cycles))
+
+
+def code_columns(time, codes, name, change_ns):
+    """Four bit columns named name.format(bit=...) that take codes[k] from change_ns after the edge of
+    cycle k, and codes[0] before."""
+    cycle = np.clip(np.floor((time - 5e-9 - change_ns * 1e-9) / 20e-9), 0, len(codes) - 1).astype(int)
+    code = np.asarray(codes)[cycle]
+    return {name.format(bit=bit): VDD * (code >> bit & 1) for bit in range(4)}
+
+
+def cycle_mask(time, cycle, change_ns):
+    start = 5e-9 + 20e-9 * cycle + change_ns * 1e-9
+    return (time >= start) & (time < start + 20e-9)
+
+
+def strobe_table(strobe_ns=4.0, cycle=3, cycles=5):
+    """Array strobe pulses of 0.5 ns rising strobe_ns after every edge, and an FML falling linearly from VDD
+    at 1 ns to 0 at 5 ns after the edge of one cycle, high in the others."""
+    time = np.arange(0, 5e-9 + 20e-9 * cycles, 10e-12)
+    edges = [5e-9 + 20e-9 * k for k in range(cycles)]
+    rise = strobe_ns * 1e-9 - 25e-12
+    stb = sum(ramp(time, edge + rise, 0, VDD) - ramp(time, edge + rise + 0.5e-9, 0, VDD) for edge in edges)
+    fml = VDD - ramp(time, edges[cycle] + 1e-9, 0, VDD, 4e-9) + ramp(time, edges[cycle] + 12e-9, 0, VDD)
+    return {"time": time, "xcore.stb": stb, "xcore.fml16": fml}
+
+
+def test_level_at_strobe_known_answer(tmp_path):
+    columns = {f"v({name})" if name != "time" else name: values for name, values in strobe_table().items()}
+    table = measure.read_table(write_table(tmp_path / "cal.txt", columns))
+    assert measure.level_at_strobe(table, CAL_RECORD, 3, "xcore.fml16", VDD) == pytest.approx(0.25, abs=0.005)
+    assert measure.level_at_strobe(table, CAL_RECORD, 2, "xcore.fml16", VDD) == pytest.approx(1.0, abs=0.005)
+
+
+@pytest.mark.parametrize("strobe_ns, level", [(2.0, 0.75), (4.5, 0.125)])
+def test_level_at_strobe_follows_the_strobe_rise(strobe_ns, level):
+    table = strobe_table(strobe_ns)
+    table["stbr"] = table.pop("xcore.stb")
+    assert measure.level_at_strobe(table, CAL_RECORD, 3, "xcore.fml16", VDD, "stbr") == pytest.approx(level, abs=0.005)
+
+
+@pytest.mark.parametrize("garble", ["no strobe", "strobe in the low phase", "no node"])
+def test_level_at_strobe_fails_on_missing_or_garbled_input(garble):
+    table = strobe_table(12.0 if garble == "strobe in the low phase" else 4.0)
+    if garble == "no strobe":
+        table["xcore.stb"] = np.zeros_like(table["time"])
+    elif garble == "no node":
+        del table["xcore.fml16"]
+    with pytest.raises(measure.MeasureError):
+        measure.level_at_strobe(table, CAL_RECORD, 3, "xcore.fml16", VDD)
+
+
+def settling_table(settle, release_cycle=3, cycles=14):
+    """cal_done rising 0.5 ns after the edge of the settle-th cycle after reset is released, with a stale
+    pulse during reset."""
+    time = np.arange(0, 5e-9 + 20e-9 * cycles, 20e-12)
+    done = 5e-9 + 20e-9 * (release_cycle - 1 + settle) + 0.5e-9
+    stale = ramp(time, 6e-9, 0, VDD) - ramp(time, 26e-9, 0, VDD)
+    return {"time": time, "clk": clock(time, cycles), "cal_done": stale + ramp(time, done - 25e-12, 0, VDD)}
+
+
+@pytest.mark.parametrize("settle", [1, 4, 9])
+def test_settling_cycles_counts_rising_edges_from_the_release(settle):
+    assert measure.settling_cycles(settling_table(settle), CAL_RECORD, 3, VDD) == settle
+
+
+def test_settling_cycles_counts_from_the_given_release():
+    table = settling_table(4, release_cycle=5)
+    assert measure.settling_cycles(table, CAL_RECORD, 5, VDD) == 4
+    assert measure.settling_cycles(table, CAL_RECORD, 3, VDD) == 6
+
+
+@pytest.mark.parametrize("garble", ["never done", "no clk", "no cal_done"])
+def test_settling_cycles_fails_on_missing_or_garbled_input(garble):
+    table = settling_table(4)
+    if garble == "never done":
+        table["cal_done"] = np.where(table["time"] < 40e-9, table["cal_done"], 0.0)
+    else:
+        del table[garble[3:]]
+    with pytest.raises(measure.MeasureError):
+        measure.settling_cycles(table, CAL_RECORD, 3, VDD)
+
+
+def tag_table(tagged, latched):
+    """Code inputs and delay-line latches taking tagged[k] and latched[k] in cycle k, both changing where
+    the inputs change in the low phase before it."""
+    time = np.arange(0, 5e-9 + 20e-9 * len(tagged), 100e-12)
+    return {"time": time, **code_columns(time, tagged, "code{bit}_i", -8.0),
+            **code_columns(time, latched, "xcore.xdl.code{bit}", -8.0)}
+
+
+def test_tag_errors_count_the_wrong_cycles_inside_the_range():
+    tagged = [cycle % 16 for cycle in range(14)]
+    latched = list(tagged)
+    for cycle in (6, 7, 9, 11, 12):
+        latched[cycle] ^= 4
+    assert measure.tag_errors(tag_table(tagged, latched), CAL_RECORD, 7, 11, VDD) == 3
+    assert measure.tag_errors(tag_table(tagged, tagged), CAL_RECORD, 7, 11, VDD) == 0
+
+
+@pytest.mark.parametrize("names", [["code1_i"], ["xcore.xdl.code1"], ["code1_i", "xcore.xdl.code1"]])
+def test_tag_errors_count_a_mid_rail_bit_as_an_error(names):
+    codes = [cycle % 16 for cycle in range(14)]
+    table = tag_table(codes, codes)
+    for name in names:
+        table[name][cycle_mask(table["time"], 8, -8.0)] = VDD / 2
+    assert measure.tag_errors(table, CAL_RECORD, 7, 11, VDD) == 1
+
+
+def test_tag_errors_need_every_code_column():
+    codes = [cycle % 16 for cycle in range(14)]
+    table = tag_table(codes, codes)
+    del table["xcore.xdl.code3"]
+    with pytest.raises(measure.MeasureError):
+        measure.tag_errors(table, CAL_RECORD, 7, 11, VDD)
+
+
+def held_table(held):
+    """cal_code changing 1 ns after every edge, to held in the first user cycle and to other codes around it."""
+    start = CAL_RECORD["user_start"]
+    codes = [(held + cycle - start) % 16 for cycle in range(start + 3)]
+    time = np.arange(0, 5e-9 + 20e-9 * len(codes), 100e-12)
+    return {"time": time, **code_columns(time, codes, "cal_code{bit}", 1.0)}
+
+
+@pytest.mark.parametrize("held", [4, 11])
+def test_held_code_reads_the_first_user_cycle(held):
+    assert measure.held_code(held_table(held), CAL_RECORD, VDD) == held
+
+
+@pytest.mark.parametrize("garble", ["mid-rail", "no column"])
+def test_held_code_fails_on_a_mid_rail_or_missing_bit(garble):
+    table = held_table(11)
+    if garble == "mid-rail":
+        table["cal_code2"] = np.full_like(table["time"], VDD / 2)
+    else:
+        del table["cal_code3"]
+    with pytest.raises(measure.MeasureError):
+        measure.held_code(table, CAL_RECORD, VDD)

@@ -1,5 +1,6 @@
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -97,6 +98,32 @@ def code_table(codes, passes):
 def test_searched_codes_read_from_the_waveform():
     table = code_table([7, 11, 9, 8], [False, True, True, True])
     assert yield_bench.searched_codes(table, VDD) == [(7, False), (11, True), (9, True), (8, True)]
+
+
+def nominal_run(monkeypatch, codes, passes):
+    """Runs nominal_code on a stand-in for ngspice that returns code_table(codes, passes), and returns
+    its answer with the deck it was given."""
+    decks = []
+
+    def fake_run(folder, name, text):
+        decks.append(text)
+        return code_table(codes, passes)
+
+    monkeypatch.setattr(yield_bench, "run", fake_run)
+    return yield_bench.nominal_code(Path("."), "header.spice", "netlist.spice", VDD), decks[0]
+
+
+def test_nominal_code_holds_the_first_pass_plus_one(monkeypatch):
+    (held, passes), text = nominal_run(monkeypatch, [7, 3, 5, 4], [True, False, True, True])
+    assert held == 5
+    assert passes == [None] * 3 + [False, True, True, None, True] + [None] * 8
+    assert ".param MC_MM_SWITCH=0" in text
+
+
+def test_nominal_code_fails_when_no_code_is_left_to_spare(monkeypatch):
+    (held, passes), _ = nominal_run(monkeypatch, [7, 11, 13, 14], [False] * 4)
+    assert held is None
+    assert [code for code, passed in enumerate(passes) if passed is False] == [7, 11, 13, 14]
 
 
 def test_searched_codes_refuse_a_code_at_mid_rail():
@@ -204,3 +231,62 @@ def test_sample_keys_miss_each_segment_at_its_far_end():
     assert yield_bench.SAMPLE_KEYS[yield_bench.JUDGED["miss1"]] ^ stored == 1 << 15
     assert yield_bench.SAMPLE_KEYS[yield_bench.JUDGED["match"]] == stored
     assert yield_bench.SAMPLE_KEYS[0] == stored
+
+
+def deck_keys(text, cycles):
+    """The key that the deck's search-line sources drive in each cycle, at its sample time."""
+    keys = [0] * cycles
+    for bit in range(16):
+        points = re.search(rf"^vkey{bit} \S+ 0 pwl\((.*)\)$", text, re.M).group(1)
+        steps = [(float(time.rstrip("n")), int(level)) for time, level in re.findall(r"(\S+) \{(\d)\*vdd\}", points)]
+        for cycle in range(cycles):
+            when = yield_bench.sample_time(cycle) * 1e9
+            keys[cycle] |= [level for time, level in steps if time <= when][-1] << bit
+    return keys
+
+
+def deck_code(text):
+    return sum(int(level) << int(bit) for bit, level in re.findall(r"^vcode(\d) \S+ 0 dc \{(\d)\*vdd\}$", text, re.M))
+
+
+def test_judge_search_runs_the_sample_keys_at_the_code_and_judges_the_table(monkeypatch, tmp_path):
+    runs = []
+
+    def fake_run(folder, name, text):
+        runs.append((folder, name, text))
+        return sample_table([3.0, 3.0, 3.2], [2.5, None, 2.0])
+
+    monkeypatch.setattr(yield_bench, "run", fake_run)
+    result = yield_bench.judge_search(tmp_path, "corner.spice", "array.spice", VDD, 11, "search_a")
+    [(folder, name, text)] = runs
+    assert (folder, name) == (tmp_path, "search_a")
+    assert deck_keys(text, 4) == yield_bench.SAMPLE_KEYS
+    assert deck_code(text) == 11
+    assert "MC_MM_SWITCH" not in text and ".include corner.spice" in text
+    assert re.search(r"^tran 20p 85n ", text, re.M) and "wrdata search_a.txt" in text
+    assert result["margin_ps"] == pytest.approx(500, abs=2)
+    assert result["match_frac"] == pytest.approx(1.0)
+    assert result["passed"]
+
+
+def write_wrdata(path, table):
+    names = ["time"] + [f"v({name})" for name in table if name != "time"]
+    rows = np.column_stack([table["time"]] + [values for name, values in table.items() if name != "time"])
+    np.savetxt(path, rows, header=" ".join(names), comments="")
+
+
+@pytest.mark.parametrize("outcome", ["clean", "exit status", "error line", "no waveform"])
+def test_judge_search_reads_what_ngspice_leaves(monkeypatch, tmp_path, outcome):
+    def fake_ngspice(command, cwd, stdout, stderr):
+        stdout.write("Error: no such subcircuit\n" if outcome == "error line" else "run done\n")
+        if outcome != "no waveform":
+            write_wrdata(Path(cwd) / "sample.txt", sample_table([3.0, 3.0, 3.0], [2.0, None, 2.0]))
+        return subprocess.CompletedProcess(command, 1 if outcome == "exit status" else 0)
+
+    monkeypatch.setattr(yield_bench.subprocess, "run", fake_ngspice)
+    if outcome == "clean":
+        assert yield_bench.judge_search(tmp_path, "corner.spice", "array.spice", VDD, 4)["passed"]
+    else:
+        with pytest.raises(measure.MeasureError):
+            yield_bench.judge_search(tmp_path, "corner.spice", "array.spice", VDD, 4)
+    assert (tmp_path / "sample.sp").is_file()
