@@ -29,6 +29,10 @@ def main():
     # SWEEP WINDOW
     window = measure.window_sweep(table, record, vdd)
     print("sweep: " + " ".join(f"{code}:{'pass' if passed else 'fail'}" for code, passed in window))
+    try:
+        print(f"first_code = {measure.first_passing_code(window)}")
+    except measure.MeasureError as error:
+        print(f"first passing code not given: {error}")
     swept, bound = measure.window_code(window, pattern.SWEEP_LAST_CODE)
     if swept is None:
         print("no code with a spare step in the sweep, so code_error is not given")

@@ -1,3 +1,4 @@
+import functools
 import os
 import subprocess
 import sys
@@ -5,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from heist_tag import measure, pattern  # noqa: E402
+from heist_tag import extraction, measure, pattern  # noqa: E402
 
 KEY = pattern.CAL_KEY
 PERIOD_NS, FIRST_NS = pattern.PERIOD_NS, pattern.FIRST_EDGE_NS
@@ -13,7 +14,8 @@ RECORD = {"period_ns": PERIOD_NS, "first_edge_ns": FIRST_NS, "sample_ns": patter
 ROWS = {"crit": KEY ^ 1, "repa": KEY ^ 1, "repb": KEY}
 OTHER_ROWS = 15
 SL_GATE_FF = 0.75           # one compare gate with its overlaps, for the 15 rows left out
-COLUMN_WIRE_FF = 8.1
+STROBE_WIRE_FF = 8.0        # periphery wire along the 16 sense latches, not extracted
+LOAD_COLUMNS = (0, 15)      # the far ends of the two segments, where the judged misses are
 CODES = 16
 FIRST_WIDTH = 8             # the first probe splits the 16 codes in half
 PROBES = FIRST_WIDTH.bit_length()
@@ -43,7 +45,18 @@ def sample_time(cycle):
     return measure.edge_time(RECORD, cycle) + RECORD["sample_ns"] * 1e-9
 
 
+@functools.lru_cache(maxsize=4)
+def array_loads(netlist):
+    return extraction.array_loads(Path(netlist).read_text(errors="replace"))
+
+
+def other_bit(row, bit):
+    """The other words hold every pair of levels in the two load columns."""
+    return row >> LOAD_COLUMNS.index(bit) & 1
+
+
 def deck(header, netlist, keys, code, nominal, control):
+    rows, columns = array_loads(netlist)
     lines = [f"* yield run {'nominal' if nominal else 'sample'}", f".include {header}"]
     if nominal:
         lines.append(".param MC_MM_SWITCH=0")
@@ -55,13 +68,15 @@ def deck(header, netlist, keys, code, nominal, control):
               "xtim clk se we latg eval pre_n smlrst wlen start vpwr 0 ht_timing"]
 
     # SEARCH-LINE DRIVERS
+    # The other words sit on the load columns as real cells, and elsewhere as gate capacitance.
     for bit in range(16):
+        gates = 0 if bit in LOAD_COLUMNS else OTHER_ROWS * SL_GATE_FF
         levels = [key >> bit & 1 for key in keys]
         lines += [f"vkey{bit} key_src{bit} 0 {pwl(levels)}",
                   f"xbkey{bit} key_src{bit} 0 0 vpwr vpwr key{bit} sky130_fd_sc_hd__buf_2",
                   f"xsl{bit} key{bit} latg eval sl{bit} slb{bit} vpwr 0 ht_sldrv",
-                  f"csl{bit} sl{bit} 0 {OTHER_ROWS * SL_GATE_FF + COLUMN_WIRE_FF:g}f",
-                  f"cslb{bit} slb{bit} 0 {OTHER_ROWS * SL_GATE_FF + COLUMN_WIRE_FF:g}f"]
+                  f"csl{bit} sl{bit} 0 {columns[f'sl{bit}'] + gates:g}f",
+                  f"cslb{bit} slb{bit} 0 {columns[f'slb{bit}'] + gates:g}f"]
 
     # DELAY LINE
     # The code sources are plain DC, so that the search can alter them between cycles.
@@ -69,7 +84,7 @@ def deck(header, netlist, keys, code, nominal, control):
         lines += [f"vcode{bit} code_src{bit} 0 dc {{{code >> bit & 1}*vdd}}",
                   f"xbcode{bit} code_src{bit} 0 0 vpwr vpwr code{bit} sky130_fd_sc_hd__buf_2"]
     lines.append("xdl start code0 code1 code2 code3 latg stb stbr vpwr 0 ht_dline")
-    lines.append("cstb stb 0 8f")
+    lines.append(f"cstb stb 0 {STROBE_WIRE_FF:g}f")
 
     # ROWS
     # The critical row and replica A store the key with bit 0, the far end of segment 0, inverted.
@@ -80,15 +95,25 @@ def deck(header, netlist, keys, code, nominal, control):
             lines.append(f"xc_{row}_{bit} 0 0 0 sl{bit} slb{bit} mml_{row} {sml} vpwr 0 ht_cell")
             high = data >> bit & 1
             ics.append(f"v(xc_{row}_{bit}.q)={{{high}*vdd}} v(xc_{row}_{bit}.qb)={{{1 - high}*vdd}}")
-        lines += [f"xsp_{row} mml_{row} sml0_{row} sml1_{row} fml_{row} pre_n smlrst vpre vpwr 0 ht_spine",
-                  f"cw_mml_{row} mml_{row} 0 9.6f", f"cw_sml0_{row} sml0_{row} 0 4.8f",
-                  f"cw_sml1_{row} sml1_{row} 0 4.8f", f"cw_fml_{row} fml_{row} 0 5.3f"]
+        lines.append(f"xsp_{row} mml_{row} sml0_{row} sml1_{row} fml_{row} pre_n smlrst vpre vpwr 0 ht_spine")
+        lines += wires(row, rows[row])
     lines += ["xfml_crit fml_crit stb match_crit pre_n vpwr 0 ht_fml",
               "xfml_repa fml_repa stbr rep_a pre_n vpwr 0 ht_fml",
               "xfml_repb fml_repb stbr rep_b pre_n vpwr 0 ht_fml",
               "cload match_crit 0 20f", "crepa rep_a 0 2f", "crepb rep_b 0 2f"]
-    # 15 sense latches are left out of the strobe's load; their inputs are added as capacitance.
-    lines.append("cstbload stb 0 45f")
+
+    # OTHER WORDS
+    # Each keeps its own spine, wiring and sense latch, with cells in the load columns only.
+    for other in range(OTHER_ROWS):
+        row = f"o{other}"
+        for bit in LOAD_COLUMNS:
+            sml = f"sml0_{row}" if bit < 8 else f"sml1_{row}"
+            lines.append(f"xc_{row}_{bit} 0 0 0 sl{bit} slb{bit} mml_{row} {sml} vpwr 0 ht_cell")
+            high = other_bit(other, bit)
+            ics.append(f"v(xc_{row}_{bit}.q)={{{high}*vdd}} v(xc_{row}_{bit}.qb)={{{1 - high}*vdd}}")
+        lines += [f"xsp_{row} mml_{row} sml0_{row} sml1_{row} fml_{row} pre_n smlrst vpre vpwr 0 ht_spine",
+                  f"xfml_{row} fml_{row} stb match_{row} pre_n vpwr 0 ht_fml", f"cload_{row} match_{row} 0 20f"]
+        lines += wires(row, rows[row])
     for start in range(0, len(ics), 8):
         lines.append(".ic " + " ".join(ics[start:start + 8]))
 
@@ -96,6 +121,10 @@ def deck(header, netlist, keys, code, nominal, control):
     lines += control
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def wires(row, loads):
+    return [f"cw_{kind}_{row} {kind}_{row} 0 {loads[kind]:.3f}f" for kind in ("mml", "sml0", "sml1", "fml")]
 
 
 def fixed_control(cycles, output):

@@ -202,6 +202,17 @@ def window_code(window, last_code=14):
     return swept, "exact"
 
 
+def first_passing_code(window):
+    """The first passing code of a sweep window. It is decided where it is code 0, or where the code
+    below it failed inside the window."""
+    for index, (code, passed) in enumerate(window):
+        if passed:
+            if index == 0 and code > 0:
+                raise MeasureError(f"code {code} opens the window and passes, so the first passing code is undecided")
+            return code
+    raise MeasureError("no code of the window passes")
+
+
 def code_error(held, swept, bound):
     """The distance from the held code to the sweep's, or its lower bound where the sweep's code is a
     bound; a bound that leaves an error of 0 or 1 open is not a figure."""

@@ -2,40 +2,34 @@
 
 * CODE LATCHES
 xlatch0 C0 LATG VSS VSS VDD VDD code0 sky130_fd_sc_hd__dlxtn_1 $ smallest kit latch, drives at most 8 trim switches
-xlatch1 C1 LATG VSS VSS VDD VDD code1 sky130_fd_sc_hd__dlxtn_1 $ smallest kit latch, drives at most 8 trim switches
-xlatch2 C2 LATG VSS VSS VDD VDD code2 sky130_fd_sc_hd__dlxtn_1 $ smallest kit latch, drives at most 8 trim switches
-xlatch3 C3 LATG VSS VSS VDD VDD code3 sky130_fd_sc_hd__dlxtn_1 $ smallest kit latch, drives at most 8 trim switches
+xlatch1 C1 LATG VSS VSS VDD VDD code1 sky130_fd_sc_hd__dlxtn_1 $ as xlatch0
+xlatch2 C2 LATG VSS VSS VDD VDD code2 sky130_fd_sc_hd__dlxtn_1 $ as xlatch0
+xlatch3 C3 LATG VSS VSS VDD VDD code3 sky130_fd_sc_hd__dlxtn_1 $ as xlatch0
 
 * TRACKING BIAS
-* The replica stack lifts share to the slave-line ceiling and the lvt diode sits at the FML pull-down
-* threshold, so the current follows the search-path margin. It has no loop and needs no start-up.
-XSTACK1_0 VDD VDD stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
-XSTACK1_1 VDD VDD stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
-XSTACK1_2 VDD VDD stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
-XSTACK1_3 VDD VDD stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
-XSTACK1_4 VDD VDD stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
-XSTACK1_5 VDD VDD stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
-XSTACK1_6 VDD VDD stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
-XSTACK1_7 VDD VDD stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
-XSTACK2_0 stack VDD share VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
-XSTACK2_1 stack VDD share VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
-XSTACK2_2 stack VDD share VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
-XSTACK2_3 stack VDD share VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
-XSTACK2_4 stack VDD share VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
-XSTACK2_5 stack VDD share VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
-XSTACK2_6 stack VDD share VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
-XSTACK2_7 stack VDD share VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell compare device, eight in parallel to average mismatch
-XRSHARE share sense VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ about 1.5 uA at tt, sets the tracking strength
-XNSENSE sense sense VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide so it sits near threshold
-XNMIRROR bias sense VSS VSS sky130_fd_pr__nfet_01v8_lvt w=128 l=0.5 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ eight times the replica current into the PMOS master
+* The share node copies a slave line lifted through its compare stacks, and the pull-down copies
+* turn its level into the FML discharge current, which the PMOS master mirrors into the chain.
+XSTACK1_0 VDD VDD stack VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ copy of the cell's search-side compare device, eight in parallel to average mismatch
+XSTACK1_1 VDD VDD stack VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK1_0
+XSTACK1_2 VDD VDD stack VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK1_0
+XSTACK1_3 VDD VDD stack VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK1_0
+XSTACK1_4 VDD VDD stack VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK1_0
+XSTACK1_5 VDD VDD stack VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK1_0
+XSTACK1_6 VDD VDD stack VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK1_0
+XSTACK1_7 VDD VDD stack VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK1_0
+XSTACK2_0 stack VDD share VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ copy of the cell's data-side compare device with its gate high
+XSTACK2_1 stack VDD share VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK2_0
+XSTACK2_2 stack VDD share VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK2_0
+XSTACK2_3 stack VDD share VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK2_0
+XSTACK2_4 stack VDD share VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK2_0
+XSTACK2_5 stack VDD share VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK2_0
+XSTACK2_6 stack VDD share VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK2_0
+XSTACK2_7 stack VDD share VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK2_0
+XRSHARE share VSS VSS sky130_fd_pr__res_high_po w=0.35 l=900 $ about 1 uA, holds share near the slave-line level during evaluation
+XNPD0 bias share VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ FML pull-down copy at its length, two in parallel for matching
+XNPD1 bias share VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XNPD0
 XPBIAS bias bias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master of the tracking sources, wide for matching
 XCBIAS VDD bias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ decoupling against the chain kickback
-
-* FIXED BIAS
-* A resistor current is blended in because the replica alone slows about 3.8 times at ss_cold.
-XPFIXED fixed fixed VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master of the fixed sources, wide for matching
-XRFIXED fixed VSS VSS sky130_fd_pr__res_high_po w=0.35 l=62.5 $ about 12 uA at tt, slows 1.7 times at ss_cold
-XCFIXED VDD fixed VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ decoupling against the chain kickback
 
 * INPUT
 XPIN out0 START VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the chain, not timed
@@ -45,8 +39,7 @@ XNIN out0 START VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 p
 * Only the rising edge of a slow node is starved, so the chain resets fast when START falls. The
 * source drains on feed1 dump their charge into slow1 when the switch opens. Keep that jump well
 * below the trip point, or the low codes lose their steps (ff_hot first).
-XPTRACK1 feed1 bias VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.25 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ tracking source, 9 copies
-XPFIXED1 feed1 fixed VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fixed source, 5 copies
+XPTRACK1 feed1 bias VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tracking source, 3 copies of the master
 XPSW1 slow1 out0 feed1 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ small drop, small charge dump
 XNSW1 slow1 out0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset of the slow node
 XPSENSE1 out1 slow1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak, low trip point
@@ -55,35 +48,35 @@ XNSENSE1 out1 slow1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.
 * TRIM
 * Binary weights are repeated unit capacitors, all on slow1: 8, 4, 2 and 1.
 XTRIM3_0 slow1 code3 unit3_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM3_0 unit3_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
-XTRIM3_1 slow1 code3 unit3_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM3_1 unit3_1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
-XTRIM3_2 slow1 code3 unit3_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM3_2 unit3_2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
-XTRIM3_3 slow1 code3 unit3_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM3_3 unit3_3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
-XTRIM3_4 slow1 code3 unit3_4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM3_4 unit3_4 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
-XTRIM3_5 slow1 code3 unit3_5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM3_5 unit3_5 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
-XTRIM3_6 slow1 code3 unit3_6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM3_6 unit3_6 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
-XTRIM3_7 slow1 code3 unit3_7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM3_7 unit3_7 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
-XTRIM2_0 slow1 code2 unit2_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM2_0 unit2_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
-XTRIM2_1 slow1 code2 unit2_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM2_1 unit2_1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
-XTRIM2_2 slow1 code2 unit2_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM2_2 unit2_2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
-XTRIM2_3 slow1 code2 unit2_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM2_3 unit2_3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
-XTRIM1_0 slow1 code1 unit1_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM1_0 unit1_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
-XTRIM1_1 slow1 code1 unit1_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM1_1 unit1_1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
-XTRIM0_0 slow1 code0 unit0_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, slow1 trips well below VDD - Vt
-XCTRIM0_0 unit0_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF, range reaches fs at 1.62 V
+XCTRIM3_0 unit3_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 fF
+XTRIM3_1 slow1 code3 unit3_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XTRIM3_0
+XCTRIM3_1 unit3_1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as XCTRIM3_0
+XTRIM3_2 slow1 code3 unit3_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XTRIM3_0
+XCTRIM3_2 unit3_2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as XCTRIM3_0
+XTRIM3_3 slow1 code3 unit3_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XTRIM3_0
+XCTRIM3_3 unit3_3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as XCTRIM3_0
+XTRIM3_4 slow1 code3 unit3_4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XTRIM3_0
+XCTRIM3_4 unit3_4 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as XCTRIM3_0
+XTRIM3_5 slow1 code3 unit3_5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XTRIM3_0
+XCTRIM3_5 unit3_5 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as XCTRIM3_0
+XTRIM3_6 slow1 code3 unit3_6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XTRIM3_0
+XCTRIM3_6 unit3_6 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as XCTRIM3_0
+XTRIM3_7 slow1 code3 unit3_7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XTRIM3_0
+XCTRIM3_7 unit3_7 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as XCTRIM3_0
+XTRIM2_0 slow1 code2 unit2_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XTRIM3_0
+XCTRIM2_0 unit2_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as XCTRIM3_0
+XTRIM2_1 slow1 code2 unit2_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XTRIM3_0
+XCTRIM2_1 unit2_1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as XCTRIM3_0
+XTRIM2_2 slow1 code2 unit2_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XTRIM3_0
+XCTRIM2_2 unit2_2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as XCTRIM3_0
+XTRIM2_3 slow1 code2 unit2_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XTRIM3_0
+XCTRIM2_3 unit2_3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as XCTRIM3_0
+XTRIM1_0 slow1 code1 unit1_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XTRIM3_0
+XCTRIM1_0 unit1_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as XCTRIM3_0
+XTRIM1_1 slow1 code1 unit1_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XTRIM3_0
+XCTRIM1_1 unit1_1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as XCTRIM3_0
+XTRIM0_0 slow1 code0 unit0_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XTRIM3_0
+XCTRIM0_0 unit0_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as XCTRIM3_0
 
 * OFFSET STAGE
 * Tracking current only, so the STB to STBR offset follows the search path over process and supply
@@ -91,59 +84,60 @@ XCTRIM0_0 unit0_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ unit step, 5.3 
 XPTRACK2 feed2 bias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tracking source, 4 copies
 XPSW2 slow2 out1 feed2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drop in series with the source
 XNSW2 slow2 out1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset of the slow node
-XPSENSE2 out2 slow2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, low trip point
+XPSENSE2 out2 slow2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XPSENSE1
 XNSENSE2 out2 slow2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, low trip point
-XCSLOW2 slow2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ sets the offset, about 25 fF
+XCSLOW2 slow2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ sets the offset, about 50 fF, covers a code held at 1.98 V and used at 1.62 V
 
 * STROBE PULSES
 * Each tap is squared by two inverters before the pulse gate, so a slow tap edge under mismatch
 * cannot close the pulse before it opens. The width is the delay of seven loaded kit inverters.
 * The squaring inverters and the pulse gates are drawn here with standard-Vt PMOS, because the
-* kit's hvt PMOS added about 45 ps to D(0) at tt.
+* kit's hvt PMOS added about 45 ps to D(0) at tt. The replica pulse keeps seven inverters: with five
+* or three the replica latch no longer turned over at fs, 1.62 V and -20 C.
 
 XPSHARP_replica sharp_replica out1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ squares the tap, fast rise
 XNSHARP_replica sharp_replica out1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ squares the tap, reset only
-XPSQUARE_replica square_replica sharp_replica VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squares the tap, reset only
+XPSQUARE_replica square_replica sharp_replica VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only
 XNSQUARE_replica square_replica sharp_replica VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ squares the tap, drives the pulse gate
-xwait_replica1 square_replica VSS VSS VDD VDD wait_replica1 sky130_fd_sc_hd__inv_1 $ width
+xwait_replica1 square_replica VSS VSS VDD VDD wait_replica1 sky130_fd_sc_hd__inv_1
 XCWAIT_replica1 VSS wait_replica1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
-xwait_replica2 wait_replica1 VSS VSS VDD VDD wait_replica2 sky130_fd_sc_hd__inv_1 $ width
-XCWAIT_replica2 VSS wait_replica2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
-xwait_replica3 wait_replica2 VSS VSS VDD VDD wait_replica3 sky130_fd_sc_hd__inv_1 $ width
-XCWAIT_replica3 VSS wait_replica3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
-xwait_replica4 wait_replica3 VSS VSS VDD VDD wait_replica4 sky130_fd_sc_hd__inv_1 $ width
-XCWAIT_replica4 VSS wait_replica4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
-xwait_replica5 wait_replica4 VSS VSS VDD VDD wait_replica5 sky130_fd_sc_hd__inv_1 $ width
-XCWAIT_replica5 VSS wait_replica5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
-xwait_replica6 wait_replica5 VSS VSS VDD VDD wait_replica6 sky130_fd_sc_hd__inv_1 $ width
-XCWAIT_replica6 VSS wait_replica6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
-xwait_replica7 wait_replica6 VSS VSS VDD VDD late_replica sky130_fd_sc_hd__inv_1 $ width
+xwait_replica2 wait_replica1 VSS VSS VDD VDD wait_replica2 sky130_fd_sc_hd__inv_1
+XCWAIT_replica2 VSS wait_replica2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ as XCWAIT_replica1
+xwait_replica3 wait_replica2 VSS VSS VDD VDD wait_replica3 sky130_fd_sc_hd__inv_1
+XCWAIT_replica3 VSS wait_replica3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ as XCWAIT_replica1
+xwait_replica4 wait_replica3 VSS VSS VDD VDD wait_replica4 sky130_fd_sc_hd__inv_1
+XCWAIT_replica4 VSS wait_replica4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ as XCWAIT_replica1
+xwait_replica5 wait_replica4 VSS VSS VDD VDD wait_replica5 sky130_fd_sc_hd__inv_1
+XCWAIT_replica5 VSS wait_replica5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ as XCWAIT_replica1
+xwait_replica6 wait_replica5 VSS VSS VDD VDD wait_replica6 sky130_fd_sc_hd__inv_1
+XCWAIT_replica6 VSS wait_replica6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ as XCWAIT_replica1
+xwait_replica7 wait_replica6 VSS VSS VDD VDD late_replica sky130_fd_sc_hd__inv_1
 XPPULSE_replica1 pulse_mid_replica square_replica VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the pulse, drives 2 replica latches
-XPPULSE_replica2 STBR late_replica pulse_mid_replica VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the pulse, drives 2 replica latches
+XPPULSE_replica2 STBR late_replica pulse_mid_replica VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair with XPPULSE_replica1
 XNPULSE_replica1 STBR square_replica VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds STBR low at rest
 XNPULSE_replica2 STBR late_replica VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ closes the pulse
 
-XPSHARP_array sharp_array out2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ squares the tap, fast rise
-XNSHARP_array sharp_array out2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ squares the tap, reset only
-XPSQUARE_array square_array sharp_array VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squares the tap, reset only
-XNSQUARE_array square_array sharp_array VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ squares the tap, drives the pulse gate
-xwait_array1 square_array VSS VSS VDD VDD wait_array1 sky130_fd_sc_hd__inv_1 $ width
-XCWAIT_array1 VSS wait_array1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
-xwait_array2 wait_array1 VSS VSS VDD VDD wait_array2 sky130_fd_sc_hd__inv_1 $ width
-XCWAIT_array2 VSS wait_array2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
-xwait_array3 wait_array2 VSS VSS VDD VDD wait_array3 sky130_fd_sc_hd__inv_1 $ width
-XCWAIT_array3 VSS wait_array3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
-xwait_array4 wait_array3 VSS VSS VDD VDD wait_array4 sky130_fd_sc_hd__inv_1 $ width
-XCWAIT_array4 VSS wait_array4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
-xwait_array5 wait_array4 VSS VSS VDD VDD wait_array5 sky130_fd_sc_hd__inv_1 $ width
-XCWAIT_array5 VSS wait_array5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
-xwait_array6 wait_array5 VSS VSS VDD VDD wait_array6 sky130_fd_sc_hd__inv_1 $ width
-XCWAIT_array6 VSS wait_array6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate load, tracks the inverters
-xwait_array7 wait_array6 VSS VSS VDD VDD late_array sky130_fd_sc_hd__inv_1 $ width
+XPSHARP_array sharp_array out2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XPSHARP_replica
+XNSHARP_array sharp_array out2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XNSHARP_replica
+XPSQUARE_array square_array sharp_array VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XPSQUARE_replica
+XNSQUARE_array square_array sharp_array VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XNSQUARE_replica
+xwait_array1 square_array VSS VSS VDD VDD wait_array1 sky130_fd_sc_hd__inv_1
+XCWAIT_array1 VSS wait_array1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ as XCWAIT_replica1
+xwait_array2 wait_array1 VSS VSS VDD VDD wait_array2 sky130_fd_sc_hd__inv_1
+XCWAIT_array2 VSS wait_array2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ as XCWAIT_replica1
+xwait_array3 wait_array2 VSS VSS VDD VDD wait_array3 sky130_fd_sc_hd__inv_1
+XCWAIT_array3 VSS wait_array3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ as XCWAIT_replica1
+xwait_array4 wait_array3 VSS VSS VDD VDD wait_array4 sky130_fd_sc_hd__inv_1
+XCWAIT_array4 VSS wait_array4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ as XCWAIT_replica1
+xwait_array5 wait_array4 VSS VSS VDD VDD wait_array5 sky130_fd_sc_hd__inv_1
+XCWAIT_array5 VSS wait_array5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ as XCWAIT_replica1
+xwait_array6 wait_array5 VSS VSS VDD VDD wait_array6 sky130_fd_sc_hd__inv_1
+XCWAIT_array6 VSS wait_array6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ as XCWAIT_replica1
+xwait_array7 wait_array6 VSS VSS VDD VDD late_array sky130_fd_sc_hd__inv_1
 XPPULSE_array1 pulse_mid_array square_array VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the pulse into the driver
-XPPULSE_array2 pulse_array late_array pulse_mid_array VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the pulse into the driver
+XPPULSE_array2 pulse_array late_array pulse_mid_array VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair with XPPULSE_array1
 XNPULSE_array1 pulse_array square_array VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the pulse low at rest
-XNPULSE_array2 pulse_array late_array VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ closes the pulse
+XNPULSE_array2 pulse_array late_array VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XNPULSE_replica2
 xdrive_array pulse_array VSS VSS VDD VDD strobe_n sky130_fd_sc_hd__inv_2 $ fanout 4 into the last driver
 xstrobe_array strobe_n VSS VSS VDD VDD STB sky130_fd_sc_hd__inv_8 $ 16 sense latches and the strobe wire
 .ends

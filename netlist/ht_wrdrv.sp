@@ -5,11 +5,11 @@ xlat WD LATG VSS VSS VDD VDD data_q sky130_fd_sc_hd__dlxtn_1 $ drives two invert
 
 * BIT-LINE DRIVERS
 XP_DN data_n data_q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, drives one inverter
-XN_DN data_n data_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, drives one inverter
+XN_DN data_n data_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XP_DN
 XP_BL BL data_n VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, 18 cells and 8.1 fF
 XN_BL BL data_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls a 0 through the access device against the cell pull-up at sf_cold
-XP_BLB BLB data_q VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, 18 cells and 8.1 fF
-XN_BLB BLB data_q VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls a 0 through the access device against the cell pull-up at sf_cold
+XP_BLB BLB data_q VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XP_BL
+XN_BLB BLB data_q VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XN_BL
 .ends
 
 .subckt ht_wrdrv_row ROW LATG WLEN WL VDD VSS
@@ -21,9 +21,9 @@ xlat ROW LATG VSS VSS VDD VDD row_q sky130_fd_sc_hd__dlxtn_1 $ drives one gate
 XN_WLE wl_n WLEN wl_x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ WLEN next to the output, small load on WLEN
 XN_WLR wl_x row_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair with WLEN
 XP_WLE wl_n WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ WL must fall before the latches open
-XP_WLR wl_n row_q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ WL must fall before the latches open
+XP_WLR wl_n row_q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XP_WLE
 XP_WL WL wl_n VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 32 access gates and 9.6 fF, about 23 fF
-XN_WL WL wl_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ WL must fall before the latches open
+XN_WL WL wl_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XP_WLE
 .ends
 
 .subckt ht_wrdrv WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 ROW0 ROW1

@@ -479,3 +479,15 @@ def test_held_code_fails_on_a_mid_rail_or_missing_bit(garble):
         del table["cal_code3"]
     with pytest.raises(measure.MeasureError):
         measure.held_code(table, CAL_RECORD, VDD)
+
+
+@pytest.mark.parametrize("window, first", [([(0, True), (1, True)], 0), ([(3, False), (4, False), (5, True), (6, True)], 5),
+                                           ([(11, False), (12, False), (13, False), (14, True)], 14)])
+def test_first_passing_code_known_answers(window, first):
+    assert measure.first_passing_code(window) == first
+
+
+@pytest.mark.parametrize("window", [[(4, True), (5, True)], [(2, False), (3, False)], []])
+def test_first_passing_code_undecided_or_absent_fails(window):
+    with pytest.raises(measure.MeasureError):
+        measure.first_passing_code(window)
