@@ -15,6 +15,21 @@ VDD = 1.62
 STEP = 5e-12
 
 
+def extracted_array(rows=18):
+    """An extracted ht_array with one ground capacitor on each net the reduced decks load."""
+    nets = [f"{kind}_{row}" for row in range(rows) for kind in ("mml", "sml0", "sml1")]
+    nets += [f"FML{row}" for row in range(rows)] + [f"{line}{bit}" for line in ("SL", "SLB") for bit in range(16)]
+    lines = [".subckt ht_array " + " ".join(nets) + " VGND"]
+    lines += [f"C{index} {net} VGND {index + 1}f" for index, net in enumerate(nets)]
+    return "\n".join(lines + [".ends ht_array", ""]), {net: index + 1.0 for index, net in enumerate(nets)}
+
+
+@pytest.fixture(autouse=True)
+def loads_from_a_small_extraction(monkeypatch):
+    text, _ = extracted_array()
+    monkeypatch.setattr(yield_bench, "array_loads", lambda netlist: yield_bench.extraction.array_loads(text))
+
+
 def logic_search(first):
     """The logic's calibration written as in the RTL, for a circuit whose first passing code is first."""
     base, bit_index, probe, searched = 0, 3, 7, []
@@ -290,3 +305,28 @@ def test_judge_search_reads_what_ngspice_leaves(monkeypatch, tmp_path, outcome):
         with pytest.raises(measure.MeasureError):
             yield_bench.judge_search(tmp_path, "corner.spice", "array.spice", VDD, 4)
     assert (tmp_path / "sample.sp").is_file()
+
+
+# EXTRACTED LOADS
+def test_deck_hangs_the_extracted_wiring_on_its_nets():
+    _, wiring = extracted_array()
+    text = yield_bench.deck("corner.spice", "array.spice", [yield_bench.KEY], 3, False, [])
+    caps = dict(re.findall(r"(?m)^(c\S+) \S+ 0 ([0-9.]+)f$", text))
+    worst_mml = max(wiring[f"mml_{row}"] for row in range(16))
+    assert float(caps["cw_mml_crit"]) == pytest.approx(worst_mml)
+    assert float(caps["cw_fml_repa"]) == pytest.approx(wiring["FML16"])
+    assert float(caps["cw_sml1_repb"]) == pytest.approx(wiring["sml1_17"])
+    assert float(caps["cw_mml_o3"]) == pytest.approx(wiring["mml_3"])
+    assert float(caps["csl0"]) == pytest.approx(wiring["SL0"])
+    assert float(caps["cslb5"]) == pytest.approx(wiring["SLB5"] + 15 * yield_bench.SL_GATE_FF)
+
+
+def test_deck_puts_the_other_words_on_the_load_columns_only():
+    text = yield_bench.deck("corner.spice", "array.spice", [yield_bench.KEY], 3, False, [])
+    others = re.findall(r"(?m)^xc_o(\d+)_(\d+) ", text)
+    assert len(others) == 15 * len(yield_bench.LOAD_COLUMNS)
+    assert {int(bit) for _, bit in others} == set(yield_bench.LOAD_COLUMNS)
+    assert len(re.findall(r"(?m)^xfml_o\d+ fml_o\d+ stb ", text)) == 15
+    assert "cstbload" not in text
+    levels = {(row, bit) for row in range(15) for bit in yield_bench.LOAD_COLUMNS if yield_bench.other_bit(row, bit)}
+    assert 0 < len(levels) < 30
