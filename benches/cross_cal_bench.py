@@ -77,14 +77,17 @@ def main():
             print(f"held code at {condition[0]:g} V, {condition[1]:g} C: {held}, first passing code {first} ({sweep})")
 
     # SEARCHES AT THE OTHER EXTREMES
-    searches = []
+    # Two extremes that hold the same code share one search at a third, since mismatch is off.
+    searches, judged = [], {}
     for calibrated in CONDITIONS:
         code = calibrations[calibrated][0]
         for searched in CONDITIONS:
             if searched == calibrated:
                 continue
-            name = f"search_{tag(searched)}_code_{tag(calibrated)}"
-            result = yield_bench.judge_search(folder, headers[searched], netlist, searched[0], code, name)
+            if (searched, code) not in judged:
+                name = f"search_{tag(searched)}_code_{tag(calibrated)}"
+                judged[searched, code] = yield_bench.judge_search(folder, headers[searched], netlist, searched[0], code, name)
+            result = judged[searched, code]
             searches.append(result)
             print(f"calibrated at {calibrated[0]:g} V, {calibrated[1]:g} C, searched at {searched[0]:g} V, {searched[1]:g} C: "
                   f"code {code}, miss FML {result['miss_frac']:.3f} VDD, match FML {result['match_frac']:.3f} VDD, "

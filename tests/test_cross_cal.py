@@ -147,3 +147,16 @@ def test_main_reports_a_miss_that_never_falls_far_enough(monkeypatch, tmp_path, 
     assert lines[-3:] == ["failures = 4",
                           "worst margin: a miss's FML never reached 0.2 VDD before the strobe window ended",
                           "first_passing_code_min = 3"]
+
+
+def test_main_searches_a_repeated_code_once_and_prints_it_for_both(monkeypatch, tmp_path, capsys):
+    probes = dict(PROBES, **{"1p98v_85c": PROBES["1p62v_m20c"]})
+    monkeypatch.setattr(sys.modules[__name__], "PROBES", probes)
+    lines, searches = run_main(monkeypatch, tmp_path, capsys, lambda code: 10.0 * code - 60.0)
+    assert len(searches) == 10
+    assert searches["search_1p62v_85c_code_1p62v_m20c"] == 4
+    assert "search_1p62v_85c_code_1p98v_85c" not in searches
+    printed = [line for line in lines if line.startswith("calibrated at")]
+    assert len(printed) == 12
+    assert sum("searched at 1.62 V, 85 C: code 4" in line for line in printed) == 2
+    assert lines[-3:] == ["failures = 10", "worst_margin_ps = -20.0", "first_passing_code_min = 3"]
