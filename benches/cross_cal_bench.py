@@ -93,6 +93,19 @@ def main():
                   f"code {code}, miss FML {result['miss_frac']:.3f} VDD, match FML {result['match_frac']:.3f} VDD, "
                   f"margin {search_margin(result):.0f} ps, {'pass' if result['passed'] else 'FAIL'}")
 
+    # SEARCH TIME AT EACH EXTREME
+    # Each extreme is searched at its own held code too, for the search time against supply and temperature.
+    for condition in CONDITIONS:
+        code = calibrations[condition][0]
+        if (condition, code) not in judged:
+            name = f"search_{tag(condition)}_own_code"
+            judged[condition, code] = yield_bench.judge_search(folder, headers[condition], netlist, condition[0], code, name)
+        result = judged[condition, code]
+        if result["search_ns"] is None:
+            print(f"search time at {condition[0]:g} V, {condition[1]:g} C, own code {code}: the miss's output never fell")
+        else:
+            print(f"search time at {condition[0]:g} V, {condition[1]:g} C, own code {code}: {result['search_ns']:.3f} ns")
+
     # SUMMARY
     failures, worst, first_min = verdict(list(calibrations.values()), searches)
     print(f"failures = {failures}")

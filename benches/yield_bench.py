@@ -261,10 +261,29 @@ def judge(table, vdd):
     return result
 
 
+def miss_output_ns(table, vdd):
+    """The later of the two far-end misses' clock-to-output delays, clk rising to the critical row's
+    output falling, both at VDD/2; None where an output does not fall in its cycle."""
+    delays = []
+    for label in ("miss0", "miss1"):
+        edge = measure.edge_time(RECORD, JUDGED[label])
+        clock = measure.crossing(table, "clk", vdd / 2, edge - 2e-9, edge + 2e-9, rising=True)
+        if clock is None:
+            raise measure.MeasureError(f"no rising clk edge in cycle {JUDGED[label]}")
+        output = measure.crossing(table, "match_crit", vdd / 2, clock, edge + RECORD["sample_ns"] * 1e-9, rising=False)
+        if output is None:
+            return None
+        delays.append((output - clock) * 1e9)
+    return max(delays)
+
+
 def judge_search(folder, header, netlist, vdd, code, name="sample"):
     """A far-end single-bit miss in each segment, each after a match, on the critical row at a fixed code."""
     control = fixed_control(len(SAMPLE_KEYS), f"{name}.txt")
-    return judge(run(folder, name, deck(header, netlist, SAMPLE_KEYS, code, False, control)), vdd)
+    table = run(folder, name, deck(header, netlist, SAMPLE_KEYS, code, False, control))
+    result = judge(table, vdd)
+    result["search_ns"] = miss_output_ns(table, vdd)
+    return result
 
 
 def main():

@@ -64,7 +64,7 @@ def test_sweep_text_marks_passes_fails_and_codes_not_run():
 # SEARCHES
 
 def search(margin, passed=True):
-    return {"margin_ps": margin, "passed": passed, "miss_frac": 0.05, "match_frac": 0.98}
+    return {"margin_ps": margin, "passed": passed, "miss_frac": 0.05, "match_frac": 0.98, "search_ns": 2.5}
 
 
 CALIBRATIONS = [(4, 3, False), (15, 15, True), (7, 6, False), (6, 5, False)]
@@ -136,7 +136,9 @@ def test_main_prints_codes_searches_and_summary(monkeypatch, tmp_path, capsys):
     assert "held code at 1.98 V, 85 C: 7, first passing code 6 (. . . - . - p p . . . . . . . .)" in lines
     assert any(line.startswith("calibration at 1.98 V, -20 C FAILS, first passing code 15") and
                line.endswith("code 15 is used") for line in lines)
-    assert len(searches) == 12
+    assert len(searches) == 16
+    assert searches["search_1p62v_m20c_own_code"] == 4
+    assert "search time at 1.62 V, -20 C, own code 4: 2.500 ns" in lines
     assert searches["search_1p62v_85c_code_1p98v_m20c"] == 15
     assert searches["search_1p98v_m20c_code_1p62v_m20c"] == 4
     assert lines[-3:] == ["failures = 7", "worst_margin_ps = -20.0", "first_passing_code_min = 3"]
@@ -153,7 +155,8 @@ def test_main_searches_a_repeated_code_once_and_prints_it_for_both(monkeypatch, 
     probes = dict(PROBES, **{"1p98v_85c": PROBES["1p62v_m20c"]})
     monkeypatch.setattr(sys.modules[__name__], "PROBES", probes)
     lines, searches = run_main(monkeypatch, tmp_path, capsys, lambda code: 10.0 * code - 60.0)
-    assert len(searches) == 10
+    assert len(searches) == 12
+    assert "search_1p62v_m20c_own_code" not in searches
     assert searches["search_1p62v_85c_code_1p62v_m20c"] == 4
     assert "search_1p62v_85c_code_1p98v_85c" not in searches
     printed = [line for line in lines if line.startswith("calibrated at")]

@@ -173,8 +173,12 @@ def sample_table(strobes_ns, lows_ns, latched=(1, 0, 1, 0), floor_frac=0.0):
             start = edge + low * 1e-9 - (0.8 - floor_frac) / (1 - floor_frac) * 1e-9
             fml += [(start, VDD), (start + 1e-9, floor_frac * VDD), (edge + 10.5e-9, floor_frac * VDD),
                     (edge + 10.6e-9, VDD)]
+    clk = [(0.0, 0.0)]
+    for cycle in range(4):
+        edge = measure.edge_time(yield_bench.RECORD, cycle)
+        clk += [(edge - 25e-12, 0.0), (edge + 25e-12, VDD), (edge + 10e-9, VDD), (edge + 10.05e-9, 0.0)]
     return {"time": time, "stb": np.interp(time, *zip(*stb)), "fml_crit": np.interp(time, *zip(*fml)),
-            "match_crit": np.interp(time, *zip(*match))}
+            "match_crit": np.interp(time, *zip(*match)), "clk": np.interp(time, *zip(*clk))}
 
 
 def test_judge_known_margins():
@@ -281,7 +285,29 @@ def test_judge_search_runs_the_sample_keys_at_the_code_and_judges_the_table(monk
     assert re.search(r"^tran 20p 85n ", text, re.M) and "wrdata search_a.txt" in text
     assert result["margin_ps"] == pytest.approx(500, abs=2)
     assert result["match_frac"] == pytest.approx(1.0)
+    assert result["search_ns"] == pytest.approx(3.85, abs=0.01)
     assert result["passed"]
+
+
+@pytest.mark.parametrize("strobes, latest", [([3.0, 3.0, 3.2], 3.85), ([3.4, 3.0, 3.1], 4.05)])
+def test_miss_output_takes_the_later_miss_in_either_order(strobes, latest):
+    assert yield_bench.miss_output_ns(sample_table(strobes, [2.0, None, 2.0]), VDD) == pytest.approx(latest, abs=0.01)
+
+
+def test_miss_output_is_none_for_an_output_that_never_falls():
+    table = sample_table([3.0, 3.0, 3.0], [2.0, None, 2.0], latched=(1, 0, 1, 1))
+    assert yield_bench.miss_output_ns(table, VDD) is None
+
+
+@pytest.mark.parametrize("garble", ["inverted clk", "no clk"])
+def test_miss_output_needs_the_rising_clock(garble):
+    table = sample_table([3.0, 3.0, 3.0], [2.0, None, 2.0])
+    if garble == "no clk":
+        del table["clk"]
+    else:
+        table["clk"] = VDD - table["clk"]
+    with pytest.raises(measure.MeasureError):
+        yield_bench.miss_output_ns(table, VDD)
 
 
 def write_wrdata(path, table):
