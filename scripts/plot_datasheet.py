@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots from the folder of one sign-off run (build/signoff/heist_tag).
-
-Usage: plot_datasheet.py RUN_FOLDER OUTPUT_FOLDER"""
 import csv
 import re
 import sys
@@ -40,6 +37,23 @@ def printed(text, name):
     return float(values[0])
 
 
+EXTREMES = [(1.62, -20.0), (1.62, 85.0), (1.98, -20.0), (1.98, 85.0)]
+
+
+def extreme_search_times(text):
+    """The cross bench's search time (ns) at each supply and temperature extreme, at its own code."""
+    lines = re.findall(r"(?m)^search time at ([0-9.]+) V, (-?[0-9.]+) C, own code \d+: (.*)$", text)
+    times = {}
+    for vdd, temp, value in lines:
+        match = re.fullmatch(r"([0-9.]+) ns", value.strip())
+        if not match:
+            raise PlotError(f"no search time at {vdd} V, {temp} C ({value.strip()})")
+        times[float(vdd), float(temp)] = float(match[1])
+    if sorted(times) != sorted(EXTREMES) or len(lines) != len(EXTREMES):
+        raise PlotError(f"search times at {sorted(times)}, where the four extremes are expected")
+    return times
+
+
 def main():
     import matplotlib
     matplotlib.use("Agg")
@@ -71,13 +85,27 @@ def main():
     figure.tight_layout()
     figure.savefig(out / "search_time.png")
 
+    # SEARCH TIME AGAINST SUPPLY AND TEMPERATURE
+    figure, axes = plt.subplots(**style)
+    labels = [f"{vdd:g} V\n{temp:g} C" for vdd, temp in EXTREMES]
+    for corner in CORNERS:
+        times = extreme_search_times((run / "spec" / "cross" / corner / "command.log").read_text(errors="replace"))
+        axes.plot(labels, [times[extreme] for extreme in EXTREMES], marker="o", markersize=3, label=corner[:2])
+    axes.set_ylabel("clk to match, reduced deck (ns)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "search_supply_temp.png")
+
     # YIELD MARGIN
-    margins = [printed(log.read_text(errors="replace"), "margin_ps")
-               for log in sorted((run / "spec" / "yield").glob("ss_cold_sample_*/command.log"))]
-    if not margins:
+    logs = sorted((run / "spec" / "yield").glob("ss_cold_sample_*/command.log"))
+    if not logs:
         raise PlotError("no yield sample logs")
     figure, axes = plt.subplots(**style)
-    axes.hist(margins, bins=12, color="tab:green")
+    for segment, color in ((0, "tab:green"), (1, "tab:purple")):
+        margins = [printed(log.read_text(errors="replace"), f"margin{segment}_ps") for log in logs]
+        axes.hist(margins, bins=12, color=color, alpha=0.6, label=f"segment {segment}")
+    axes.legend(fontsize=7)
     axes.axvline(0.0, color="tab:red", linestyle="--", linewidth=1)
     axes.set_xlabel("strobe after FML at 0.2 VDD (ps), ss_cold")
     axes.set_ylabel("samples")

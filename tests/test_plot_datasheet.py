@@ -37,3 +37,28 @@ def test_printed_value_needs_exactly_one_line():
         plot_datasheet.printed("pass = 1\n", "margin_ps")
     with pytest.raises(plot_datasheet.PlotError):
         plot_datasheet.printed("margin_ps = 1\nmargin_ps = 2\n", "margin_ps")
+
+
+CROSS_LOG = """held code at 1.62 V, -20 C: 5, first passing code 4 (. . . - p p . p . . . . . . . .)
+search time at 1.62 V, -20 C, own code 5: 2.412 ns
+search time at 1.62 V, 85 C, own code 5: 2.205 ns
+search time at 1.98 V, -20 C, own code 1: 1.101 ns
+search time at 1.98 V, 85 C, own code 1: 1.230 ns
+failures = 0
+"""
+
+
+def test_extreme_search_times_by_supply_and_temperature():
+    times = plot_datasheet.extreme_search_times(CROSS_LOG)
+    assert times[1.62, -20.0] == pytest.approx(2.412)
+    assert times[1.98, 85.0] == pytest.approx(1.230)
+    assert times[1.98, -20.0] == pytest.approx(1.101)
+
+
+@pytest.mark.parametrize("broken", [
+    CROSS_LOG.replace("search time at 1.98 V, 85 C, own code 1: 1.230 ns\n", ""),
+    CROSS_LOG.replace("1.230 ns", "the miss's output never fell"),
+    CROSS_LOG + "search time at 1.98 V, 85 C, own code 2: 1.3 ns\n"])
+def test_extreme_search_times_fail_on_a_missing_or_failed_extreme(broken):
+    with pytest.raises(plot_datasheet.PlotError):
+        plot_datasheet.extreme_search_times(broken)

@@ -33,8 +33,9 @@ and hold that 4-bit code with one guard step.
 
 The array is drawn, and every whole-circuit bench (`top`, `cal`, `refill`, `power`) and the `array`
 bench simulate its extracted netlist (Magic, capacitance only). The other blocks are still schematics
-with estimated wire loads, and the reduced decks of `yield`, `cross` and `model` use the schematic
-cells. Unless a row names another run, each figure is from the `.ci/run` made on a clean clone of
+with estimated wire loads. The reduced decks of `yield` and `cross` use the schematic cells with each
+net's extracted wiring, and real cells and sense latches for the other words on the two columns of the
+judged misses. Unless a row names another run, each figure is from the `.ci/run` made on a clean clone of
 9f5d06d (empty HOME, 8-core machine), at the corner given. CI makes the whole table again.
 The datasheet (`doc/datasheet.rst`) has the figures by corner.
 
