@@ -5,20 +5,22 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from heist_tag import measure, model, pattern  # noqa: E402
+from heist_tag import extraction, measure, model, pattern  # noqa: E402
 
 KEY = pattern.CAL_KEY
 PERIOD_NS, FIRST_NS = pattern.PERIOD_NS, pattern.FIRST_EDGE_NS
 ROWS = {"crit": KEY ^ 1, "repa": KEY ^ 1, "repb": KEY}
 FAR_LINE = "sl0" if KEY & 1 else "slb0"     # the line that turns bit 0 of the critical row into a miss
+MACRO_WORD = pattern.MODEL_WORD
+MACRO_RECORD = ROOT / "tests/cases/model_expected.json"
 
 # LOADS
-# Rows, drivers and latches that a deck leaves out are lumped at the search-line bench's estimates.
+# Row and column wiring comes from the extracted array. Rows, drivers and latches that a deck leaves out
+# are lumped as device loads, and the periphery wires outside the array are estimates.
 ARRAY_ROWS = 18
 SL_GATE_FF = 0.75           # one compare gate with its overlaps
-COLUMN_WIRE_FF = 8.1
 LATCH_STROBE_FF = 3.0       # strobe input of one sense latch
-STROBE_WIRE_FF = 8.0
+STROBE_WIRE_FF = 8.0        # STB along the 16 sense latches, not extracted
 LATCH_GATE_FF = 1.33        # gate input of one kit latch on LATG
 DRIVER_EVAL_FF = 3.5        # EVAL input of one search-line driver
 PRECHARGE_GATE_FF = 2.0     # one precharge device on PRE_N, two a row
@@ -45,9 +47,9 @@ def edge_ns(cycle):
 
 
 # DECK PARTS
-def prologue(title, header, netlist):
-    return [f"* model {title}", f".include {header}", f".include {netlist}",
-            "vsupply vpwr 0 {vdd}", "vpre vpre 0 {vdd}"]
+def prologue(title, header, netlists):
+    return ([f"* model {title}", f".include {header}"] + [f".include {netlist}" for netlist in netlists]
+            + ["vsupply vpwr 0 {vdd}", "vpre vpre 0 {vdd}"])
 
 
 def clock_and_timing(rows, drivers):
@@ -65,15 +67,18 @@ def clock_and_timing(rows, drivers):
             f"cwlen wlen 0 {WLEN_LOAD_FF:g}f"]
 
 
-def search_lines(keys, rows):
-    line_ff = (ARRAY_ROWS - rows) * SL_GATE_FF + COLUMN_WIRE_FF
+def search_lines(keys, rows, columns):
+    """Each line carries its extracted column wiring, and the gates of the rows left out as lumped
+    capacitance."""
+    gates = (ARRAY_ROWS - rows) * SL_GATE_FF
     lines = []
     for bit in range(16):
         levels = [key >> bit & 1 for key in keys]
         lines += [f"vkey{bit} key_src{bit} 0 {pwl(levels)}",
                   f"xbkey{bit} key_src{bit} 0 0 vpwr vpwr key{bit} sky130_fd_sc_hd__buf_2",
                   f"xsl{bit} key{bit} latg eval sl{bit} slb{bit} vpwr 0 ht_sldrv",
-                  f"csl{bit} sl{bit} 0 {line_ff:g}f", f"cslb{bit} slb{bit} 0 {line_ff:g}f"]
+                  f"csl{bit} sl{bit} 0 {columns[f'sl{bit}'] + gates:.3f}f",
+                  f"cslb{bit} slb{bit} 0 {columns[f'slb{bit}'] + gates:.3f}f"]
     return lines
 
 
@@ -86,18 +91,20 @@ def code_inputs(codes):
     return lines
 
 
-def word(row, data):
-    """One row with its spine and wire loads, and the storage levels to start it from."""
+def wires(row, wiring):
+    return [f"cw_{kind}_{row} {kind}_{row} 0 {wiring[kind]:.3f}f" for kind in ("mml", "sml0", "sml1", "fml")]
+
+
+def word(row, data, wiring):
+    """One row with its spine and extracted wiring, and the storage levels to start it from."""
     lines, levels = [], []
     for bit in range(16):
         sml = f"sml0_{row}" if bit < 8 else f"sml1_{row}"
         lines.append(f"xc_{row}_{bit} 0 0 0 sl{bit} slb{bit} mml_{row} {sml} vpwr 0 ht_cell")
         high = data >> bit & 1
         levels.append(f"v(xc_{row}_{bit}.q)={{{high}*vdd}} v(xc_{row}_{bit}.qb)={{{1 - high}*vdd}}")
-    lines += [f"xsp_{row} mml_{row} sml0_{row} sml1_{row} fml_{row} pre_n smlrst vpre vpwr 0 ht_spine",
-              f"cw_mml_{row} mml_{row} 0 9.6f", f"cw_sml0_{row} sml0_{row} 0 4.8f",
-              f"cw_sml1_{row} sml1_{row} 0 4.8f", f"cw_fml_{row} fml_{row} 0 5.3f"]
-    return lines, levels
+    lines.append(f"xsp_{row} mml_{row} sml0_{row} sml1_{row} fml_{row} pre_n smlrst vpre vpwr 0 ht_spine")
+    return lines + wires(row, wiring), levels
 
 
 def starting_levels(levels, cards=(".ic",)):
@@ -110,16 +117,18 @@ def transient(stop_ns, output, vectors):
 
 
 # DECKS
-def front_deck(header, netlist):
+def front_deck(header, netlists, loads):
     """Timing, search-line drivers and the critical row, whose sense latch is held open so that its
     FML reaches the output as it falls. A delay line loads START and LATG. The same deck gives Cm and
     Cs at the precharged operating point."""
+    rows, columns = loads
     keys = [KEY ^ 1, KEY]
-    lines = prologue("front end", header, netlist) + clock_and_timing(1, 16) + search_lines(keys, 1)
+    lines = prologue("front end", header, netlists) + clock_and_timing(1, 16) + search_lines(keys, 1, columns)
+    # The strobe outputs carry the sense latches as lumped gate loads.
     lines += ["xdl start 0 0 0 0 latg stb_idle stbr_idle vpwr 0 ht_dline",
               f"cstb_idle stb_idle 0 {STROBE_WIRE_FF + 16 * LATCH_STROBE_FF:g}f",
               f"cstbr_idle stbr_idle 0 {2 * LATCH_STROBE_FF:g}f"]
-    row, levels = word("crit", ROWS["crit"])
+    row, levels = word("crit", ROWS["crit"], rows["crit"])
     lines += row + ["xfml_crit fml_crit vpwr match0 pre_n vpwr 0 ht_fml", "cload match0 0 20f"]
 
     lines += ["iacm 0 mml_crit dc 0 ac 1", "iacs 0 sml0_crit dc 0 ac 0"]
@@ -135,12 +144,12 @@ def front_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def statics_deck(header, netlist):
+def statics_deck(header, netlists):
     """The pull-down threshold is the linear extrapolation of a spine copy's drain current from its
     point of peak transconductance, less half the drain voltage. The ceiling is where a conducting
     compare stack still sources 1 uA into its slave line. Both are kept out of the front-end deck
     because a sweep there solves the whole circuit at every point, which took 100 s."""
-    lines = prologue("statics", header, netlist)
+    lines = prologue("statics", header, netlists)
     lines += ["vsweep tsml 0 0", "vdrain tfml 0 0.05", "xtsp vpwr tsml 0 tfml vpwr 0 vpwr vpwr 0 ht_spine",
               "xceil 0 0 0 vpwr 0 vpwr csml vpwr 0 ht_cell", "isink csml 0 1u",
               ".nodeset v(xceil.q)=0 v(xceil.qb)={vdd}"]
@@ -153,12 +162,14 @@ def statics_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def strobe_deck(header, netlist):
+def strobe_deck(header, netlists, loads):
     """Timing and the delay line swept over every code after a warm-up cycle, with two array latches
     whose FML falls early in alternate cycles, so that every strobe turns one output over, and the
     two replica latches on STBR."""
+    rows, _ = loads
     codes = [0] + list(range(model.CODES))
-    lines = prologue("strobe path", header, netlist) + clock_and_timing(3, 0) + code_inputs(codes)
+    lines = prologue("strobe path", header, netlists) + clock_and_timing(3, 0) + code_inputs(codes)
+    # The other 14 sense latches are lumped on STB.
     lines += ["xdl start code0 code1 code2 code3 latg stb stbr vpwr 0 ht_dline",
               f"cstbload stb 0 {STROBE_WIRE_FF + (16 - 2) * LATCH_STROBE_FF:g}f"]
     for name, parity in (("x", 1), ("y", 0)):
@@ -170,37 +181,14 @@ def strobe_deck(header, netlist):
                            f"{edge + 10.25:g}n 0"]
         lines += [f"vsml_{name} sml_src_{name} 0 pwl({' '.join(points)})", f"rsml_{name} sml_src_{name} sml_{name} 1k",
                   f"xsp_{name} vpwr sml_{name} 0 fml_{name} pre_n smlrst vpre vpwr 0 ht_spine",
-                  f"cw_fml_{name} fml_{name} 0 5.3f",
+                  f"cw_fml_{name} fml_{name} 0 {rows['crit']['fml']:.3f}f",
                   f"xfml_{name} fml_{name} stb out_{name} pre_n vpwr 0 ht_fml", f"cout_{name} out_{name} 0 20f"]
     for name in ("a", "b"):
         lines += [f"xfml_rep{name} fml_rep{name} stbr rep_{name} pre_n vpwr 0 ht_fml",
-                  f"cw_fml_rep{name} fml_rep{name} 0 5.3f", f"crep{name} rep_{name} 0 2f"]
+                  f"cw_fml_rep{name} fml_rep{name} 0 {rows[f'rep{name}']['fml']:.3f}f", f"crep{name} rep_{name} 0 2f"]
     vectors = ["clk", "start", "stbr", "xfml_repa.set_n", "xdl.pulse_array", "stb", "out_x", "out_y"]
     lines += [".options klu bypass=1", ".control"]
     lines += transient(edge_ns(len(codes) - 1) + PERIOD_NS / 2, "strobe.txt", vectors) + [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def reduced_deck(header, netlist, keys, codes):
-    """The critical row and both replicas with the delay line, timing and search-line drivers, as the
-    yield bench builds them; the critical row's output is named as word 0's."""
-    lines = prologue("transistors", header, netlist) + clock_and_timing(3, 16) + search_lines(keys, 3)
-    lines += code_inputs(codes)
-    lines += ["xdl start code0 code1 code2 code3 latg stb stbr vpwr 0 ht_dline",
-              f"cstbload stb 0 {STROBE_WIRE_FF + 15 * LATCH_STROBE_FF:g}f"]
-    levels = []
-    for row, data in ROWS.items():
-        row_lines, row_levels = word(row, data)
-        lines += row_lines
-        levels += row_levels
-    lines += ["xfml_crit fml_crit stb match0 pre_n vpwr 0 ht_fml", "cload match0 0 20f",
-              "xfml_repa fml_repa stbr rep_a pre_n vpwr 0 ht_fml", "crepa rep_a 0 2f",
-              "xfml_repb fml_repb stbr rep_b pre_n vpwr 0 ht_fml", "crepb rep_b 0 2f"]
-    lines += starting_levels(levels)
-    vectors = ["clk", "eval", "start", FAR_LINE, "sml0_crit", "fml_crit", "stbr", "xdl.pulse_array", "stb",
-               "match0", "rep_a", "rep_b"]
-    lines += [".options klu bypass=1", ".control"]
-    lines += transient(edge_ns(len(keys) - 1) + PERIOD_NS / 2, "reduced.txt", vectors) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -264,14 +252,14 @@ def spread(values):
     return max(values) - min(values)
 
 
-def main():
-    folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-
-    # BLOCKS
-    run(folder, "statics", statics_deck(header, netlist), waveform=False)
-    params, settled = front_stages(folder, run(folder, "front", front_deck(header, netlist)), vdd)
-    per_code = strobe_stages(run(folder, "strobe", strobe_deck(header, netlist)), vdd)
+def characterise(folder, header, netlists, vdd, loads):
+    """Stage delays and levels of the block decks at this corner, and the front end's settled SML."""
+    rows, columns = loads
+    print(f"extracted wiring (fF): mml {rows['crit']['mml']:.2f}, sml0 {rows['crit']['sml0']:.2f}, "
+          f"fml {rows['crit']['fml']:.2f}, {FAR_LINE} {columns[FAR_LINE]:.2f}")
+    run(folder, "statics", statics_deck(header, netlists), waveform=False)
+    params, settled = front_stages(folder, run(folder, "front", front_deck(header, netlists, loads)), vdd)
+    per_code = strobe_stages(run(folder, "strobe", strobe_deck(header, netlists, loads)), vdd)
     for name in ("delay_line_ns", "replica_tap_ns"):
         params[name] = [row[name] for row in per_code]
     # These stages come after the taps, so the code moves them by a few ps only, and the median is used.
@@ -279,19 +267,17 @@ def main():
         values = sorted(row[name] for row in per_code)
         params[name] = (values[7] + values[8]) / 2
         print(f"{name} spread over the codes: {1e3 * spread(values):.1f} ps")
+    return params, settled
 
-    # MODEL
+
+# MODEL
+def predict(params, settled):
+    """The model's calibration and held code, with the stages it rests on."""
     timing = model.SearchTiming(params)
     passes, held = timing.calibration()
     print("model sweep: " + " ".join("pass" if passed else "fail" for passed in passes))
-    if held is None:
-        raise measure.MeasureError("the model's calibration holds no code")
-    first = held - 1
-    print(f"held_code = {held}")
     for name in model.STAGES + model.LEVELS:
         print(f"{name} = {params[name]:.4f}")
-    print(f"delay_line_at_code_ns = {params['delay_line_ns'][held]:.4f}")
-    print(f"replica_tap_at_code_ns = {params['replica_tap_ns'][held]:.4f}")
     for name in model.TABLES:
         print(f"{name} by code: " + " ".join(f"{value:.4f}" for value in params[name]))
     closes = [timing.replica_strobe_at(code) + params["replica_window_ns"] for code in range(model.CODES)]
@@ -299,42 +285,119 @@ def main():
     print("replica latch slack by code (ps): " + " ".join(f"{1e3 * (close - turned):.0f}" for close in closes))
     print(f"balance_v = {timing.balance_v(1):.4f} (settled SML of the front end {settled:.4f})")
     print(f"two_segment_balance_v = {timing.balance_v(2):.4f}")
+    if held is None:
+        raise measure.MeasureError("the model's calibration holds no code")
+    return timing, held
+
+
+def model_from_blocks(folder, header, netlists, netlist_text, vdd):
+    loads = extraction.array_loads(netlist_text)
+    params, settled = characterise(folder, header, netlists, vdd, loads)
+    return predict(params, settled)
+
+
+# MACRO
+def kit_header(run_deck):
+    """The kit and corner lines that signoff put ahead of the cells in a deck bench's run.sp, for the
+    block decks that the post runs in the same folder."""
+    lines = []
+    for line in run_deck.splitlines():
+        if line.split()[:2] == [".include", "cells.spice"]:
+            if not any(line.startswith(".temp") for line in lines):
+                raise measure.MeasureError("run.sp sets no temperature ahead of its cells")
+            return "\n".join(lines) + "\n"
+        lines.append(line)
+    raise measure.MeasureError("run.sp does not include cells.spice")
+
+
+def calibrated(table, record, vdd):
+    """The macro's calibration must be done and not failed when the user cycles start."""
+    when = measure.edge_time(record, record["user_start"]) + record["sample_ns"] * 1e-9
+    done, failed = measure.logic_at(table, "cal_done", when, vdd), measure.logic_at(table, "cal_fail", when, vdd)
+    if done != 1 or failed != 0:
+        raise measure.MeasureError(f"the macro's calibration ends with cal_done {done} and cal_fail {failed}")
+
+
+def macro_events(table, record, cycle, vdd):
+    """Times of the search path's nodes in the macro from the clk pin at VDD/2, in ns, as the model
+    names its events."""
+    events = {"eval": ("xcore.eval", True, 0.5), "start": ("xcore.start", True, 0.5),
+              "fml_trip": (f"xcore.fml{MACRO_WORD}", False, 0.5),
+              "fml_low": (f"xcore.fml{MACRO_WORD}", False, model.LOW_FRACTION),
+              "strobe": ("xcore.stb", True, 0.5), "replica_strobe": ("xcore.stbr", True, 0.5)}
+    edge = measure.edge_time(record, cycle)
+    clock = measure.crossing(table, "clk", vdd / 2, edge - 1e-9, edge + 2e-9, rising=True)
+    if clock is None:
+        raise measure.MeasureError(f"no rising clk edge near cycle {cycle}")
+    found = {}
+    for name, (node, rising, level) in events.items():
+        seen = measure.crossing(table, node, level * vdd, clock, edge + record["period_ns"] * 0.5e-9, rising)
+        if seen is None:
+            raise measure.MeasureError(f"{node} has no {name} edge in cycle {cycle}")
+        found[name] = 1e9 * (seen - clock)
+    return found
+
+
+def error_pct(model_ns, transistor_ns):
+    if not (measure.finite(model_ns) and measure.finite(transistor_ns)) or transistor_ns <= 0:
+        raise measure.MeasureError(f"no error from a model time of {model_ns} ns and a transistor time of {transistor_ns} ns")
+    return 100 * abs(model_ns - transistor_ns) / transistor_ns
+
+
+# BENCHES
+def margin():
+    """Command bench: the block decks and the model alone."""
+    folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    text = Path(netlist).read_text(errors="replace")
+    timing, held = model_from_blocks(folder, header, [netlist], text, vdd)
+    print(f"held_code_model = {held}")
+    print(f"model_ns = {timing.search_ns(held):.4f}")
+    print(f"margin_ps = {1e3 * timing.margin_ns(held):.1f}")
+
+
+def agreement():
+    """Post of the macro deck: the model against the macro calibrating itself."""
+    folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    cells = folder / "cells.spice"
+    header = folder / "kit.spice"
+    header.write_text(kit_header((folder / "run.sp").read_text(errors="replace")))
+    # The macro's cells hold the array as extracted, with no cell or spine subcircuit, so the block decks
+    # add those two from the schematic.
+    netlists = [cells, ROOT / "netlist/ht_cell.sp", ROOT / "netlist/ht_spine.sp"]
+    timing, held = model_from_blocks(folder, header, netlists, cells.read_text(errors="replace"), vdd)
     model_ns = timing.search_ns(held)
     print(f"model_margin_ps = {1e3 * timing.margin_ns(held):.1f}")
 
-    # TRANSISTORS
-    keys, codes = [KEY ^ 1, KEY, KEY], [held, held, first]
-    if first > 0:
-        keys, codes = keys + [KEY], codes + [first - 1]
-    table = run(folder, "reduced", reduced_deck(header, netlist, keys, codes))
-    record = {"period_ns": PERIOD_NS, "first_edge_ns": FIRST_NS, "far_end_misses": [[1, 0]]}
-    transistor_ns = measure.search_time(table, record, vdd) * 1e9
-    edge = edge_ns(1) * 1e-9
-    clock = measure.crossing(table, "clk", vdd / 2, edge - 1e-9, edge + 2e-9, rising=True)
-    events = {"eval": ("eval", True, 0.5, timing.eval_at()), "start": ("start", True, 0.5, timing.start_at()),
-              "fml_trip": ("fml_crit", False, 0.5, timing.fml_trip_at()),
-              "fml_low": ("fml_crit", False, model.LOW_FRACTION, timing.fml_low_at()),
-              "strobe": ("stb", True, 0.5, timing.strobe_at(held)),
-              "replica_strobe": ("stbr", True, 0.5, timing.replica_strobe_at(held))}
-    for name, (node, rising, level, modelled) in events.items():
-        seen = measure.crossing(table, node, level * vdd, clock, edge + PERIOD_NS / 2 * 1e-9, rising)
-        if seen is None:
-            raise measure.MeasureError(f"{node} has no {name} edge in the far-end miss")
-        print(f"{name}: model {modelled:.4f} ns, transistors {1e9 * (seen - clock):.4f} ns")
-    sample = pattern.SAMPLE_NS * 1e-9
-    for cycle, code in list(enumerate(codes))[2:]:
-        when = edge_ns(cycle) * 1e-9 + sample
-        read = measure.logic_at(table, "rep_a", when, vdd) == 0 and measure.logic_at(table, "rep_b", when, vdd) == 1
-        print(f"replicas at code {code}: model {'pass' if passes[code] else 'fail'}, "
-              f"transistors {'pass' if read else 'fail'}")
+    table = measure.read_table(folder / "model.txt")
+    record = measure.load_record(MACRO_RECORD)
+    calibrated(table, record, vdd)
+    code = measure.held_code(table, record, vdd)
+    for cycle, word in record["far_end_misses"]:
+        delay = measure.output_delay(table, record, cycle, word, False, vdd)
+        print(f"far-end miss in cycle {cycle}: match{word} falls {1e9 * delay:.4f} ns after clk")
+    transistor_ns = 1e9 * measure.search_time(table, record, vdd)
+    seen = macro_events(table, record, record["far_end_misses"][0][0], vdd)
+    modelled = {"eval": timing.eval_at(), "start": timing.start_at(), "fml_trip": timing.fml_trip_at(),
+                "fml_low": timing.fml_low_at(), "strobe": timing.strobe_at(held),
+                "replica_strobe": timing.replica_strobe_at(held)}
+    for name, value in modelled.items():
+        print(f"{name}: model {value:.4f} ns at code {held}, transistors {seen[name]:.4f} ns at code {code}")
 
+    print(f"held_code_model = {held}")
+    print(f"held_code_transistors = {code}")
     print(f"model_ns = {model_ns:.4f}")
     print(f"transistor_ns = {transistor_ns:.4f}")
-    print(f"error_pct = {100 * abs(model_ns - transistor_ns) / transistor_ns:.2f}")
+    print(f"error_pct = {error_pct(model_ns, transistor_ns):.2f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["margin"]:
+            margin()
+        elif sys.argv[1:]:
+            sys.exit(f"model: unknown arguments {sys.argv[1:]}")
+        else:
+            agreement()
     except (measure.MeasureError, model.ModelError) as error:
         sys.exit(f"model: {error}")

@@ -83,6 +83,46 @@ Delay line
   ``cal_fail`` and the logic held 5 after a passing confirmation. The logic's search is the design, so
   the model now runs the same probes.
 
+- **The reduced decks carried lighter loads than the drawn array.** The ``yield`` and ``cross`` decks
+  had 9.6 fF on MML, 4.8 fF on each SML, 5.3 fF on FML and 8.1 fF of wire on each search line, with
+  the fifteen other words and their sense latches lumped into capacitors. The extracted array has
+  18.7, 7.5, 6.4 and 22.1 fF. The decks now take every net's extracted wiring from the netlist, hang
+  the fifteen other words on the two load columns (bits 0 and 15) as real cells with their own spines,
+  wiring and sense latches on STB, and keep a lumped gate load only on the fourteen columns that no
+  judged miss runs through. A deck with all eighteen rows cost about five times the CPU time. With
+  these loads the old delay line found no code with a spare step at fs and 1.62 V (first pass 15 at
+  both temperatures, in a scratch run of the cross calibrations), so ``cross`` would have failed at
+  fs_hot.
+- **The tracking bias did not copy the compare path (T1).** The replica stack had standard-threshold
+  0.42 um devices, so a fixed current was blended in. Scratch runs at twenty conditions (five
+  processes, 1.62 and 1.98 V, -20 and 85 C) showed that the slave-line-to-FML part of the search path
+  is the part that varies, from 0.19 ns at ff and 1.98 V to 1.20 ns at fs, 1.62 V and -20 C (in this
+  kit fs has the slow NMOS). Made of lvt stacks, the old linear copy (share less an lvt diode, over a
+  resistor) slowed only 1.9 times from tt to ss and fs at 1.62 V and -20 C, where that part of the path
+  slows 2.7 and 3.2 times, because the higher lvt ceiling leaves more voltage across the resistor. The
+  bias now has eight parallel pairs of the cell's own compare devices (nfet_01v8_lvt, 0.64 um), whose
+  share node drives two copies of the FML pull-down (lvt, 0.35 um long). Their current is the master
+  current, which slows 3.7 to 4.1 times there, so the fixed current was removed. The resistor is now
+  only the share node's sink of about 1 uA. The bias draws 73 uA at tt, against 31 uA before
+  (``blk_dline``).
+- **The new bias shortened the tap offset.** With the offset capacitor left at 25 fF, ``cross`` failed
+  three searches with a code held at 1.98 V and used at 1.62 V, by 37 ps at ss and -20 C and by 151
+  and 281 ps at fs. The offset capacitor is now about 50 fF. ``signoff sim ... cross`` then gave 0
+  failures at all five corners (worst margin 32 ps at fs_hot, 192 to 301 ps elsewhere), and
+  ``signoff sim ... yield`` at ss_cold 40 of 40 at code 5, with smallest margins of 543 ps in segment
+  0 and 487 ps in segment 1, against 904 and 890 ps before. ``top`` at ss_cold read 3.31 ns against
+  3.82 ns before, with 0 wrong outputs.
+- **Code 0 still passes at 1.98 V and at sf (T2).** The replica latch follows its FML for the whole
+  replica pulse, seven kit inverters or about 0.4 ns at tt, so it samples near the pulse's end, and
+  that gate delay does not track the slave line. Where the slave line is fast, the line's gate delays
+  alone cover the search path. With the new bias the first passing code of ``cross`` is 0 at every
+  condition of sf and at 1.98 V for tt, ss and ff, 1 at ff and 1.62 V, 4 to 6 at tt and ss and 1.62 V,
+  and 8 to 10 at fs and 1.62 V. A replica pulse of three inverters moved the 1.98 V codes to 7 to 12
+  but left fs at 1.62 V with no passing code (first pass 15 at both temperatures), and five inverters
+  gave first passes of 0 to 3 at sf and again none at fs, 1.62 V and -20 C, where the shorter pulse
+  no longer turns the replica latch over. The pulse keeps seven inverters, and the row on the first
+  passing code stays open.
+
 Whole-circuit benches
 ---------------------
 
@@ -106,6 +146,27 @@ Whole-circuit benches
 - **A hand re-run of a mismatch sample gave other results.** The sample re-run outside sign-off lacked
   the ``.spiceinit`` that sets ngspice's ``hsa`` compatibility, and its mismatch differed. Copying the
   ``.spiceinit`` of the sign-off run into the folder reproduced the sample exactly.
+
+Model
+-----
+
+- **The model was judged against its own loads (T5).** The model bench compared the model with a
+  reduced deck built from the model's typed-in loads at the model's own held code, so a strobe driver
+  undersized from inv_8 to inv_2 moved the search time from 1.40 to 1.54 ns and still agreed within
+  0.32 %. The transistor side is now the macro itself (``benches/model.sp``: reset, the logic's own
+  calibration, one write and a far-end miss in each segment, on the extracted array), and the block
+  decks take the wiring of the critical row, the replicas and the search lines from the extracted
+  array. In ``signoff sim ... model`` at tt the model held code 3 and gave 1.417 ns, and the macro
+  held code 1 and gave 1.366 ns, an error of 3.70 %. The clock, EVAL and START agree within 3 ps. The
+  model's FML crosses VDD/2 about 50 ps late, 8 ps of it on the search line and 42 ps in the charge
+  sharing and FML discharge, which the block deck gives with schematic cells and lumped wiring. That
+  cause is not proven, and the model was not tuned to it.
+- **A slip inside a characterised block moved the model and the transistors together.** So the
+  planted fault breaks the model's own margin instead: ``model_margin`` runs the block decks and the
+  model at every corner and prints the predicted margin from the critical FML at 0.2 VDD to the array
+  strobe at the model's held code (307 ps at tt, 1083 at ss_cold, 182 at ff_hot, 589 at sf_cold, 214
+  at fs_hot). The planted slip types the offset capacitor's length as 0.48 for 4.8 um, which takes
+  the margin to -33 ps at tt and -18 ps at ff_hot.
 
 Periphery
 ---------

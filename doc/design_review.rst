@@ -63,8 +63,8 @@ Findings on the first plan
      - Added MML capacitance. The figure is the VPRE charge of a cycle whose word misses in both
        segments less that of a cycle in which it matches, over Cm VDD.
      - ``refill`` at tt, with pytest tests of the measurement (known capacitor and step, both orders
-       of the two cycles, a missing trace). Run once outside CI with ``signoff sim ... refill``:
-       0.493 Cm VDD at ss_cold and 0.464 at ff_hot (schematic).
+       of the two cycles, a missing trace). Run outside CI with ``signoff sim ... refill`` on the
+       extracted array of 9f5d06d: 0.477 Cm VDD at ss_cold and 0.504 at ff_hot.
    * - R6
      - A flip-flop on the key path and a flip-flop as sense latch put the slow third of the range
        above 5 ns at ss_cold.
@@ -145,14 +145,13 @@ Second review of the plan
        ``cross_condition_calibration`` holds its failures at 0 at every corner. With the first offset
        it failed at tt and ss (a code held at 1.98 V, searched at 1.62 V and 85 C, by 41 and 17 ps).
        The trimmed range then missed fs at 1.62 V and -20 C, where no code passed. With 5.3 fF trim
-       units and a 25 fF offset the row holds 0 failures at all five corners.
+       units and a 25 fF offset the row held 0 failures at all five corners, and after the bias was
+       rebuilt (T1) it needed an offset of about 50 fF.
 
 Review of the first landing
 ---------------------------
 
-The landed circuit was read again with CI rerun on a clean clone. T1, T2 and T5 (the delay-line bias,
-the range of the first passing code, and the model against the extracted macro) are open and are
-listed in ``signoff/pending``.
+The landed circuit was read again with CI rerun on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +162,37 @@ listed in ``signoff/pending``.
      - Severity
      - Fix
      - Test or run
+   * - T1
+     - The delay line's tracking bias copied the compare stack with standard-threshold 0.42 um
+       devices, so a fixed current was blended in, the tap offset grew to 1.89 ns at ss_cold, and the
+       strobe came a mean 1.42 ns after the critical FML reached 0.2 VDD over the yield samples.
+     - medium
+     - The bias copies the compare path: eight pairs of the cell's lvt 0.64 um compare devices lift
+       the share node, which drives two copies of the FML pull-down, and their current is the master
+       current. The fixed current is gone, and the offset capacitor is about 50 fF. The ``yield`` and
+       ``cross`` decks now take their loads from the extracted array (design notes, delay line).
+     - ``cross`` at all five corners and ``yield`` at ss_cold (``signoff sim`` runs of b9d3afd): 0
+       failures, worst margin 32 ps at fs_hot, and 40 of 40 with smallest margins of 543 and 487 ps.
+       ``top`` at ss_cold read 3.31 ns against 3.82 ns before.
+   * - T2
+     - Code 0 passed at tt, ff_hot and sf_cold, so ``cal.code_error`` could not fail there and a fast
+       die could not be trimmed.
+     - medium
+     - Not fixed. ``cal`` prints ``first_code`` and the project row ``calibration_first_code`` holds
+       it between 1 and 13 at every corner. ``cross`` prints the first passing code at each supply
+       and temperature extreme. Three attempts are in the design notes (delay line).
+     - ``cal`` at every corner in CI. The row is listed in ``signoff/pending`` with its figures.
+   * - T5
+     - The model bench compared the model with a reduced deck built from the model's own typed-in
+       loads at the model's own code, so it showed only that the characterised stages add up.
+     - medium
+     - The transistor side of ``model_agreement`` is the macro on a short deck that calibrates itself,
+       and the block decks take their wiring from the extracted array. The model's held code is
+       printed beside the macro's. ``model_margin`` holds the model's own predicted margin at every
+       corner, and the planted offset-capacitor slip must fail it.
+     - ``model`` at tt: 3.70 % (1.417 against 1.366 ns, held codes 3 and 1) in ``signoff sim`` of the
+       working tree. ``model_margin`` at all five corners, and the fault ``offset_cap_slip`` (-33 ps at
+       tt in a scratch copy).
    * - T3
      - Every yield sample searched the critical row with a bit-0 miss only, so a slow stack or
        pull-down in segment 1 counted as a pass.

@@ -108,6 +108,24 @@ def calibration_pattern():
     return cycles
 
 
+# MODEL PATTERN
+# The model bench judges the behavioural model against the macro calibrating itself. One word is written
+# after calibration and then turned twice from a match into a far-end single-bit miss, at bit 0 and then
+# bit 15. It stores the calibration key with bit 0 inverted, as the model's critical row does.
+MODEL_WORD = 15
+MODEL_DATA = CAL_KEY ^ 1
+
+
+def model_pattern():
+    cycles = [Cycle(rst_n=0, key=CAL_KEY, note="reset") for _ in range(RESET_CYCLES)]
+    cycles += [Cycle(key=CAL_KEY, note="calibration") for _ in range(USER_START - RESET_CYCLES)]
+    cycles.append(Cycle(we=1, waddr=MODEL_WORD, wdata=MODEL_DATA, key=CAL_KEY, note=f"write word {MODEL_WORD}"))
+    for bit in (0, 15):
+        cycles.append(Cycle(se=1, key=MODEL_DATA, note=f"match word {MODEL_WORD}"))
+        cycles.append(Cycle(se=1, key=MODEL_DATA ^ 1 << bit, note=f"bit {bit}, far-end miss on word {MODEL_WORD}"))
+    return cycles
+
+
 # POWER AND REFILL PATTERNS
 POWER_SEARCHES = 12
 REFILL_WORD = 0

@@ -84,7 +84,7 @@ XCTRIM0_0 unit0_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as XCTRIM3_0
 XPTRACK2 feed2 bias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tracking source, 4 copies
 XPSW2 slow2 out1 feed2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drop in series with the source
 XNSW2 slow2 out1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset of the slow node
-XPSENSE2 out2 slow2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XPSENSE1
+XPSENSE2 out2 slow2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, low trip point
 XNSENSE2 out2 slow2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, low trip point
 XCSLOW2 slow2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ sets the offset, about 50 fF, covers a code held at 1.98 V and used at 1.62 V
 

@@ -3,7 +3,7 @@
 * KEY LATCH
 xlat KEY LATG VSS VSS VDD VDD key_q sky130_fd_sc_hd__dlxtn_1 $ drives one gate and an inverter
 XP_KEYN key_n key_q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ settles in the low phase
-XN_KEYN key_n key_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XP_KEYN
+XN_KEYN key_n key_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ settles in the low phase
 
 * SL DRIVER
 XN_SLE sl_n EVAL sl_x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ EVAL next to the output, small load on EVAL

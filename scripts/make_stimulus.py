@@ -21,6 +21,7 @@ misses = [index for index, cycle in enumerate(refill) if cycle.note == "miss in 
 pattern.write_case(folder, "refill", refill, {"user_start": pattern.USER_START,
                                              "expected": pattern.expected(refill, refill_words),
                                              "miss_cycle": misses[0], "match_cycle": misses[0] + 1})
+pattern.write_case(folder, "model", pattern.model_pattern(), {"user_start": pattern.USER_START})
 
 # POWER-UP STATES
 (folder / "top_powerup.sp").write_text(pattern.powerup())

@@ -1,9 +1,14 @@
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from heist_tag import measure, model
+from heist_tag import measure, model, pattern
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import model_bench  # noqa: E402
 
 VDD = 1.8
 
@@ -205,3 +210,155 @@ def test_delay_needs_the_right_edges():
         measure.delay(table, "a", "b", VDD, 0, 2.5e-9, True, False)
     with pytest.raises(measure.MeasureError):
         measure.delay(table, "a", "missing", VDD, 0, 10e-9)
+
+
+# MODEL BENCH
+RECORD = measure.load_record(model_bench.MACRO_RECORD)
+TIME = np.arange(0, 340e-9, 10e-12)
+
+
+def wave(points):
+    """A waveform through (ns, volts) corners, flat outside them."""
+    times, volts = zip(*points)
+    return np.interp(TIME, np.array(times) * 1e-9, volts)
+
+
+def falls(at_ns, width_ns=0.1):
+    """Corners of an edge from VDD to 0 whose VDD/2 crossing is at at_ns."""
+    return [(at_ns - width_ns / 2, VDD), (at_ns + width_ns / 2, 0.0)]
+
+
+def rises(at_ns, width_ns=0.1):
+    return [(at_ns - width_ns / 2, 0.0), (at_ns + width_ns / 2, VDD)]
+
+
+def clock():
+    points = [(0.0, 0.0)]
+    for cycle in range(RECORD["cycles"]):
+        edge = pattern.edge_ns(cycle)
+        points += rises(edge) + falls(edge + 10)
+    return wave(points)
+
+
+def macro_table(miss_ns=(1.2, 1.5), code=5, done=VDD, failed=0.0):
+    first, second = (pattern.edge_ns(cycle) for cycle, _ in RECORD["far_end_misses"])
+    match = wave([(0.0, 0.0)] + rises(first - 18) + falls(first + miss_ns[0]) + rises(first + 21)
+                 + falls(second + miss_ns[1]))
+    table = {"time": TIME, "clk": clock(), "cal_done": np.full(TIME.size, done), "cal_fail": np.full(TIME.size, failed),
+             f"match{model_bench.MACRO_WORD}": match}
+    for bit in range(4):
+        table[f"cal_code{bit}"] = np.full(TIME.size, VDD * (code >> bit & 1))
+    return table
+
+
+def test_model_pattern_turns_one_word_into_both_far_end_misses():
+    cycles = pattern.model_pattern()
+    data = pattern.MODEL_DATA
+    assert cycles[pattern.USER_START].we == 1 and cycles[pattern.USER_START].wdata == data
+    assert [cycle.key ^ data for cycle in cycles[pattern.USER_START + 1:]] == [0, 1, 0, 0x8000]
+    assert RECORD["far_end_misses"] == [[14, model_bench.MACRO_WORD], [16, model_bench.MACRO_WORD]]
+    assert RECORD["user_start"] == pattern.USER_START
+
+
+@pytest.mark.parametrize("miss_ns", [(1.2, 1.5), (1.5, 1.2)])
+def test_transistor_search_time_is_the_later_far_end_miss(miss_ns):
+    table = macro_table(miss_ns)
+    assert measure.search_time(table, RECORD, VDD) == pytest.approx(1.5e-9, abs=2e-12)
+    assert measure.held_code(table, RECORD, VDD) == 5
+
+
+def test_a_miss_output_that_never_falls_fails():
+    table = macro_table()
+    table[f"match{model_bench.MACRO_WORD}"] = np.full(TIME.size, VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.search_time(table, RECORD, VDD)
+
+
+def test_macro_calibration_must_be_done_and_not_failed():
+    model_bench.calibrated(macro_table(), RECORD, VDD)
+    for table in (macro_table(failed=VDD), macro_table(done=0.0), macro_table(done=VDD / 2)):
+        with pytest.raises(measure.MeasureError):
+            model_bench.calibrated(table, RECORD, VDD)
+
+
+def event_table(cycle):
+    edge = pattern.edge_ns(cycle)
+    table = {"time": TIME, "clk": clock()}
+    fml = f"xcore.fml{model_bench.MACRO_WORD}"
+    # The FML falls linearly from VDD at 1.0 ns to 0 at 1.5 ns, so 0.5 VDD is at 1.25 ns and 0.2 VDD at 1.4 ns.
+    table[fml] = wave([(edge + 1.0, VDD), (edge + 1.5, 0.0)])
+    for node, at_ns in (("xcore.eval", 0.25), ("xcore.start", 0.38), ("xcore.stb", 1.6), ("xcore.stbr", 1.1)):
+        table[node] = wave([(0.0, 0.0)] + rises(edge + at_ns) + falls(edge + at_ns + 1))
+    return table
+
+
+def test_macro_events_known_answer():
+    cycle = RECORD["far_end_misses"][0][0]
+    found = model_bench.macro_events(event_table(cycle), RECORD, cycle, VDD)
+    expected = {"eval": 0.25, "start": 0.38, "fml_trip": 1.25, "fml_low": 1.4, "strobe": 1.6, "replica_strobe": 1.1}
+    assert found == pytest.approx(expected, abs=2e-3)
+
+
+def test_macro_events_need_the_right_edges():
+    cycle = RECORD["far_end_misses"][0][0]
+    table = event_table(cycle)
+    table[f"xcore.fml{model_bench.MACRO_WORD}"] = VDD - table[f"xcore.fml{model_bench.MACRO_WORD}"]
+    with pytest.raises(measure.MeasureError):
+        model_bench.macro_events(table, RECORD, cycle, VDD)
+    table = event_table(cycle)
+    del table["xcore.stb"]
+    with pytest.raises(measure.MeasureError):
+        model_bench.macro_events(table, RECORD, cycle, VDD)
+
+
+def test_error_is_relative_to_the_transistors():
+    assert model_bench.error_pct(1.1, 1.0) == pytest.approx(10.0)
+    assert model_bench.error_pct(1.0, 1.1) == pytest.approx(100 / 11)
+    assert model_bench.error_pct(0.9, 1.0) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("model_ns, transistor_ns", [(1.0, 0.0), (1.0, -1.0), (math.nan, 1.0), (1.0, None)])
+def test_error_refuses_a_missing_or_garbled_time(model_ns, transistor_ns):
+    with pytest.raises(measure.MeasureError):
+        model_bench.error_pct(model_ns, transistor_ns)
+
+
+RUN_DECK = """* run at tt, 1.8 V, 25 C
+.param MC_MM_SWITCH=0
+.include /kit/models_fet.spice
+.temp 25
+.param vdd=1.8
+.include cells.spice
+xcore clk heist_tag_core
+"""
+
+
+def test_kit_header_is_what_precedes_the_cells():
+    header = model_bench.kit_header(RUN_DECK)
+    assert header.splitlines()[-1] == ".param vdd=1.8"
+    assert ".include /kit/models_fet.spice" in header and "cells.spice" not in header and "xcore" not in header
+
+
+@pytest.mark.parametrize("text", [RUN_DECK.replace(".include cells.spice\n", ""), RUN_DECK.replace(".temp 25\n", ""), ""])
+def test_kit_header_refuses_a_deck_without_cells_or_temperature(text):
+    with pytest.raises(measure.MeasureError):
+        model_bench.kit_header(text)
+
+
+def fake_loads():
+    kinds = ("mml", "sml0", "sml1", "fml")
+    rows = {row: {kind: 10 * index + offset + 0.125 for offset, kind in enumerate(kinds)}
+            for index, row in enumerate(["crit", "repa", "repb"] + [f"o{n}" for n in range(16)], start=1)}
+    columns = {f"{line}{bit}": 30.0 + bit + (0.5 if line == "slb" else 0) for line in ("sl", "slb") for bit in range(16)}
+    return rows, columns
+
+
+def test_block_decks_carry_the_extracted_wiring():
+    front = model_bench.front_deck("h.spice", ["c.spice"], fake_loads())
+    assert "cw_mml_crit mml_crit 0 10.125f" in front and "cw_fml_crit fml_crit 0 13.125f" in front
+    # One row is in the deck, so 17 rows of compare gates are lumped on each search line.
+    assert f"csl0 sl0 0 {30 + 17 * model_bench.SL_GATE_FF:.3f}f" in front
+    assert f"cslb15 slb15 0 {45.5 + 17 * model_bench.SL_GATE_FF:.3f}f" in front
+    strobe = model_bench.strobe_deck("h.spice", ["c.spice"], fake_loads())
+    assert "cw_fml_repa fml_repa 0 23.125f" in strobe and "cw_fml_repb fml_repb 0 33.125f" in strobe
+    assert "cw_fml_x fml_x 0 13.125f" in strobe
