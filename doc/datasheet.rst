@@ -8,10 +8,11 @@ eight bits with a slave line each, so a mismatch shares charge instead of discha
 Two replica words let the logic choose, at reset, the shortest strobe code at which a far-end
 single-bit miss still reads correctly, and it holds that code with one guard step.
 
-The array is drawn and extracted (capacitance only), and ``top``, ``cal``, ``refill``, ``power`` and
-``array`` simulate its extracted netlist with the other blocks as schematics. ``yield``, ``cross``,
-``model`` and the block benches are schematic runs. Each figure names the bench that made it. Unless
-a figure names another run, it is from the ``.ci/run`` made on a clean clone of 9f5d06d.
+The array is drawn and extracted (capacitance only), and ``top``, ``cal``, ``refill``, ``power``,
+``model`` and ``array`` simulate its extracted netlist with the other blocks as schematics. The reduced
+decks of ``yield`` and ``cross`` and the model's block decks use schematic cells with the extracted
+wiring, and the block benches are schematic runs. Each figure names the bench that made it. Unless a
+figure names another run, it is from the ``.ci/run`` made on a clean clone of 3b42af3.
 
 Operation
 ---------
@@ -93,11 +94,11 @@ sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
      - Bench
    * - Search time, clk to the latest match output of the timed cycles (ns)
      - at most 5
-     - 1.45
-     - 3.82
-     - 0.96
-     - 1.97
-     - 1.29
+     - 1.41
+     - 3.31
+     - 1.00
+     - 1.96
+     - 1.25
      - ``top``
    * - Wrong match outputs in the pattern after calibration
      - 0
@@ -107,22 +108,22 @@ sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
      - 0
      - 0
      - ``top``
-   * - Held code, trtol 1
+   * - Held code (``cal`` at trtol 1, ``top`` at trtol 3, equal in this run)
      -
-     - 2
-     - 10
+     - 1
+     - 6
      - 1
      - 1
+     - 3
+     - ``cal``, ``top``
+   * - First passing code of the calibration sweep
+     - 1 to 13 (open)
+     - 0
      - 5
+     - 0
+     - 0
+     - 2
      - ``cal``
-   * - Held code, trtol 3
-     -
-     - 1
-     - 10
-     - 1
-     - 1
-     - 4
-     - ``top``
    * - Calibration, cycles from reset release to ``cal_done``
      - at most 32
      - 10
@@ -147,6 +148,30 @@ sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
      - 0
      - 0
      - ``cross``
+   * - Smallest margin of those searches (ps)
+     -
+     - 213
+     - 213
+     - 192
+     - 301
+     - 32
+     - ``cross``
+   * - Model's predicted margin at its held code (ps)
+     - at least 0
+     - 307
+     - 1083
+     - 182
+     - 589
+     - 214
+     - ``model_margin``
+   * - Delay-line bias current (uA)
+     -
+     - 73
+     - 22
+     - 135
+     - 52
+     - 82
+     - ``blk_dline``
 
 .. list-table::
    :header-rows: 1
@@ -158,27 +183,53 @@ sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
      - Bench
    * - Supply power at 50 MHz on random data, tt (mW)
      - at most 0.7
-     - 0.568
+     - 0.645
      - ``power``
    * - Master-line refill after a miss in both segments (Cm VDD)
      - at most 0.65
-     - 0.513 at tt (Cm 87.0 fF, of which 18.7 fF is extracted wiring)
+     - 0.511 at tt (Cm 87.0 fF, of which 18.7 fF is extracted wiring)
      - ``refill``
    * - Critical-row yield at ss_cold, 40 mismatch samples, code from the nominal circuit
      - at least 0.975
-     - 1.0 (40 of 40, smallest margins 904 ps in segment 0 and 890 ps in segment 1)
+     - 1.0 (40 of 40 at code 5). Smallest margins 543 ps in segment 0 and 487 ps in segment 1, means
+       910 and 895 ps
      - ``yield``
    * - Model search time against the transistors, tt (%)
      - at most 10
-     - 0.20 (1.402 against 1.404 ns)
+     - 3.70 (1.417 against 1.366 ns, held codes 3 and 1)
      - ``model``
 
-In the ``cross`` row the smallest margin is 75 ps, at fs_hot, between a miss's FML reaching 0.2 VDD
-and the strobe. The power figure covers the macro's own supply and precharge supply, without the
-logic. ``top`` runs at ngspice's trtol of 3 and ``cal`` at 1, and the held code differs by one step at
-tt and fs_hot, where the replica race at the first passing code is within the step-size noise.
-``refill`` and ``power`` hold their words from power-up. The refill read 0.477 Cm VDD at ss_cold
-and 0.504 at ff_hot on the extracted array (``signoff sim`` of 9f5d06d, outside CI).
+In the ``cross`` row the margin is from a miss's FML reaching 0.2 VDD to the strobe, and the smallest
+is at fs with a code held at 1.98 V and used at 1.62 V. The power figure covers the macro's own supply
+and precharge supply, without the logic. ``refill`` and ``power`` hold their words from power-up.
+Before the delay line's bias was rebuilt, the refill read 0.477 Cm VDD at ss_cold and 0.504 at ff_hot
+on the extracted array (``signoff sim`` of 9f5d06d, outside CI).
+
+Energy per search
+-----------------
+
+The ``power`` bench integrates the macro supply and the precharge supply over twelve searches on
+random keys at tt. From the CI run named above:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Part
+     - pJ per search
+     - fJ per bit per search
+   * - Macro, supply and precharge supply (measured)
+     - 12.9
+     - 50.4
+   * - Array alone: master lines from the precharge supply (measured) and search lines (computed)
+     - 4.2
+     - 16.4
+
+The precharge supply delivered 1.31 pC a search, or 2.35 pJ. The search lines are computed, not
+measured: in each of the 16 columns one of SL and SLB rises, with 22.1 fF of extracted wiring and 18
+compare gates of about 0.75 fF, which gives 16 x 35.6 fF x (1.8 V)^2 = 1.85 pJ. The FML precharge of
+the missing words is not counted. Published CAMs usually quote the array alone, so the second row is
+the one to set beside them.
 
 Layout
 ------
@@ -223,61 +274,78 @@ edge.
 Search path
 -----------
 
-Stage delays of a far-end single-bit miss from the ``model`` bench, which characterises each stage on
-the reduced deck (critical row, replicas, delay line, timing and search-line drivers) at the code the
-nominal calibration holds. The tt column is from the CI run named above; the ss_cold column, the path bench
-at the slow corner, is from ``signoff sim signoff/heist_tag.toml model --corner ss_cold`` on the
-same circuits.
+Stage delays of a far-end single-bit miss from the behavioural model, which characterises each stage
+on block decks with the extracted array's wiring, at the code its own calibration holds. The model
+columns are from ``model_margin`` in the CI run named above. The macro column is the extracted macro
+of the ``model`` bench at tt, which calibrated itself to code 1, read at its own nodes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 20 20
+   :widths: 46 18 18 18
 
    * - Stage (ns)
-     - tt
-     - ss_cold
+     - model, tt
+     - macro, tt
+     - model, ss_cold
    * - clk pin to EVAL
+     - 0.252
      - 0.252
      - 0.366
    * - EVAL to START of the delay line
      - 0.128
+     - 0.130
      - 0.208
    * - EVAL to the far-end search line
-     - 0.116
-     - 0.170
+     - 0.141
+     -
+     - 0.208
    * - search line to SML past the pull-down threshold
-     - 0.157
-     - 0.405
+     - 0.189
+     -
+     - 0.473
    * - SML past the threshold to FML at VDD/2
-     - 0.240
-     - 0.652
-   * - SML past the threshold to FML at 0.2 VDD
-     - 0.312
-     - 0.898
-   * - START to STB at the held code (1 at tt, 9 at ss_cold)
-     - 0.697
-     - 2.651
+     - 0.262
+     -
+     - 0.706
+   * - clk pin to FML at VDD/2
+     - 0.843
+     - 0.794
+     - 1.753
+   * - clk pin to FML at 0.2 VDD
+     - 0.921
+     - 0.866
+     - 2.016
+   * - START to STB at the held code (3 and 1 at tt, 7 at ss_cold)
+     - 0.713
+     -
+     - 2.313
+   * - clk pin to STB
+     - 1.228
+     - 1.178
+     -
    * - strobe buffer
-     - 0.136
+     - 0.135
+     -
      - 0.213
    * - sense latch, STB to match output
      - 0.189
-     - 0.287
-   * - search time, model
-     - 1.402
-     - 3.725
-   * - search time, transistors of the reduced deck
-     - 1.404
-     - 3.724
+     -
+     - 0.288
+   * - search time
+     - 1.417
+     - 1.366
+     - 3.387
 
 Delay line
 ----------
 
-The delay line is one current-starved stage with a binary trim of 15 unit capacitors of 5.3 fF, then an offset
-stage on the tracking current alone. The replica strobe STBR is taken after the trimmed stage and
-the array strobe STB after the offset stage, so the offset covers the critical row's spread and the
-drift of a held code between supply and temperature extremes. The bias draws 31 uA at tt, which
-the power figure includes. Figures from ``blk_dline``:
+The delay line is one current-starved stage with a binary trim of 15 unit capacitors of 5.3 fF, then an
+offset stage. The replica strobe STBR is taken after the trimmed stage and the array strobe STB after
+the offset stage, so the offset covers the critical row's spread and the drift of a held code between
+supply and temperature extremes. Both stages run on one tracking current: eight pairs of the cell's lvt
+compare devices lift a share node to a slave line's level, and two copies of the FML pull-down turn
+that level into the master current, so the line slows as the slave-line discharge does. The bias draws
+73 uA at tt, which the power figure includes. Figures from ``blk_dline`` in the CI run named above:
 
 .. list-table::
    :header-rows: 1
@@ -290,38 +358,38 @@ the power figure includes. Figures from ``blk_dline``:
      - sf_cold
      - fs_hot
    * - D(0), START to STBR at code 0
-     - 0.178
-     - 0.298
-     - 0.130
-     - 0.240
-     - 0.155
+     - 0.197
+     - 0.417
+     - 0.138
+     - 0.266
+     - 0.176
    * - D(15), START to STBR at code 15
-     - 0.602
-     - 1.453
-     - 0.306
-     - 0.858
-     - 0.475
+     - 0.596
+     - 2.066
+     - 0.321
+     - 0.859
+     - 0.523
    * - smallest step between codes
-     - 0.016
-     - 0.051
-     - 0.007
-     - 0.027
-     - 0.012
+     - 0.023
+     - 0.095
+     - 0.010
+     - 0.032
+     - 0.018
    * - largest step between codes
-     - 0.031
-     - 0.088
+     - 0.029
+     - 0.117
      - 0.013
-     - 0.049
-     - 0.024
+     - 0.045
+     - 0.025
    * - tap offset, STBR to STB
-     - 0.651
-     - 1.892
-     - 0.354
-     - 0.914
-     - 0.527
+     - 0.588
+     - 1.379
+     - 0.388
+     - 0.886
+     - 0.478
    * - STB pulse width
-     - 0.394
-     - 0.630
+     - 0.396
+     - 0.628
      - 0.318
      - 0.530
      - 0.356
@@ -332,18 +400,24 @@ the power figure includes. Figures from ``blk_dline``:
 
 .. image:: img/yield_margin.png
 
+.. image:: img/search_supply_temp.png
+
+The last plot is the critical row's clock-to-output time on the reduced deck of ``cross``, at each
+supply and temperature extreme with the code calibrated there, for each process.
+
 The plots are drawn by ``make plots`` (``scripts/plot_datasheet.py``) from the run named above.
 
 Limitations
 -----------
 
-- Only the array is drawn. The periphery is simulated as schematics with estimated wire loads, and
-  the reduced decks of ``yield``, ``cross`` and ``model`` still use the schematic cells with typed-in
-  loads.
-- At tt, ff_hot and sf_cold code 0 already passes, so the held code sits at the bottom of the range
-  and the guard step is the only quantization margin left there.
-- The search time at ss_cold (3.82 ns) misses the 3 ns goal, because the trim units and the tap
-  offset were enlarged so that a code held at one supply and temperature extreme still reads at the
-  others, and so that the range reaches fs at 1.62 V. At the nominal ss_cold condition the strobe
-  then comes 1.6 ns after a miss's FML has reached 0.2 VDD (``model``, ``model_margin_ps``), so most
-  of that offset is slack there.
+- Only the array is drawn. The periphery is simulated as schematics with estimated wire loads. The
+  reduced decks of ``yield`` and ``cross`` use schematic cells with the extracted array's wiring, and
+  real cells for the other words only on the two columns of the judged misses.
+- Code 0 still passes at tt, ff_hot and sf_cold (first passing code 0), so the held code sits at the
+  bottom of the range and the guard step is the only quantization margin left there. The replica latch
+  samples at the end of its pulse, seven kit inverters long, and that gate delay does not track the
+  slave line (design notes).
+- The search time at ss_cold (3.31 ns) misses the 3 ns goal. At the nominal ss_cold condition the
+  model puts the strobe 1.08 ns after a miss's FML has reached 0.2 VDD (``model_margin``), so most of
+  the tap offset is slack there. The offset is set by a code held at 1.98 V and used at 1.62 V at fs,
+  where ``cross`` leaves 32 ps.

@@ -259,3 +259,15 @@ one corner, on the machine of the CI figures in the README.
   source and drain resistances, which add internal nodes), about 200 time points and four Newton
   iterations a point (``rusage all`` in a ``top`` run of seven cycles at tt). The row stays open in
   ``signoff/pending`` with this figure.
+- **Issue 7's benches raised the CI cost again.** The ``.ci/run`` on a clean clone of 3b42af3 took 67
+  minutes and 302 CPU-minutes (user and system) on the same 8-core machine, against 44.5 and 205 for
+  9f5d06d. The benches' ngspice time was 265 CPU-minutes: ``top`` 75, ``cal`` 51, ``yield`` 45,
+  ``cross`` 29, ``refill`` 10, ``model`` 10, ``blk_sldrv`` 10, ``power`` 9, ``array`` 9,
+  ``model_margin`` 5 and the other block benches 11. The reduced decks with real cells and sense latches
+  on the load columns doubled ``yield`` and ``cross``, and the model's macro deck and ``model_margin``
+  are new. ``top`` took as many time points as before at every corner (5223 against 5161 at tt) but
+  about 15 % longer a point, under the heavier load of the other benches. ``cross`` now runs one search
+  where two extremes hold the same code, which took its tt run from 7.3 to 4.9 CPU-minutes. The
+  ``yield`` bench still repeats the same nominal search in each of its 40 samples, about 20
+  CPU-minutes. On a 2-core machine this run would take about 150 minutes.
+

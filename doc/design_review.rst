@@ -171,9 +171,9 @@ The landed circuit was read again with CI rerun on a clean clone.
        the share node, which drives two copies of the FML pull-down, and their current is the master
        current. The fixed current is gone, and the offset capacitor is about 50 fF. The ``yield`` and
        ``cross`` decks now take their loads from the extracted array (design notes, delay line).
-     - ``cross`` at all five corners and ``yield`` at ss_cold (``signoff sim`` runs of b9d3afd): 0
-       failures, worst margin 32 ps at fs_hot, and 40 of 40 with smallest margins of 543 and 487 ps.
-       ``top`` at ss_cold read 3.31 ns against 3.82 ns before.
+     - ``cross`` at all five corners and ``yield`` at ss_cold, in ``signoff sim`` runs of b9d3afd and
+       again in the CI run of 3b42af3: 0 failures, worst margin 32 ps at fs_hot, and 40 of 40 with
+       smallest margins of 543 and 487 ps. ``top`` at ss_cold read 3.31 ns against 3.82 ns before.
    * - T2
      - Code 0 passed at tt, ff_hot and sf_cold, so ``cal.code_error`` could not fail there and a fast
        die could not be trimmed.
@@ -190,9 +190,9 @@ The landed circuit was read again with CI rerun on a clean clone.
        and the block decks take their wiring from the extracted array. The model's held code is
        printed beside the macro's. ``model_margin`` holds the model's own predicted margin at every
        corner, and the planted offset-capacitor slip must fail it.
-     - ``model`` at tt: 3.70 % (1.417 against 1.366 ns, held codes 3 and 1) in ``signoff sim`` of the
-       working tree. ``model_margin`` at all five corners, and the fault ``offset_cap_slip`` (-33 ps at
-       tt in a scratch copy).
+     - ``model`` at tt: 3.70 % (1.417 against 1.366 ns, held codes 3 and 1) in the CI run of 3b42af3.
+       ``model_margin`` at all five corners (smallest 182 ps, at ff_hot), and the fault
+       ``offset_cap_slip`` (-33 ps at tt in a scratch copy).
    * - T3
      - Every yield sample searched the critical row with a bit-0 miss only, so a slow stack or
        pull-down in segment 1 counted as a pass.
@@ -201,9 +201,9 @@ The landed circuit was read again with CI rerun on a clean clone.
        misses must read below 0.2 VDD at the strobe, the match above 0.8 VDD, and the latched
        outputs must be right.
      - ``yield`` prints ``margin0_ps`` and ``margin1_ps`` for each sample. Over 40 samples at ss_cold
-       the smallest were 904 ps and 890 ps, 40 of 40 passing, at code 8 (the nominal code is now
-       found by the logic's own four-probe search, checked against the full sweep at all five
-       corners).
+       in the CI run of 3b42af3 the smallest were 543 ps and 487 ps, 40 of 40 passing, at code 5 (the
+       nominal code is found by the logic's own four-probe search, checked against the full sweep at
+       all five corners).
    * - T4
      - The phase order was checked at VDD/2 only. A precharge opening while an lvt stack still
        conducts into a slave line under reset is a crowbar from VPRE.

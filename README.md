@@ -35,46 +35,52 @@ The array is drawn, and every whole-circuit bench (`top`, `cal`, `refill`, `powe
 bench simulate its extracted netlist (Magic, capacitance only). The other blocks are still schematics
 with estimated wire loads. The reduced decks of `yield` and `cross` use the schematic cells with each
 net's extracted wiring, and real cells and sense latches for the other words on the two columns of the
-judged misses. Unless a row names another run, each figure is from the `.ci/run` made on a clean clone of
-9f5d06d (empty HOME, 8-core machine), at the corner given. CI makes the whole table again.
+judged misses. Unless a row names another run, each figure is from the `.ci/run` made on a clean
+clone of 3b42af3 (empty HOME, 8-core machine), at the corner given. CI makes the whole table again.
 The datasheet (`doc/datasheet.rst`) has the figures by corner.
 
 | Row | Limit | Figure | Corner | Run | View |
 |---|---|---|---|---|---|
-| Search time, latest output of the timed cycles, either edge | at most 5 ns | 3.82 ns (tt 1.45, ff_hot 0.96, sf_cold 1.97, fs_hot 1.29) | ss_cold worst | `top` | extracted array |
+| Search time, latest output of the timed cycles, either edge | at most 5 ns | 3.31 ns (tt 1.41, ff_hot 1.00, sf_cold 1.96, fs_hot 1.25) | ss_cold worst | `top` | extracted array |
 | Pattern after calibration, wrong outputs (typical) | 0 | 0 | tt | `top` | extracted array |
 | Pattern after calibration, wrong outputs | 0 | 0 | all five | `top` | extracted array |
-| Yield, 40 mismatch samples of the critical row, a far-end miss in each segment | at least 0.975 | 1.0 (40 of 40, smallest margins 904 ps in segment 0 and 890 ps in segment 1) | ss_cold | `yield` | schematic |
-| Master-line refill after a miss in both segments | at most 0.65 Cm VDD | 0.513 (Cm 87.0 fF, of which 18.7 fF extracted wiring) | tt | `refill` | extracted array |
+| Yield, 40 mismatch samples of the critical row, a far-end miss in each segment | at least 0.975 | 1.0 (40 of 40 at code 5, smallest margins 543 ps in segment 0 and 487 ps in segment 1) | ss_cold | `yield` | schematic, extracted wiring |
+| Master-line refill after a miss in both segments | at most 0.65 Cm VDD | 0.511 (Cm 87.0 fF, of which 18.7 fF extracted wiring) | tt | `refill` | extracted array |
 | Calibration settling | at most 32 cycles | 10 cycles | all five | `cal` | extracted array |
-| Calibrated code against the sweep | at most 1 step | 0 steps (held codes 2, 10, 1, 1, 5) | all five | `cal` | extracted array |
-| Supply power, 50 MHz, random data | at most 0.7 mW | 0.568 mW | tt | `power` | extracted array |
-| Model search time against the transistors | at most 10 % | 0.20 % | tt | `model` | model and schematic |
+| Calibrated code against the sweep | at most 1 step | 0 steps (held codes 1, 6, 1, 1, 3) | all five | `cal` | extracted array |
+| First passing code of the calibration (project row) | 1 to 13 | 0 at tt, ff_hot and sf_cold, 5 at ss_cold, 2 at fs_hot (open) | all five | `cal` | extracted array |
+| Supply power, 50 MHz, random data | at most 0.7 mW | 0.645 mW | tt | `power` | extracted array |
+| Model search time against the transistors | at most 10 % | 3.70 % (1.417 against 1.366 ns, held codes 3 and 1) | tt | `model` | model and extracted macro |
+| Model's predicted margin at its held code (project row) | at least 0 ps | 182 ps (tt 307, ss_cold 1083, sf_cold 589, fs_hot 214) | ff_hot worst | `model_margin` | model |
 | Logic testbenches, failures and unknown bits after reset | 0, 0 | 0, 0 | none | `logic` (Icarus, SystemVerilog and cocotb) | RTL |
 | Routed logic, setup and hold slack, violations | at least 0 ns, 0 | 0.24 ns, 0.26 ns, 0 | ss 1.60 V -40 C and ff 1.95 V -40 C Liberty, 5 % derate | `flow` | routed |
-| Code held at one supply and temperature extreme, used at another (project row) | 0 failures | 0 (smallest margin 75 ps, at fs_hot) | all five processes | `cross` | schematic |
+| Code held at one supply and temperature extreme, used at another (project row) | 0 failures | 0 (smallest margin 32 ps, at fs_hot) | all five processes | `cross` | schematic, extracted wiring |
 | Extracted array alone, wrong reads (`signoff/ht_array.toml`) | 0 | 0 | tt, ss_cold, ff_hot | `array` | extracted array |
 | DRC (KLayout, Magic), LVS, layout fault | clean, match, caught | clean, match, caught | | `signoff run signoff/ht_array.toml` | layout |
 
-The held codes in `cal`, which runs at ngspice's trtol of 1, are 2 at tt, 10 at ss_cold, 1 at ff_hot
-and sf_cold, and 5 at fs_hot. `top` runs at trtol 3 and held 1 at tt and 4 at fs_hot, one step lower,
-where the replica race at the first passing code is within the step-size noise (design notes). The
+In that run `signoff run signoff/ht_array.toml` ended in SIGNOFF PASS and `signoff run
+signoff/heist_tag.toml` in SIGNOFF OPEN: every row was met except the project's row on the first
+passing code, which is on the pending list, and the three planted faults were caught. `cal` runs at
+ngspice's trtol of 1 and `top` at 3, and both held the same codes in this run. The
 search time is set by a word turning from miss to match at every corner. It misses the 3 ns stretch
-goal at ss_cold. `refill` and `power` hold their words from power-up and only `top` writes the array.
-The power figure excludes the co-simulated logic.
+goal at ss_cold by 0.31 ns, against 0.82 ns before the delay line's bias was rebuilt. Code 0 still
+passes where the slave line is fast, so the row on the first passing code is open (design notes).
+`refill` and `power` hold their words from power-up and only `top` writes the array. The power figure
+excludes the co-simulated logic, and rose from 0.568 mW because the new bias draws 73 uA at tt.
 
-That CI run took 44.5 minutes and 205 CPU-minutes of user and system time on an 8-core machine. The
-benches' ngspice analysis time was 184 CPU-minutes: `top` 65, `cal` 44, `yield` 18, `cross` 16,
-`refill` 9, `array` 9, `blk_sldrv` 7, `power` 7, the other block benches and `model` 9. The 150
-CPU-minutes aimed at are not met (`signoff/pending`, with the three attempts in the design notes).
+That CI run took 67 minutes and 302 CPU-minutes of user and system time on an 8-core machine. The
+benches' ngspice analysis time was 265 CPU-minutes: `top` 75, `cal` 51, `yield` 45, `cross` 29,
+`refill` 10, `model` 10, `blk_sldrv` 10, `power` 9, `array` 9, `model_margin` 5, the other block
+benches 11. The 45 minutes and 150 CPU-minutes aimed at are not met (`signoff/pending`, design notes).
 
-Runs outside CI, on the same commit with the extracted array (`signoff sim`):
+Runs outside CI with `signoff sim`, named by commit:
 
 | Run | Result |
 |---|---|
-| `refill` at ss_cold and ff_hot | 0.477 and 0.504 Cm VDD (Cm 87.9 and 86.0 fF) |
-| `make crossings` (block benches, schematic) | every block row met at the four crossings |
-| `make bridge-sweep` (`top` at ss_cold, ff_hot and fs_hot, logic output delay 1 ps, 0.5 ns and 1 ns) | 0 wrong outputs in all nine runs; search time 3.87, 3.68 and 3.71 ns at ss_cold (held codes 10, 9 and 9), 0.96 ns at ff_hot and 1.29 ns at fs_hot at every delay |
+| `refill` at ss_cold and ff_hot, 9f5d06d (delay line before its bias was rebuilt) | 0.477 and 0.504 Cm VDD (Cm 87.9 and 86.0 fF) |
+| `make crossings` (block benches, schematic), 9f5d06d (delay line before its bias was rebuilt) | every block row met at the four crossings |
+| `make bridge-sweep` (`top` at ss_cold, ff_hot and fs_hot, logic output delay 1 ps, 0.5 ns and 1 ns), 9f5d06d (delay line before its bias was rebuilt) | 0 wrong outputs in all nine runs |
+| `cross` at all five corners and `yield` at ss_cold, b9d3afd | 0 failures (worst margin 32 ps, at fs_hot) and 40 of 40 (smallest margins 543 and 487 ps), as in CI |
 
 The rows not yet met, and the parts not yet built, are listed with their reasons in
 `signoff/pending`.
@@ -136,7 +142,7 @@ SIGNOFF OPEN has every failure on the pending list.
 | `make blocks` | every block bench at every corner |
 | `make crossings` | every block bench at the crossings beyond the corners |
 | `make bridge-sweep` | the whole-circuit pattern at ss_cold, ff_hot and fs_hot with the logic's output delay from 1 ps to 1 ns |
-| `make model-check` | the model's search time against the transistors' at tt |
+| `make model-check` | the model's search time against the extracted macro's at tt |
 | `make flow` | the logic through the kit's OpenROAD flow, with slow and fast timing |
 | `make layout` | draws the array into `build/layout/ht_array.gds` and its picture into `doc/img/ht_array.png` |
 | `make plots` | the datasheet's plots from the last whole sign-off run |
