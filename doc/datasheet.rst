@@ -80,6 +80,11 @@ Characteristics
 Corners: tt (1.8 V, 25 C), ss_cold (1.62 V, -20 C, RC high), ff_hot (1.98 V, 85 C, RC low),
 sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
 
+The rows marked schematic are from ``signoff sim ... --schematic`` runs of 3b42af3 outside CI, with
+the schematic array and its estimated wire loads in place of the extracted one (the power-up state
+renamed to the schematic array's nodes in a scratch copy). Every other whole-circuit figure is on the
+extracted array. The wrong outputs were 0 at every corner in both views.
+
 .. list-table::
    :header-rows: 1
    :widths: 34 14 10 10 10 10 10 12
@@ -100,6 +105,22 @@ sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
      - 1.96
      - 1.25
      - ``top``
+   * - Search time as above, schematic array (ns)
+     - at most 5
+     - 1.41
+     - 2.89
+     - 1.00
+     - 1.95
+     - 1.21
+     - ``top``, schematic
+   * - Held code, schematic array
+     -
+     - 1
+     - 2
+     - 1
+     - 1
+     - 1
+     - ``top``, schematic
    * - Wrong match outputs in the pattern after calibration
      - 0
      - 0
@@ -183,11 +204,12 @@ sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
      - Bench
    * - Supply power at 50 MHz on random data, tt (mW)
      - at most 0.7
-     - 0.645
+     - 0.645 (schematic array 0.494)
      - ``power``
    * - Master-line refill after a miss in both segments (Cm VDD)
      - at most 0.65
-     - 0.511 at tt (Cm 87.0 fF, of which 18.7 fF is extracted wiring)
+     - 0.511 at tt (Cm 87.0 fF, of which 18.7 fF is extracted wiring). Schematic array 0.460 (Cm
+       68.4 fF)
      - ``refill``
    * - Critical-row yield at ss_cold, 40 mismatch samples, code from the nominal circuit
      - at least 0.975
@@ -198,6 +220,10 @@ sf_cold (1.62 V, -20 C) and fs_hot (1.98 V, 85 C).
      - at most 10
      - 3.70 (1.417 against 1.366 ns, held codes 3 and 1)
      - ``model``
+
+The schematic figures in this table are from the same ``--schematic`` runs. The schematic refill
+was computed by ``measure.refill_ratio`` from that run's waveform, because its post stops where it
+looks for the extracted wiring that the schematic array does not have.
 
 In the ``cross`` row the margin is from a miss's FML reaching 0.2 VDD to the strobe, and the smallest
 is at fs with a code held at 1.98 V and used at 1.62 V. The power figure covers the macro's own supply

@@ -80,6 +80,8 @@ Runs outside CI with `signoff sim`, named by commit:
 | `refill` at ss_cold and ff_hot, 9f5d06d (delay line before its bias was rebuilt) | 0.477 and 0.504 Cm VDD (Cm 87.9 and 86.0 fF) |
 | `make crossings` (block benches, schematic), 9f5d06d (delay line before its bias was rebuilt) | every block row met at the four crossings |
 | `make bridge-sweep` (`top` at ss_cold, ff_hot and fs_hot, logic output delay 1 ps, 0.5 ns and 1 ns), 9f5d06d (delay line before its bias was rebuilt) | 0 wrong outputs in all nine runs |
+| `top` at every corner on the schematic array (`--schematic`, power-up state renamed to its nodes in a scratch copy), 3b42af3 | 0 wrong outputs; search time 1.41, 2.89, 1.00, 1.95 and 1.21 ns at tt, ss_cold, ff_hot, sf_cold and fs_hot (held codes 1, 2, 1, 1, 1) |
+| `power` and `refill` at tt on the schematic array, the same way, 3b42af3 | 0.494 mW and 0.460 Cm VDD (Cm 68.4 fF, ratio computed from the waveform with `measure.refill_ratio`, since the post looks for extracted wiring) |
 | `cross` at all five corners and `yield` at ss_cold, b9d3afd | 0 failures (worst margin 32 ps, at fs_hot) and 40 of 40 (smallest margins 543 and 487 ps), as in CI |
 
 The rows not yet met, and the parts not yet built, are listed with their reasons in
