@@ -78,7 +78,7 @@ Findings on the first plan
        the search path's 3, so code 0 already passes there.
      - medium
      - A bias through a kit resistor, code 0 at about 0.4 of the code-5 delay, and a ss_cold to tt
-       ratio of 2.5 to 3.3.
+       ratio of 2.5 to 3.3. The bias was later rebuilt as a copy of the compare path (T1).
      - ``blk_dline`` prints D(0), D(15) and the steps at every corner. ``cal`` prints the sweep and
        the first passing code at every corner.
    * - R8
