@@ -120,8 +120,9 @@ Delay line
   and 8 to 10 at fs and 1.62 V. A replica pulse of three inverters moved the 1.98 V codes to 7 to 12
   but left fs at 1.62 V with no passing code (first pass 15 at both temperatures), and five inverters
   gave first passes of 0 to 3 at sf and again none at fs, 1.62 V and -20 C, where the shorter pulse
-  no longer turns the replica latch over. The pulse keeps seven inverters, and the row on the first
-  passing code stays open.
+  no longer turns the replica latch over. A faster START gate (and3b_4 for and3b_1), tried in the same
+  scratch runs, loaded EVAL and lowered the codes further. The pulse keeps seven inverters, and the row
+  on the first passing code stays open.
 
 Whole-circuit benches
 ---------------------
