@@ -270,5 +270,7 @@ one corner, on the machine of the CI figures in the README.
   about 15 % longer a point, under the heavier load of the other benches. ``cross`` now runs one search
   where two extremes hold the same code, which took its tt run from 7.3 to 4.9 CPU-minutes. The
   ``yield`` bench still repeats the same nominal search in each of its 40 samples, about 20
-  CPU-minutes. On a 2-core machine this run would take about 150 minutes.
+  CPU-minutes. A second run on a clean clone of 84643f0, with the same circuits and nothing else
+  running on the machine, took 56 minutes and 252 CPU-minutes (``top`` 70, ``cal`` 42, ``yield`` 37,
+  ``cross`` 23). On a 2-core machine these runs would take about 125 to 150 minutes.
 

@@ -31,8 +31,8 @@ and hold that 4-bit code with one guard step.
 
 ## Results
 
-The array is drawn, and every whole-circuit bench (`top`, `cal`, `refill`, `power`) and the `array`
-bench simulate its extracted netlist (Magic, capacitance only). The other blocks are still schematics
+The array is drawn, and every whole-circuit bench (`top`, `cal`, `refill`, `power`, `model`) and the
+`array` bench simulate its extracted netlist (Magic, capacitance only). The other blocks are still schematics
 with estimated wire loads. The reduced decks of `yield` and `cross` use the schematic cells with each
 net's extracted wiring, and real cells and sense latches for the other words on the two columns of the
 judged misses. Unless a row names another run, each figure is from the `.ci/run` made on a clean
@@ -68,10 +68,12 @@ passes where the slave line is fast, so the row on the first passing code is ope
 `refill` and `power` hold their words from power-up and only `top` writes the array. The power figure
 excludes the co-simulated logic, and rose from 0.568 mW because the new bias draws 73 uA at tt.
 
-That CI run took 67 minutes and 302 CPU-minutes of user and system time on an 8-core machine. The
-benches' ngspice analysis time was 265 CPU-minutes: `top` 75, `cal` 51, `yield` 45, `cross` 29,
-`refill` 10, `model` 10, `blk_sldrv` 10, `power` 9, `array` 9, `model_margin` 5, the other block
-benches 11. The 45 minutes and 150 CPU-minutes aimed at are not met (`signoff/pending`, design notes).
+That CI run took 67 minutes and 302 CPU-minutes of user and system time on an 8-core machine. A
+second `.ci/run` on a clean clone of 84643f0 (the same circuits, docs changed) gave the same figures in
+56 minutes and 252 CPU-minutes, with nothing else running. Its benches' ngspice analysis time was 222
+CPU-minutes: `top` 70, `cal` 42, `yield` 37, `cross` 23, `refill` 9, `array` 8, `blk_sldrv` 7, `model`
+7, `power` 7, `model_margin` 4, the other block benches 8. The 45 minutes and 150 CPU-minutes aimed at
+are not met (`signoff/pending`, design notes).
 
 Runs outside CI with `signoff sim`, named by commit:
 
