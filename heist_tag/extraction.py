@@ -31,18 +31,10 @@ def subckt_lines(text, name):
 def wiring_ff(text, subckt, net):
     """Sum of the capacitors that touch net inside subckt, in fF; a net with none is an error, since an
     extracted wire always has some."""
-    total, count = 0.0, 0
-    for words in subckt_lines(text, subckt):
-        if not words or words[0][0].lower() != "c":
-            continue
-        if len(words) < 4:
-            raise MeasureError(f"capacitor line {' '.join(words)!r} has no value")
-        if net in words[1:3]:
-            total += farads(words[3])
-            count += 1
-    if count == 0:
+    wiring = net_wiring(text, subckt)
+    if net not in wiring:
         raise MeasureError(f"no capacitor touches {net} in {subckt}")
-    return total * 1e15
+    return wiring[net]
 
 
 def net_wiring(text, subckt):
@@ -57,6 +49,9 @@ def net_wiring(text, subckt):
         for net in set(words[1:3]):
             wiring[net] = wiring.get(net, 0.0) + value
     return wiring
+
+
+ROW_NETS = {"mml": "mml_{}", "sml0": "sml0_{}", "sml1": "sml1_{}", "fml": "FML{}"}
 
 
 def array_loads(text, words=16):
@@ -76,6 +71,3 @@ def array_loads(text, words=16):
         rows[f"o{row}"] = {kind: net(name.format(row)) for kind, name in ROW_NETS.items()}
     columns = {f"{line}{bit}": net(f"{line.upper()}{bit}") for line in ("sl", "slb") for bit in range(16)}
     return rows, columns
-
-
-ROW_NETS = {"mml": "mml_{}", "sml0": "sml0_{}", "sml1": "sml1_{}", "fml": "FML{}"}
