@@ -51,8 +51,9 @@ corners: all
 mc: all
 	signoff sim $(CONFIG) yield --corner ss_cold --at vdd=$(VDD),temp=$(T) -j $(JOBS)
 
+# top calibrates first and prints the held code and the sweep around it.
 cal: all
-	signoff sim $(CONFIG) cal --corner $(CORNER) -j $(JOBS)
+	signoff sim $(CONFIG) top --corner $(CORNER) -j $(JOBS)
 
 # MODEL AND LOGIC FLOW
 model-check: all

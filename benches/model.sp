@@ -1,8 +1,9 @@
 heist-tag whole circuit: the logic's own calibration, one write, and two far-end single-bit misses for the model bench
 .include ../netlist/heist_tag_core.sp
 .include harness.sp
+.include core_io.sp
 .include ../tests/cases/model_stimulus.sp
-.include ../tests/cases/top_powerup.sp
+.include ../tests/cases/model_powerup.sp
 
 * SUPPLIES
 vdd vpwr 0 {vdd}

@@ -1,4 +1,6 @@
+import numbers
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -91,20 +93,82 @@ def code_inputs(codes):
     return lines
 
 
-def wires(row, wiring):
-    return [f"cw_{kind}_{row} {kind}_{row} 0 {wiring[kind]:.3f}f" for kind in ("mml", "sml0", "sml1", "fml")]
+# DRAWN ROWS
+ROW_PORTS = ([f"SL{bit}" for bit in range(16)] + [f"SLB{bit}" for bit in range(16)]
+             + ["MML", "SML0", "SML1", "FML", "PRE_N", "SMLRST", "VPRE", "VPWR", "VGND"])
+STATIC_LINE = re.compile(r"^(BL|BLB|WL)[0-9]+$")
 
 
-def word(row, data, wiring):
-    """One row with its spine and extracted wiring, and the storage levels to start it from."""
-    lines, levels = [], []
+def row_nets(row):
+    return {f"mml_{row}": "MML", f"sml0_{row}": "SML0", f"sml1_{row}": "SML1", f"FML{row}": "FML"}
+
+
+def extracted_row(text, row, name):
+    """One row of the extracted array as a subcircuit: its cells and spine with the junctions as drawn,
+    and the wiring among its own nets and to the search lines. Bit lines and word lines hold still
+    during a search, so they are tied to ground, and so is wiring to nets of other rows."""
+    own = row_nets(row)
+    cell = f"xc{row}_"
+    kept = set(ROW_PORTS)
+
+    def mapped(net):
+        if net in own:
+            return own[net]
+        if net.startswith(cell):
+            return net
+        if net in kept:
+            return net
+        if STATIC_LINE.match(net):
+            return "VGND"
+        return None
+
+    lines, devices = [f".subckt {name} " + " ".join(ROW_PORTS)], 0
+    for words in extraction.subckt_lines(text, "ht_array"):
+        if not words or words[0][0].lower() not in "xc":
+            continue
+        if words[0][0].lower() == "c":
+            if len(words) < 4:
+                raise measure.MeasureError(f"capacitor line {' '.join(words)!r} has no value")
+            nets = words[1:3]
+            if not any(net in own or net.startswith(cell) for net in nets):
+                continue
+            ends = [mapped(net) or "VGND" for net in nets]
+            if ends[0] != ends[1]:
+                lines.append(" ".join([words[0], *ends, *words[3:]]))
+            continue
+        first = next((index for index, word in enumerate(words) if "=" in word), len(words))
+        nets, rest = words[1:first - 1], words[first - 1:]
+        if not any(net in own or net.startswith(cell) for net in nets):
+            continue
+        ends = [mapped(net) for net in nets]
+        if None in ends:
+            raise measure.MeasureError(f"device {words[0]} of row {row} reaches a net outside the row: "
+                                       f"{' '.join(nets)}")
+        lines.append(" ".join([words[0], *ends, *rest]))
+        devices += 1
+    if devices == 0:
+        raise measure.MeasureError(f"the extracted array has no device on row {row}")
+    return lines + [".ends"]
+
+
+def critical_row(rows):
+    """The word whose own nets carry the most wiring, the farthest from the drivers among equals."""
+    words = [int(name[1:]) for name in rows if re.fullmatch(r"o[0-9]+", name)]
+    if not words:
+        raise measure.MeasureError("the extracted loads name no word row")
+    return max(words, key=lambda row: (round(sum(rows[f"o{row}"].values()), 3), row))
+
+
+def drawn_word(name, data, row, subckt):
+    """An instance of a drawn row, and the storage levels to start it from."""
+    nets = ([f"sl{bit}" for bit in range(16)] + [f"slb{bit}" for bit in range(16)]
+            + [f"mml_{name}", f"sml0_{name}", f"sml1_{name}", f"fml_{name}", "pre_n", "smlrst", "vpre", "vpwr", "0"])
+    levels = []
     for bit in range(16):
-        sml = f"sml0_{row}" if bit < 8 else f"sml1_{row}"
-        lines.append(f"xc_{row}_{bit} 0 0 0 sl{bit} slb{bit} mml_{row} {sml} vpwr 0 ht_cell")
         high = data >> bit & 1
-        levels.append(f"v(xc_{row}_{bit}.q)={{{high}*vdd}} v(xc_{row}_{bit}.qb)={{{1 - high}*vdd}}")
-    lines.append(f"xsp_{row} mml_{row} sml0_{row} sml1_{row} fml_{row} pre_n smlrst vpre vpwr 0 ht_spine")
-    return lines + wires(row, wiring), levels
+        cell = f"xrow_{name}.xc{row}_{bit}"
+        levels.append(f"v({cell}_q)={{{high}*vdd}} v({cell}_qb)={{{1 - high}*vdd}}")
+    return [f"xrow_{name} " + " ".join(nets) + f" {subckt}"], levels
 
 
 def starting_levels(levels, cards=(".ic",)):
@@ -117,19 +181,21 @@ def transient(stop_ns, output, vectors):
 
 
 # DECKS
-def front_deck(header, netlists, loads):
-    """Timing, search-line drivers and the critical row, whose sense latch is held open so that its
-    FML reaches the output as it falls. A delay line loads START and LATG. The same deck gives Cm and
-    Cs at the precharged operating point."""
-    rows, columns = loads
+def front_deck(header, netlists, loads, drawn):
+    """Timing, search-line drivers and the critical row as drawn, whose sense latch is held open so
+    that its FML reaches the output as it falls. A delay line loads START and LATG. The same deck gives
+    Cm and Cs at the precharged operating point."""
+    _, columns = loads
+    row, subckt = drawn
     keys = [KEY ^ 1, KEY]
     lines = prologue("front end", header, netlists) + clock_and_timing(1, 16) + search_lines(keys, 1, columns)
     # The strobe outputs carry the sense latches as lumped gate loads.
     lines += ["xdl start 0 0 0 0 latg stb_idle stbr_idle vpwr 0 ht_dline",
               f"cstb_idle stb_idle 0 {STROBE_WIRE_FF + 16 * LATCH_STROBE_FF:g}f",
               f"cstbr_idle stbr_idle 0 {2 * LATCH_STROBE_FF:g}f"]
-    row, levels = word("crit", ROWS["crit"], rows["crit"])
-    lines += row + ["xfml_crit fml_crit vpwr match0 pre_n vpwr 0 ht_fml", "cload match0 0 20f"]
+    lines += subckt
+    instance, levels = drawn_word("crit", ROWS["crit"], row, subckt[0].split()[1])
+    lines += instance + ["xfml_crit fml_crit vpwr match0 pre_n vpwr 0 ht_fml", "cload match0 0 20f"]
 
     lines += ["iacm 0 mml_crit dc 0 ac 1", "iacs 0 sml0_crit dc 0 ac 0"]
     lines += starting_levels(levels, (".nodeset", ".ic"))
@@ -252,13 +318,14 @@ def spread(values):
     return max(values) - min(values)
 
 
-def characterise(folder, header, netlists, vdd, loads):
+def characterise(folder, header, netlists, vdd, loads, drawn):
     """Stage delays and levels of the block decks at this corner, and the front end's settled SML."""
     rows, columns = loads
     print(f"extracted wiring (fF): mml {rows['crit']['mml']:.2f}, sml0 {rows['crit']['sml0']:.2f}, "
           f"fml {rows['crit']['fml']:.2f}, {FAR_LINE} {columns[FAR_LINE]:.2f}")
+    print(f"critical row as drawn: row {drawn[0]}")
     run(folder, "statics", statics_deck(header, netlists), waveform=False)
-    params, settled = front_stages(folder, run(folder, "front", front_deck(header, netlists, loads)), vdd)
+    params, settled = front_stages(folder, run(folder, "front", front_deck(header, netlists, loads, drawn)), vdd)
     per_code = strobe_stages(run(folder, "strobe", strobe_deck(header, netlists, loads)), vdd)
     for name in ("delay_line_ns", "replica_tap_ns"):
         params[name] = [row[name] for row in per_code]
@@ -292,7 +359,9 @@ def predict(params, settled):
 
 def model_from_blocks(folder, header, netlists, netlist_text, vdd):
     loads = extraction.array_loads(netlist_text)
-    params, settled = characterise(folder, header, netlists, vdd, loads)
+    row = critical_row(loads[0])
+    drawn = (row, extracted_row(netlist_text, row, "ht_row_crit"))
+    params, settled = characterise(folder, header, netlists, vdd, loads, drawn)
     return predict(params, settled)
 
 
@@ -336,6 +405,14 @@ def macro_events(table, record, cycle, vdd):
             raise measure.MeasureError(f"{node} has no {name} edge in cycle {cycle}")
         found[name] = 1e9 * (seen - clock)
     return found
+
+
+def code_step_error(model_code, macro_code):
+    """Trim steps between the model's held code and the macro's."""
+    for name, code in (("model", model_code), ("macro", macro_code)):
+        if isinstance(code, bool) or not isinstance(code, numbers.Integral) or not 0 <= code < model.CODES:
+            raise measure.MeasureError(f"the {name}'s held code {code!r} is not a trim code")
+    return abs(int(model_code) - int(macro_code))
 
 
 def error_pct(model_ns, transistor_ns):
@@ -383,9 +460,14 @@ def agreement():
                 "replica_strobe": timing.replica_strobe_at(held)}
     for name, value in modelled.items():
         print(f"{name}: model {value:.4f} ns at code {held}, transistors {seen[name]:.4f} ns at code {code}")
+    at_macro_code = {"strobe": timing.strobe_at(code), "replica_strobe": timing.replica_strobe_at(code)}
+    for name, value in at_macro_code.items():
+        print(f"{name}: model {value:.4f} ns at code {code}, transistors {seen[name]:.4f} ns at code {code}")
 
     print(f"held_code_model = {held}")
     print(f"held_code_transistors = {code}")
+    print(f"code_step_error = {code_step_error(held, code)}")
+    print(f"margin_macro_code_ps = {1e3 * timing.margin_ns(code):.1f}")
     print(f"model_ns = {model_ns:.4f}")
     print(f"transistor_ns = {transistor_ns:.4f}")
     print(f"error_pct = {error_pct(model_ns, transistor_ns):.2f}")

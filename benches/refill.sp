@@ -1,8 +1,9 @@
 heist-tag master-line refill charge after a miss in both segments
 .include ../netlist/heist_tag_core.sp
-.include harness.sp
+.include core_io.sp
+* The core's inputs come straight from the stimulus with a fixed code, and the words are held from
+* power-up, because the row names neither the writes nor the calibration.
 .include ../tests/cases/refill_stimulus.sp
-* The words are held from power-up, which saves sixteen write cycles; top writes them.
 .include ../tests/cases/refill_powerup.sp
 
 * SUPPLIES
@@ -12,7 +13,6 @@ vdrv vdrv 0 {vdd}
 
 * CLOCK
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-v_zero u_zero 0 0
 
 * MML PROBE
 * A 1 A small-signal current into word 0's master line; the imaginary part of its admittance at the
@@ -20,15 +20,17 @@ v_zero u_zero 0 0
 iprobe 0 xcore.xarr.mml_0 dc 0 ac 1
 
 .options klu bypass=1
+* The refill ratio moved by 5 % at a trtol of 7 at tt, so this deck sets ngspice's trtol of 1.
+.options trtol=1
 .save v(xcore.xarr.mml_0) i(vpre) v(clk) v(match0)
 
 .control
-* The refill ratio moved by 5 % under xtrtol=7 at tt, so this deck keeps trtol at ngspice's own 1.
+* The start-up file sets xtrtol, which must not override the trtol above.
 unset xtrtol
 ac lin 1 100meg 100meg
 let cm_ff = imag(1/v(xcore.xarr.mml_0))/(2*pi*100e6)*1e15
 print cm_ff
-tran 20p 325n 0 1n
+tran 20p 106n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata refill.txt v(clk) i(vpre) v(match0)

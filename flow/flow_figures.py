@@ -9,6 +9,9 @@ DRC_ENTRY = re.compile(r"^\s*violation type:", re.MULTILINE)
 DRC_TOTAL = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ANTENNA_TOTAL = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations")
 OPEN_NETS_LINE = re.compile(r"^open_nets (\S+)\s*$", re.MULTILINE)
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+POWER_ROW = re.compile(r"^(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)%\s*$", re.MULTILINE)
+ANNOTATION_LINE = re.compile(r"^(vcd|saif|input|unannotated)\s+(\S+)\s*$", re.MULTILINE)
 
 
 class FigureError(ValueError):
@@ -78,11 +81,75 @@ def violations(drc_report, route_log, antenna_report, timing_reports):
     return routing + max(open_nets(report) for report in timing_reports)
 
 
+def activity_annotation(report):
+    """Pins annotated from the dump. Every other pin would fall back on a default activity."""
+    counts = {}
+    for origin, value in ANNOTATION_LINE.findall(report):
+        if origin in counts or not value.isdigit():
+            raise FigureError(f"unreadable activity annotation line for {origin}")
+        counts[origin] = int(value)
+    if "unannotated" not in counts:
+        raise FigureError("the power report has no activity annotation")
+    if counts.get("vcd", 0) == 0 or set(counts) - {"vcd", "unannotated"}:
+        raise FigureError(f"the activities do not all come from the dump: {counts}")
+    # OpenSTA's unannotated count can fall short, so its list of pins is read as well.
+    if "Unannotated pins:" not in report:
+        raise FigureError("the power report has no list of unannotated pins")
+    listed = report.partition("Unannotated pins:")[2].partition("Group")[0].split()
+    if counts["unannotated"] or listed:
+        raise FigureError(f"{max(counts['unannotated'], len(listed))} pins have no activity from the dump")
+    return counts["vcd"]
+
+
+def _power_number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise FigureError(f"unreadable power {text!r}") from None
+    if not math.isfinite(value) or value < 0:
+        raise FigureError(f"power {text} is not a finite, non-negative number")
+    return value
+
+
+def _adds_up(parts, total):
+    # The report rounds every figure to five significant digits.
+    return abs(sum(parts) - total) <= 1e-3 * max(total, *parts) + 1e-15
+
+
+def power_breakdown(report):
+    """Internal, switching, leakage and total power in W of each group and of the Total line."""
+    rows = {}
+    for name, *fields, _ in POWER_ROW.findall(report):
+        if name not in POWER_GROUPS + ("Total",):
+            continue
+        if name in rows:
+            raise FigureError(f"the power report has two {name} lines")
+        rows[name] = [_power_number(field) for field in fields]
+        if not _adds_up(rows[name][:3], rows[name][3]):
+            raise FigureError(f"the {name} power does not add up: {fields}")
+    missing = [name for name in POWER_GROUPS + ("Total",) if name not in rows]
+    if missing:
+        raise FigureError(f"the power report has no {', '.join(missing)} line")
+    for column in range(4):
+        if not _adds_up([rows[name][column] for name in POWER_GROUPS], rows["Total"][column]):
+            raise FigureError("the power groups do not add up to the Total line")
+    return rows
+
+
+def power_mw(report):
+    activity_annotation(report)
+    _, switching, _, total = power_breakdown(report)["Total"]
+    if switching <= 0 or total <= 0:
+        raise FigureError("the power report shows no switching, so no activity reached it")
+    return total * 1e3
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--drc", type=Path, required=True)
     parser.add_argument("--route-log", type=Path, required=True)
     parser.add_argument("--antenna", type=Path, required=True)
+    parser.add_argument("--power", type=Path, required=True)
     parser.add_argument("timing", type=Path, nargs="+")
     args = parser.parse_args(argv)
 
@@ -93,6 +160,7 @@ def main(argv=None):
             f"setup_slack_ns = {setup_slack_ns(timing):.4f}",
             f"hold_slack_ns = {hold_slack_ns(timing):.4f}",
             f"violations = {count}",
+            f"logic_power_mw = {power_mw(args.power.read_text()):.4f}",
         ]
     except (OSError, FigureError) as error:
         print(f"flow_figures: {error}", file=sys.stderr)

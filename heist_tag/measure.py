@@ -269,16 +269,33 @@ def delivered_charge(table, name, start, stop):
     return -float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2)
 
 
+def cycle_charge(table, record, cycle):
+    """VPRE charge over one cycle, from its rising edge to the next."""
+    start = edge_time(record, cycle)
+    return delivered_charge(table, "i(vpre)", start, start + record["period_ns"] * 1e-9)
+
+
 def refill_ratio(table, record, cm_farad, vdd):
     """VPRE charge over the cycle whose word misses in both segments, less that over the cycle in which
-    it matches, over Cm VDD. Each cycle runs from its rising edge to the next."""
+    it matches, over Cm VDD."""
     if not cm_farad > 0:
         raise MeasureError("Cm must be positive")
-    period = record["period_ns"] * 1e-9
-    miss_start, match_start = edge_time(record, record["miss_cycle"]), edge_time(record, record["match_cycle"])
-    miss = delivered_charge(table, "i(vpre)", miss_start, miss_start + period)
-    match = delivered_charge(table, "i(vpre)", match_start, match_start + period)
+    miss, match = cycle_charge(table, record, record["miss_cycle"]), cycle_charge(table, record, record["match_cycle"])
     return (miss - match) / (cm_farad * vdd)
+
+
+def own_refill_ratio(table, record, cm_farad, vdd):
+    """The refill ratio less the same difference over the reference pair, in which the key changes as
+    between the miss and the match while the word misses in both segments in both cycles, so that what
+    the other words' lines and the search lines add to the difference cancels."""
+    if not cm_farad > 0:
+        raise MeasureError("Cm must be positive")
+    try:
+        reference = (cycle_charge(table, record, record["reference_miss_cycle"])
+                     - cycle_charge(table, record, record["reference_match_cycle"]))
+    except KeyError as error:
+        raise MeasureError(f"the record names no {error.args[0]}") from None
+    return refill_ratio(table, record, cm_farad, vdd) - reference / (cm_farad * vdd)
 
 
 def printed_value(log_path, name):

@@ -36,26 +36,66 @@ def mismatched_segments(word, key):
     return sum(bool((word ^ key) & mask) for mask in SEGMENT_MASKS)
 
 
-def typical_pattern(seed=2026):
-    """Writes and searches covering zero, one and two mismatched segments, a single-bit miss in every
-    position, complementary keys and writes back to back, a search dropped under a write, an idle
-    cycle, and two timed cycles in which one word turns into a far-end single-bit miss while another
-    turns into a match."""
-    rng = random.Random(seed)
-    cycles = [Cycle(rst_n=0, note="reset") for _ in range(RESET_CYCLES)]
-    cycles += [Cycle(note="calibration") for _ in range(USER_START - RESET_CYCLES)]
+# CALIBRATION AND SWEEP
+# Reset is released in the low phase of cycle 1 and passes two synchroniser stages. The logic writes the
+# replicas in cycles 5 and 6, searches four codes from cycle 7 and confirms the held one in cycle 11.
+# A static sweep then runs in user mode under the trim override, on the replicas that the logic wrote,
+# over a window of four codes from three below the held code (clamped to codes 0 to 14). The top deck
+# reads the held code in cycle 11 and sets the window's codes on the trim inputs, so the codes here
+# are placeholders. A first pass at 15 leaves no guard step and gives no sweep code either way.
+CAL_RESET = 0
+CAL_FIRST_SEARCH = 7
+SWEEP_FIRST = USER_START
+SWEEP_CODES = 4
+SWEEP_LAST_CODE = 14
+PATTERN_START = SWEEP_FIRST + SWEEP_CODES
 
-    # WORDS
-    # Words 0 to 11 are one bit off the base key at bits 14 down to 3, word 13 at bit 15, and word 14 is
-    # the base itself. Word 12 holds the complement of word 13 and is written just before it. Word 15
-    # first holds word 13 with bit 2 inverted, and the write under the dropped search turns it into the
-    # base with bit 0 inverted. Bits 1 and 2 get their single-bit misses from words 12 and 15 before that.
-    base = rng.getrandbits(BITS)
+
+def sweep_window(held):
+    """The first code of the sweep window for a held code: the first pass lies one below the held code,
+    so a window from three below it decides a code error of 0 or 1 exactly and a larger one as at least 2."""
+    return min(max(held - 3, 0), SWEEP_LAST_CODE - SWEEP_CODES + 1)
+
+
+def calibration_cycles():
+    """Reset, the logic's own calibration, then the sweep window under the trim override. The key stays
+    at the calibration key throughout, so the search lines see the same key in both."""
+    cycles = [Cycle(rst_n=0, key=CAL_KEY, note="reset") for _ in range(RESET_CYCLES)]
+    cycles += [Cycle(key=CAL_KEY, note="calibration") for _ in range(USER_START - RESET_CYCLES)]
+    cycles += [Cycle(se=1, key=CAL_KEY, trim_en=1, note=f"sweep window code {step}")
+               for step in range(SWEEP_CODES)]
+    return cycles
+
+
+# TYPICAL PATTERN
+# Words 0 to 11 are one bit off the base key at bits 14 down to 3, word 13 at bit 15, and word 14 is the
+# base itself. Word 12 holds the complement of word 13. Word 15 first holds word 13 with bit 2 inverted,
+# and the write under the dropped search turns it into the base with bit 0 inverted. Bits 1 and 2 get
+# their single-bit misses from words 12 and 15 before that.
+WRITTEN_WORDS = (12, 13, 15)
+
+
+def typical_words(seed=2026):
+    base = random.Random(seed).getrandbits(BITS)
     words = [base ^ (1 << (14 - w)) for w in range(12)]
-    words += [base ^ 0x7FFF, base ^ 0x8000, base, base ^ 0x8004]
-    for w, word in enumerate(words):
-        note = f"write word {w}" + (", complement of word 12" if w == 13 else "")
-        cycles.append(Cycle(we=1, waddr=w, wdata=word, note=note))
+    return base, words + [base ^ 0x7FFF, base ^ 0x8000, base, base ^ 0x8004]
+
+
+def typical_pattern(seed=2026):
+    """Calibration and its sweep, then writes and searches covering zero, one and two mismatched
+    segments, a single-bit miss in every position, complementary keys and writes back to back, a search
+    dropped under a write, an idle cycle, and two timed cycles in which one word turns into a far-end
+    single-bit miss while another turns into a match. Only the words of the write-path cases are
+    written. The others are held from power-up, where a written word holds the complement of its data.
+    Returns the cycles and the power-up words."""
+    base, words = typical_words(seed)
+    cycles = calibration_cycles()
+
+    # WRITES
+    for w in WRITTEN_WORDS:
+        note = f"write word {w}" + (", complement of word 12 in the adjacent row" if w == 13 else "")
+        cycles.append(Cycle(we=1, waddr=w, wdata=words[w], note=note))
+    held = [word ^ 0xFFFF if w in WRITTEN_WORDS else word for w, word in enumerate(words)]
 
     # COMPLEMENTARY KEYS
     cycles.append(Cycle(se=1, key=words[12] ^ 0x0002, note="bit-1 miss on word 12"))
@@ -73,39 +113,7 @@ def typical_pattern(seed=2026):
     # then bit 15, while another word turns into a match.
     cycles.append(Cycle(se=1, key=base, timed=True, note="match word 14, far-end miss on word 15"))
     cycles.append(Cycle(se=1, key=base ^ 0x8000, timed=True, note="match word 13, far-end miss on word 14"))
-    return cycles
-
-
-# CALIBRATION PATTERN
-# Reset is released in the low phase of cycle 1 and passes two synchroniser stages. The logic writes the
-# replicas in cycles 5 and 6, searches four codes from cycle 7 and confirms the held one in cycle 11.
-# A static sweep then runs in user mode under the trim override, on the replicas that the logic wrote,
-# over a window of four codes from three below the held code (clamped to codes 0 to 14). The cal deck
-# reads the held code in cycle 11 and sets the window's codes on the trim inputs, so the codes here
-# are placeholders. A first pass at 15 leaves no guard step and gives no sweep code either way.
-CAL_RESET = 0
-SECOND_RESET = CAL_RESET    # the name under which make_stimulus records it
-CAL_FIRST_SEARCH = 7
-CAL_USER_START = USER_START
-SWEEP_FIRST = CAL_USER_START
-SWEEP_CODES = 4
-SWEEP_LAST_CODE = 14
-
-
-def sweep_window(held):
-    """The first code of the sweep window for a held code: the first pass lies one below the held code,
-    so a window from three below it decides a code error of 0 or 1 exactly and a larger one as at least 2."""
-    return min(max(held - 3, 0), SWEEP_LAST_CODE - SWEEP_CODES + 1)
-
-
-def calibration_pattern():
-    """The logic's own calibration after reset, then the sweep window under the trim override. The key
-    stays at the calibration key throughout, so the search lines see the same key in both."""
-    cycles = [Cycle(rst_n=0, key=CAL_KEY, note="reset") for _ in range(RESET_CYCLES)]
-    cycles += [Cycle(key=CAL_KEY, note="calibration") for _ in range(CAL_USER_START - RESET_CYCLES)]
-    cycles += [Cycle(se=1, key=CAL_KEY, trim_en=1, note=f"sweep window code {step}")
-               for step in range(SWEEP_CODES)]
-    return cycles
+    return cycles, held
 
 
 # MODEL PATTERN
@@ -127,9 +135,15 @@ def model_pattern():
 
 
 # POWER AND REFILL PATTERNS
+# Neither row names calibration, so these benches drive the core's inputs directly, with no logic and
+# no calibration, and hold their words from power-up. The trim inputs carry code 1, the code that the
+# calibration holds at tt in the whole-circuit runs, so the strobe comes where it does in use.
+DIRECT_CODE = 1
+DIRECT_START = 0            # the operating point is taken in the precharge phase before cycle 0
 POWER_SEARCHES = 12
 REFILL_WORD = 0
 BOTH_SEGMENTS = 0x0101      # one bit in each segment
+REFERENCE_MISS = 0x0202     # word 0 misses in both segments with or without BOTH_SEGMENTS
 
 
 def random_words(rng):
@@ -137,39 +151,42 @@ def random_words(rng):
 
 
 def power_pattern(seed=50):
-    """Random words held from power-up, then a search on a random key every cycle. Returns the cycles and
-    the stored words."""
+    """Random words held from power-up, then a search on a random key every cycle after a warm-up search.
+    Returns the cycles and the stored words."""
     rng = random.Random(seed)
-    cycles = [Cycle(rst_n=0, note="reset") for _ in range(RESET_CYCLES)]
-    cycles += [Cycle(note="calibration") for _ in range(USER_START - RESET_CYCLES)]
     words = random_words(rng)
-    cycles += [Cycle(se=1, key=rng.getrandbits(BITS), note="random search") for _ in range(POWER_SEARCHES)]
+    keys = [rng.getrandbits(BITS) for _ in range(POWER_SEARCHES)]
+    warm_up = rng.getrandbits(BITS)
+    cycles = [Cycle(se=1, key=warm_up, note="warm-up search")]
+    cycles += [Cycle(se=1, key=key, note="random search") for key in keys]
     return cycles, words
 
 
 def refill_pattern(seed=51):
     """Word 0 misses in both segments in one cycle and matches in the next, with every other word
-    storing the complement of its data, so the two cycles differ only in word 0. Returns the cycles and
-    the stored words."""
+    storing the complement of its data. A reference pair follows in which the key changes in the same
+    two bits, so the other words and the search lines see the same change, while word 0 misses in both
+    segments in both cycles. The difference of the two pairs is word 0's own refill. Each pair's first
+    cycle follows a search on the match key. Returns the cycles and the stored words."""
     rng = random.Random(seed)
     data = rng.getrandbits(BITS)
     words = [data if w == REFILL_WORD else data ^ 0xFFFF for w in range(WORDS)]
-    cycles = [Cycle(rst_n=0, note="reset") for _ in range(RESET_CYCLES)]
-    cycles += [Cycle(note="calibration") for _ in range(USER_START - RESET_CYCLES)]
-    cycles.append(Cycle(se=1, key=data, note="warm-up match"))
-    cycles.append(Cycle(se=1, key=data ^ BOTH_SEGMENTS, note="miss in both segments"))
-    cycles.append(Cycle(se=1, key=data, note="match"))
-    cycles.append(Cycle(se=1, key=data, note="match"))
+    reference = data ^ REFERENCE_MISS
+    cycles = [Cycle(se=1, key=data, note="warm-up match"),
+              Cycle(se=1, key=data ^ BOTH_SEGMENTS, note="miss in both segments"),
+              Cycle(se=1, key=data, note="match"),
+              Cycle(se=1, key=reference ^ BOTH_SEGMENTS, note="reference miss, key as in the miss"),
+              Cycle(se=1, key=reference, note="reference miss, key as in the match")]
     return cycles, words
 
 
-def expected(cycles, stored=None):
-    """Per cycle from the first user search on: the expected match flags and match_valid, from the words
-    held at power-up, if any, and the writes."""
+def expected(cycles, stored=None, start=USER_START):
+    """Per cycle from the first search at or after start: the expected match flags and match_valid, from
+    the words held at power-up, if any, and the writes."""
     stored = list(stored) if stored else [None] * WORDS
     held, rows = None, []
     for index, cycle in enumerate(cycles):
-        if index < USER_START:
+        if index < start:
             continue
         valid = int(bool(cycle.se and not cycle.we))
         if cycle.we:
@@ -192,11 +209,11 @@ def far_end_misses(cycles):
     return found
 
 
-def timed_outputs(cycles):
+def timed_outputs(cycles, stored=None, start=USER_START):
     """Every output that toggles in a timed cycle, with its edge, from the expected match flags."""
     if not any(cycle.timed for cycle in cycles):
         return []
-    rows = {row["cycle"]: row["match"] for row in expected(cycles)}
+    rows = {row["cycle"]: row["match"] for row in expected(cycles, stored, start)}
     found = []
     for index, cycle in enumerate(cycles):
         if cycle.timed:
@@ -220,30 +237,57 @@ def stimulus(cycles, name="top"):
     signals |= {f"trim{b}": (lambda c, b=b: c.trim_code >> b & 1) for b in range(4)}
     lines = [f"* Generated by scripts/make_stimulus.py ({name}); edit heist_tag/pattern.py, not this file."]
     for signal, level in signals.items():
-        last = level(cycles[0])
-        points = [(0.0, last)]
-        for index, cycle in enumerate(cycles[1:], start=1):
-            if level(cycle) != last:
-                change = edge_ns(index - 1) + INPUT_DELAY_NS
-                points += [(change, last), (change + 0.1, level(cycle))]
-                last = level(cycle)
-        text = " ".join(f"{time:g}n {volts}" for time, volts in points)
+        text = " ".join(f"{time:g}n {volts}" for time, volts in level_points(cycles, level))
         lines.append(f"v_{signal} u_{signal} 0 pwl({text})")
     return "\n".join(lines) + "\n"
 
 
-def timing_record(cycles):
+def level_points(cycles, level):
+    """(ns, level) corners of a signal that changes in the low phase before each cycle that needs it."""
+    last = level(cycles[0])
+    points = [(0.0, last)]
+    for index, cycle in enumerate(cycles[1:], start=1):
+        if level(cycle) != last:
+            change = edge_ns(index - 1) + INPUT_DELAY_NS
+            points += [(change, last), (change + 0.1, level(cycle))]
+            last = level(cycle)
+    return points
+
+
+def direct_stimulus(cycles, code, name):
+    """PWL sources on the core's buffered inputs, at VDD, for benches without the logic: se, we, the row
+    of a write, write data, key, and a fixed code on the trim inputs."""
+    signals = {"se": lambda c: int(c.se and not c.we), "we": lambda c: c.we}
+    signals |= {f"row{r}": (lambda c, r=r: int(bool(c.we) and c.waddr == r)) for r in range(WORDS + 2)}
+    signals |= {f"wd{b}": (lambda c, b=b: c.wdata >> b & 1) for b in range(BITS)}
+    signals |= {f"key{b}": (lambda c, b=b: c.key >> b & 1) for b in range(BITS)}
+    signals |= {f"code{b}": (lambda c, b=b: code >> b & 1) for b in range(4)}
+    lines = [f"* Generated by scripts/make_stimulus.py ({name}); edit heist_tag/pattern.py, not this file."]
+    for signal, level in signals.items():
+        points = level_points(cycles, level)
+        if len(points) == 1:
+            lines.append(f"v_{signal} a_{signal} 0 {{{points[0][1]}*vdd}}")
+        else:
+            text = " ".join(f"{time:g}n {{{volts}*vdd}}" for time, volts in points)
+            lines.append(f"v_{signal} a_{signal} 0 pwl({text})")
+    return "\n".join(lines) + "\n"
+
+
+def timing_record(cycles, stored=None, start=USER_START):
     record = {"cycles": len(cycles), "period_ns": PERIOD_NS, "first_edge_ns": FIRST_EDGE_NS, "sample_ns": SAMPLE_NS,
               "input_delay_ns": INPUT_DELAY_NS, "far_end_misses": far_end_misses(cycles)}
-    timed = timed_outputs(cycles)
+    timed = timed_outputs(cycles, stored, start)
     if timed:
         record["timed_outputs"] = timed
     return record
 
 
-def write_case(folder, name, cycles, record):
-    (folder / f"{name}_stimulus.sp").write_text(stimulus(cycles, name))
-    (folder / f"{name}_expected.json").write_text(json.dumps(timing_record(cycles) | record, indent=1) + "\n")
+def write_case(folder, name, cycles, record, stored=None, start=USER_START, code=None):
+    """The stimulus, through the logic, or straight to the core with a fixed trim code, and the record."""
+    text = stimulus(cycles, name) if code is None else direct_stimulus(cycles, code, name)
+    (folder / f"{name}_stimulus.sp").write_text(text)
+    record = timing_record(cycles, stored, start) | record
+    (folder / f"{name}_expected.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
 def powerup(seed=7, rows=18, words=None):

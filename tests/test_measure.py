@@ -179,9 +179,9 @@ def pattern_table(tmp_path, record, flip=None):
 
 
 def typical_record():
-    cycles = pattern.typical_pattern()
-    return {"period_ns": 20.0, "first_edge_ns": 5.0, "sample_ns": 9.0, "user_start": pattern.USER_START,
-            "expected": pattern.expected(cycles)}
+    cycles, words = pattern.typical_pattern()
+    return {"period_ns": 20.0, "first_edge_ns": 5.0, "sample_ns": 9.0, "user_start": pattern.PATTERN_START,
+            "expected": pattern.expected(cycles, words, pattern.PATTERN_START)}
 
 
 def test_pattern_errors_zero_on_the_expected_outputs(tmp_path):
@@ -285,15 +285,16 @@ def test_committed_cases_match_their_generator(tmp_path):
         assert made.read_text() == (root / "tests/cases" / made.name).read_text(), made.name
 
 
-def refill_table(tmp_path, miss_cycle, match_cycle, refill_coulomb, switching_coulomb=5e-15):
-    """VPRE current: every cycle a switching pulse, and the miss cycle a refill pulse as well."""
+def refill_table(tmp_path, miss_cycle, match_cycle, refill_coulomb, switching_coulomb=5e-15, extra=None):
+    """VPRE current: every cycle a switching pulse, the miss cycle a refill pulse as well, and any cycle
+    named in extra that much more charge."""
     record = {"period_ns": 20.0, "first_edge_ns": 5.0, "miss_cycle": miss_cycle, "match_cycle": match_cycle}
-    time = np.linspace(0, 120e-9, 120001)
+    time = np.linspace(0, 160e-9, 160001)
     current = np.zeros_like(time)
-    for cycle in range(6):
+    for cycle in range(8):
         low_phase = 5e-9 + cycle * 20e-9 + 10e-9
         pulse = (time >= low_phase) & (time < low_phase + 1e-9)
-        charge = switching_coulomb + (refill_coulomb if cycle == miss_cycle else 0.0)
+        charge = switching_coulomb + (refill_coulomb if cycle == miss_cycle else 0.0) + (extra or {}).get(cycle, 0.0)
         current[pulse] -= charge / 1e-9          # a supplying source reads negative
     path = write_table(tmp_path / "refill.txt", {"time": time, "i(vpre)": current})
     return measure.read_table(path), record
@@ -320,6 +321,30 @@ def test_refill_ratio_needs_the_trace_and_cm(tmp_path):
         measure.refill_ratio(table, record, 0.0, 1.8)
     with pytest.raises(measure.MeasureError):
         measure.refill_ratio(table, dict(record, miss_cycle=9), 40e-15, 1.8)
+
+
+@pytest.mark.parametrize("pairs", [((2, 3), (5, 6)), ((6, 5), (3, 2))])
+def test_own_refill_ratio_removes_what_the_reference_pair_adds(tmp_path, pairs):
+    (miss, match), (reference_miss, reference_match) = pairs
+    cm, vdd = 40e-15, 1.8
+    # the other words add 6 fC to the miss cycle and to the reference pair's miss alike
+    table, record = refill_table(tmp_path, miss, match, refill_coulomb=cm * 0.9,
+                                 extra={miss: 6e-15, reference_miss: 6e-15})
+    record |= {"reference_miss_cycle": reference_miss, "reference_match_cycle": reference_match}
+    assert measure.refill_ratio(table, record, cm, vdd) == pytest.approx(0.5 + 6e-15 / (cm * vdd), rel=1e-3)
+    assert measure.own_refill_ratio(table, record, cm, vdd) == pytest.approx(0.5, rel=1e-3)
+    swapped = dict(record, reference_miss_cycle=reference_match, reference_match_cycle=reference_miss)
+    assert measure.own_refill_ratio(table, swapped, cm, vdd) == pytest.approx(0.5 + 12e-15 / (cm * vdd), rel=1e-3)
+
+
+def test_own_refill_ratio_needs_the_reference_pair(tmp_path):
+    table, record = refill_table(tmp_path, 2, 3, refill_coulomb=20e-15)
+    with pytest.raises(measure.MeasureError):
+        measure.own_refill_ratio(table, record, 40e-15, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.own_refill_ratio(table, dict(record, reference_miss_cycle=5, reference_match_cycle=12), 40e-15, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.own_refill_ratio(table, dict(record, reference_miss_cycle=5, reference_match_cycle=6), -1.0, 1.8)
 
 
 def test_printed_value_reads_the_last_and_fails_when_absent(tmp_path):

@@ -354,11 +354,97 @@ def fake_loads():
 
 
 def test_block_decks_carry_the_extracted_wiring():
-    front = model_bench.front_deck("h.spice", ["c.spice"], fake_loads())
-    assert "cw_mml_crit mml_crit 0 10.125f" in front and "cw_fml_crit fml_crit 0 13.125f" in front
+    subckt = model_bench.extracted_row(ARRAY, 1, "ht_row_crit")
+    front = model_bench.front_deck("h.spice", ["c.spice"], fake_loads(), (1, subckt))
+    assert ".subckt ht_row_crit SL0" in front and "X2 xc1_0_m0 xc1_0_qb SML0 VGND" in front
+    assert "xrow_crit sl0 sl1" in front and "mml_crit sml0_crit sml1_crit fml_crit pre_n smlrst vpre vpwr 0 ht_row_crit" in front
+    # The critical row stores the key with bit 0 inverted.
+    assert "v(xrow_crit.xc1_0_q)={0*vdd} v(xrow_crit.xc1_0_qb)={1*vdd}" in front
+    assert "v(xrow_crit.xc1_1_q)={1*vdd}" in front
+    # The drawn row brings its own wiring, so none is lumped on its nets.
+    assert "cw_mml_crit" not in front and "cw_fml_crit" not in front
     # One row is in the deck, so 17 rows of compare gates are lumped on each search line.
     assert f"csl0 sl0 0 {30 + 17 * model_bench.SL_GATE_FF:.3f}f" in front
     assert f"cslb15 slb15 0 {45.5 + 17 * model_bench.SL_GATE_FF:.3f}f" in front
     strobe = model_bench.strobe_deck("h.spice", ["c.spice"], fake_loads())
     assert "cw_fml_repa fml_repa 0 23.125f" in strobe and "cw_fml_repb fml_repb 0 33.125f" in strobe
     assert "cw_fml_x fml_x 0 13.125f" in strobe
+
+
+# DRAWN ROWS
+ARRAY = """* extracted
+.subckt ht_array SL0 SLB0 BL0 WL0 WL1 FML0 FML1 PRE_N SMLRST VPRE VPWR VGND
+X1 mml_1 SL0 xc1_0_m0 VGND sky130_fd_pr__nfet_01v8_lvt ad=0.112 pd=0.99 as=0.1824 ps=1.85 w=0.64 l=0.15
+X2 xc1_0_m0 xc1_0_qb sml0_1 VGND sky130_fd_pr__nfet_01v8_lvt ad=0.112 pd=0.99 as=0.112 ps=0.99 w=0.64 l=0.15
+X3 BL0 WL1 xc1_0_q VGND sky130_fd_pr__nfet_01v8 ad=0.1197 pd=1.41 as=0.12935 ps=1.125 w=0.42 l=0.15
+X4 FML1 sml0_1 VGND VGND sky130_fd_pr__nfet_01v8_lvt ad=0.21 pd=1.78 as=0.4275 ps=3.57 w=1.5 l=0.35
+X5 mml_0 SL0 xc0_0_m0 VGND sky130_fd_pr__nfet_01v8_lvt ad=0.112 pd=0.99 as=0.1824 ps=1.85 w=0.64 l=0.15
+X6 net_3 net_4 VGND VGND sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
+C1 mml_1 sml0_1 3.41f
+C2 FML1 FML0 1.03f
+C3 sml0_1 BL0 0.05f
+C4 SL0 mml_1 0.08f
+C5 mml_0 VGND 5.5f
+C6 net_3 mml_1 0.02f
+.ends
+"""
+
+
+def test_extracted_row_keeps_its_devices_and_maps_its_nets():
+    lines = model_bench.extracted_row(ARRAY, 1, "ht_row")
+    assert sorted(line.split()[0] for line in lines[1:-1] if line.startswith("X")) == ["X1", "X2", "X3", "X4"]
+    assert lines[0] == ".subckt ht_row " + " ".join(model_bench.ROW_PORTS) and lines[-1] == ".ends"
+    body = set(lines[1:-1])
+    assert "X1 MML SL0 xc1_0_m0 VGND sky130_fd_pr__nfet_01v8_lvt ad=0.112 pd=0.99 as=0.1824 ps=1.85 w=0.64 l=0.15" in body
+    assert "X3 VGND VGND xc1_0_q VGND sky130_fd_pr__nfet_01v8 ad=0.1197 pd=1.41 as=0.12935 ps=1.125 w=0.42 l=0.15" in body
+    assert "X4 FML SML0 VGND VGND sky130_fd_pr__nfet_01v8_lvt ad=0.21 pd=1.78 as=0.4275 ps=3.57 w=1.5 l=0.35" in body
+    # Wiring among its own nets stays floating, to another row's net or a bit line it is grounded.
+    assert {"C1 MML SML0 3.41f", "C2 FML VGND 1.03f", "C3 SML0 VGND 0.05f", "C4 SL0 MML 0.08f",
+            "C6 VGND MML 0.02f"} <= body
+    assert not any(line.split()[0] in ("X5", "X6", "C5") for line in body)
+
+
+def test_extracted_row_refuses_a_missing_row_or_a_device_leaving_it():
+    with pytest.raises(measure.MeasureError):
+        model_bench.extracted_row(ARRAY, 2, "ht_row")
+    with pytest.raises(measure.MeasureError):
+        model_bench.extracted_row(ARRAY.replace("X2 xc1_0_m0 xc1_0_qb", "X2 xc1_0_m0 xc0_0_qb"), 1, "ht_row")
+    with pytest.raises(measure.MeasureError):
+        model_bench.extracted_row(ARRAY.replace(".subckt ht_array", ".subckt ht_other"), 1, "ht_row")
+    with pytest.raises(measure.MeasureError):
+        model_bench.extracted_row(ARRAY.replace("C1 mml_1 sml0_1 3.41f", "C1 mml_1 sml0_1"), 1, "ht_row")
+
+
+@pytest.mark.parametrize("heavier, expected", [(3, 3), (12, 12)])
+def test_critical_row_has_the_most_wiring(heavier, expected):
+    rows = {f"o{row}": {"mml": 18.7, "sml0": 7.5, "fml": 6.3} for row in range(16)}
+    rows["crit"] = {"mml": 99.0, "sml0": 99.0, "fml": 99.0}
+    rows[f"o{heavier}"] = {"mml": 18.7, "sml0": 7.5, "fml": 6.4}
+    assert model_bench.critical_row(rows) == expected
+
+
+def test_critical_row_takes_the_farthest_among_equals_and_needs_words():
+    rows = {f"o{row}": {"mml": 18.7, "sml0": 7.5, "fml": 6.3} for row in range(16)}
+    assert model_bench.critical_row(rows) == 15
+    with pytest.raises(measure.MeasureError):
+        model_bench.critical_row({"crit": {"mml": 1.0}, "repa": {"mml": 1.0}})
+
+
+# CODE AGREEMENT
+@pytest.mark.parametrize("model_code, macro_code, expected", [(3, 1, 2), (1, 3, 2), (5, 5, 0), (0, 15, 15)])
+def test_code_step_error_either_order(model_code, macro_code, expected):
+    assert model_bench.code_step_error(model_code, macro_code) == expected
+
+
+@pytest.mark.parametrize("model_code, macro_code", [(None, 1), (3, None), (-1, 1), (3, 16), (2.5, 1), ("3", 1),
+                                                    (True, 1)])
+def test_code_step_error_refuses_a_missing_or_garbled_code(model_code, macro_code):
+    with pytest.raises(measure.MeasureError):
+        model_bench.code_step_error(model_code, macro_code)
+
+
+def test_margin_is_read_at_either_code():
+    # A code below the held one moves the strobe, and so the margin, down by its steps.
+    timing = model.SearchTiming(parameters())
+    assert timing.margin_ns(3) == pytest.approx(0.87 - 0.75)
+    assert timing.margin_ns(1) == pytest.approx(0.77 - 0.75)

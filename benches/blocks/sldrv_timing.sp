@@ -32,18 +32,20 @@ cslb SLB VSS 8.1f
 .ends
 
 * SUPPLY AND SOURCES
+* Phases of 5 ns leave every line settled before the next edge, and the quiet half of a 20 ns
+* clock would only add time points at the 20 ps step.
 vdd vdd 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 xclkbuf clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 * Key 1 flips at every falling edge, which is the worst launch for the
-* falling-edge ordering. Key 2 is held at 1.
-vkey key_src 0 pulse({vdd} 0 20n 100p 100p 19.9n 40n)
+* falling-edge ordering. Key 2 is held at 1, so SLB1 and SL2 both rise at 2 ns.
+vkey key_src 0 pulse(0 {vdd} 7n 100p 100p 9.9n 20n)
 xkeybuf key_src 0 0 vdd vdd key1 sky130_fd_sc_hd__buf_1
 xholdbuf vdd 0 0 vdd vdd key_held sky130_fd_sc_hd__buf_2
-* The cycle at 50 ns is a write, so WL0 is high when the falling edge at 60 ns
+* The cycle at 12 ns is a write, so WL0 is high when the falling edge at 17 ns
 * is measured. se is low there, as the logic drops a search under a write.
-vwe we_src 0 pwl(0 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0)
-vse se_src 0 pwl(0 {vdd} 40n {vdd} 40.1n 0 60n 0 60.1n {vdd})
+vwe we_src 0 pwl(0 0 7n 0 7.1n {vdd} 17n {vdd} 17.1n 0)
+vse se_src 0 pwl(0 {vdd} 7n {vdd} 7.1n 0 17n 0 17.1n {vdd})
 xsebuf se_src 0 0 vdd vdd se sky130_fd_sc_hd__buf_1
 xwebuf we_src 0 0 vdd vdd we sky130_fd_sc_hd__buf_1
 
@@ -65,7 +67,7 @@ xdrv2 key_held latg eval sl2 slb2 vdd 0 ht_sldrv
 xcol2 sl2 slb2 vdd 0 column
 
 * WRITE DRIVER
-* Row 0 takes 0x5A3C in the cycle at 50 ns, over the opposite data.
+* Row 0 takes 0x5A3C in the cycle at 12 ns, over the opposite data.
 xdhibuf vdd 0 0 vdd vdd data_hi sky130_fd_sc_hd__buf_1
 xdlobuf 0 0 0 vdd vdd data_lo sky130_fd_sc_hd__buf_1
 xrowbuf vdd 0 0 vdd vdd row_sel sky130_fd_sc_hd__buf_1
@@ -199,45 +201,52 @@ cwl17 wl17 0 22f
 + v(xw15.q)={1*vdd} v(xw15.qb)={0*vdd}
 
 .save v(clk) v(latg) v(eval) v(pre_n) v(smlrst) v(sl1) v(slb1) v(sl2) v(slb2) v(wl0)
-.tran 20p 85n
+.tran 20p 21n
 
 * IDLE LINES
-* SL1 idles in the cycles of 30 ns and 70 ns, SLB1 in the cycle of 50 ns and
-* SLB2 throughout, each window starting before its rising edge.
-.meas tran idle_sl1_a max v(sl1) from=28n to=48n
-.meas tran idle_sl1_b max v(sl1) from=68n to=85n
-.meas tran idle_slb1 max v(slb1) from=48n to=68n
-.meas tran idle_slb2 max v(slb2) from=8n to=85n
-.meas tran sl_idle_peak_frac param='max(max(idle_sl1_a, idle_sl1_b), max(idle_slb1, idle_slb2))/vdd'
+* SL1 idles in the cycle of 2 ns and SLB1 in the cycle of 12 ns, each through the key change at
+* its falling edge. SLB2 idles throughout.
+.meas tran idle_sl1 max v(sl1) from=1n to=10n
+.meas tran idle_slb1 max v(slb1) from=10n to=21n
+.meas tran idle_slb2 max v(slb2) from=1n to=21n
+.meas tran sl_idle_peak_frac param='max(max(idle_sl1, idle_slb1), idle_slb2)/vdd'
 
-* RISING EDGE AT 50 NS
-.meas tran clk_to_eval_s trig v(clk) val='vdd/2' rise=1 td=45n targ v(eval) val='vdd/2' rise=1 td=45n
+* RISING EDGE AT 2 NS
+* SLB1 and SL2 both rise here. The first of them to reach 0.1 VDD must come after PRE_N reaches
+* 0.9 VDD, where the precharge is off, and after SMLRST falls to 0.1 VDD, where the reset is off.
+.meas tran pre_to_sl2_s trig v(pre_n) val='0.9*vdd' rise=1 td=1n targ v(sl2) val='0.1*vdd' rise=1 td=1n
+.meas tran pre_to_slb1_s trig v(pre_n) val='0.9*vdd' rise=1 td=1n targ v(slb1) val='0.1*vdd' rise=1 td=1n
+.meas tran rst_to_sl2_s trig v(smlrst) val='0.1*vdd' fall=1 td=1n targ v(sl2) val='0.1*vdd' rise=1 td=1n
+.meas tran rst_to_slb1_s trig v(smlrst) val='0.1*vdd' fall=1 td=1n targ v(slb1) val='0.1*vdd' rise=1 td=1n
+.meas tran pre_sl_ns param='min(pre_to_sl2_s, pre_to_slb1_s)*1e9'
+.meas tran rst_sl_ns param='min(rst_to_sl2_s, rst_to_slb1_s)*1e9'
+
+* RISING EDGE AT 12 NS
+.meas tran clk_to_eval_s trig v(clk) val='vdd/2' rise=1 td=10n targ v(eval) val='vdd/2' rise=1 td=10n
 .meas tran clk_to_eval_ns param='clk_to_eval_s*1e9'
-.meas tran eval_to_sl1_s trig v(eval) val='vdd/2' rise=1 td=45n targ v(sl1) val='vdd/2' rise=1 td=45n
-.meas tran eval_to_sl2_s trig v(eval) val='vdd/2' rise=1 td=45n targ v(sl2) val='vdd/2' rise=1 td=45n
+.meas tran eval_to_sl1_s trig v(eval) val='vdd/2' rise=1 td=10n targ v(sl1) val='vdd/2' rise=1 td=10n
+.meas tran eval_to_sl2_s trig v(eval) val='vdd/2' rise=1 td=10n targ v(sl2) val='vdd/2' rise=1 td=10n
 .meas tran eval_to_sl_ns param='max(eval_to_sl1_s, eval_to_sl2_s)*1e9'
-.meas tran latg_to_eval_s trig v(latg) val='vdd/2' rise=1 td=45n targ v(eval) val='vdd/2' rise=1 td=45n
-.meas tran pre_to_eval_s trig v(pre_n) val='vdd/2' rise=1 td=45n targ v(eval) val='vdd/2' rise=1 td=45n
-.meas tran rst_to_eval_s trig v(smlrst) val='vdd/2' fall=1 td=45n targ v(eval) val='vdd/2' rise=1 td=45n
+.meas tran latg_to_eval_s trig v(latg) val='vdd/2' rise=1 td=10n targ v(eval) val='vdd/2' rise=1 td=10n
 
-* FALLING EDGE AT 60 NS
+* FALLING EDGE AT 17 NS
 * A search line or word line must be below 0.1 VDD before PRE_N falls to 0.9 VDD, where the precharge
 * starts to open, and before SMLRST rises to 0.1 VDD, or a stack still conducting feeds VPRE into a
-* slave line under reset. SLB1 is checked at the falling edge at 40 ns, where key 1 is 0.
-.meas tran sl1_to_latg_s trig v(sl1) val='vdd/2' fall=1 td=55n targ v(latg) val='vdd/2' fall=1 td=55n
-.meas tran sl2_to_latg_s trig v(sl2) val='vdd/2' fall=1 td=55n targ v(latg) val='vdd/2' fall=1 td=55n
-.meas tran sl1_to_pre_s trig v(sl1) val='0.1*vdd' fall=1 td=55n targ v(pre_n) val='0.9*vdd' fall=1 td=55n
-.meas tran sl2_to_pre_s trig v(sl2) val='0.1*vdd' fall=1 td=55n targ v(pre_n) val='0.9*vdd' fall=1 td=55n
-.meas tran slb1_to_pre_s trig v(slb1) val='0.1*vdd' fall=1 td=35n targ v(pre_n) val='0.9*vdd' fall=1 td=35n
-.meas tran sl1_to_rst_s trig v(sl1) val='0.1*vdd' fall=1 td=55n targ v(smlrst) val='0.1*vdd' rise=1 td=55n
-.meas tran sl2_to_rst_s trig v(sl2) val='0.1*vdd' fall=1 td=55n targ v(smlrst) val='0.1*vdd' rise=1 td=55n
-.meas tran slb1_to_rst_s trig v(slb1) val='0.1*vdd' fall=1 td=35n targ v(smlrst) val='0.1*vdd' rise=1 td=35n
-.meas tran wl_to_pre_s trig v(wl0) val='0.1*vdd' fall=1 td=55n targ v(pre_n) val='0.9*vdd' fall=1 td=55n
+* slave line under reset. SLB1 is checked at the falling edge at 7 ns, where key 1 is 0.
+.meas tran sl1_to_latg_s trig v(sl1) val='vdd/2' fall=1 td=15n targ v(latg) val='vdd/2' fall=1 td=15n
+.meas tran sl2_to_latg_s trig v(sl2) val='vdd/2' fall=1 td=15n targ v(latg) val='vdd/2' fall=1 td=15n
+.meas tran sl1_to_pre_s trig v(sl1) val='0.1*vdd' fall=1 td=15n targ v(pre_n) val='0.9*vdd' fall=1 td=15n
+.meas tran sl2_to_pre_s trig v(sl2) val='0.1*vdd' fall=1 td=15n targ v(pre_n) val='0.9*vdd' fall=1 td=15n
+.meas tran slb1_to_pre_s trig v(slb1) val='0.1*vdd' fall=1 td=5n targ v(pre_n) val='0.9*vdd' fall=1 td=5n
+.meas tran sl1_to_rst_s trig v(sl1) val='0.1*vdd' fall=1 td=15n targ v(smlrst) val='0.1*vdd' rise=1 td=15n
+.meas tran sl2_to_rst_s trig v(sl2) val='0.1*vdd' fall=1 td=15n targ v(smlrst) val='0.1*vdd' rise=1 td=15n
+.meas tran slb1_to_rst_s trig v(slb1) val='0.1*vdd' fall=1 td=5n targ v(smlrst) val='0.1*vdd' rise=1 td=5n
+.meas tran wl_to_pre_s trig v(wl0) val='0.1*vdd' fall=1 td=15n targ v(pre_n) val='0.9*vdd' fall=1 td=15n
 .meas tran sl_latg_ns param='min(sl1_to_latg_s, sl2_to_latg_s)*1e9'
 .meas tran sl_pre_ns param='min(min(sl1_to_pre_s, sl2_to_pre_s), slb1_to_pre_s)*1e9'
 .meas tran sl_rst_ns param='min(min(sl1_to_rst_s, sl2_to_rst_s), slb1_to_rst_s)*1e9'
 .meas tran wl_pre_ns param='wl_to_pre_s*1e9'
-.meas tran rise_order_ns param='min(pre_to_eval_s, rst_to_eval_s)*1e9'
+.meas tran rise_order_ns param='min(pre_sl_ns, rst_sl_ns)'
 .meas tran fall_order_ns param='min(min(sl_latg_ns, sl_pre_ns), min(sl_rst_ns, wl_pre_ns))'
 .meas tran order_margin_ns param='min(rise_order_ns, fall_order_ns)'
 .meas tran latg_to_eval_ns param='latg_to_eval_s*1e9'
