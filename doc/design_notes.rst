@@ -169,6 +169,19 @@ Model
   at fs_hot). The planted slip types the offset capacitor's length as 0.48 for 4.8 um, which takes
   the margin to -33 ps at tt and -18 ps at ff_hot.
 
+- **The model held its code two steps above the macro's.** At tt the model held code 3 and the macro
+  code 1, which the 10 % row on the search time cannot see. The replica's decision point, its tap
+  and its latch agreed within 2 to 7 ps, and replica A's FML fell within 1.2 ps of the critical
+  word's, so the whole 48 ps lay in the front end, where the model's FML fell late. The model built
+  its critical row from the schematic cell and spine, whose junctions ignore the drawn shared
+  diffusions (Cs 34.0 against 30.2 fF). The critical row is now taken from the extracted array as
+  drawn, which moved the model's FML trip 18 ps earlier. Two causes are left, each shown in a
+  scratch front-end deck: a neighbouring word that misses early in the calibration cycles pulls
+  replica A's FML down through 1.03 fF of coupling (about 16 ps), and the lumped search-line gate
+  load of the other rows (0.75 fF each) makes SL0 19 ps slower than in the macro. The model keeps
+  quiet neighbours and the estimate, so ``code_step_error`` still reads 2 (``signoff sim`` of
+  7beb941, post on the macro waveforms of a ``model`` run at tt).
+
 Periphery
 ---------
 
@@ -180,6 +193,24 @@ Periphery
   at ff_hot, ``sl_idle_peak_frac`` and ``write_errors`` still passed, because the latch's own delay
   covered the early opening. Only the ordering margins caught it, so ``order_margin_ns`` is held as a
   row.
+
+- **The phase-order bench spent most of its time in quiet phases.** ``blk_sldrv`` ran four 20 ns
+  cycles at a 20 ps step, 4306 time points, although every edge it measures settles within a few
+  nanoseconds. It now runs 5 ns phases for two cycles, measures the rising edge at the first clock
+  edge after the operating point and the falling edge in a write cycle, and takes 1082 time points.
+  Every figure moved by under 1.5 ps, and the ngspice time over five corners fell from 852 s to
+  211 s (``signoff sim`` runs of 7beb941 and of the bench before it). Coarser steps of 50 to 200 ps
+  moved the figures by up to 26 ps, so the step stays at 20 ps.
+
+- **The nominal code search of the reduced decks sits within step-control noise at ss_cold.**
+  Lumping the other words in the nominal decks of ``yield`` and ``cross`` (0.4 fF a cell on the
+  load columns' search lines, 2.7 fF a latch on STB, 1.3 and 1.0 fF a word on PRE_N and SMLRST, each
+  from a small run) cut ``cross`` by about 23 %, but moved the held code at ss_cold and 1.62 V from 5
+  to 6 at -20 C and from 7 to 6 at 85 C. Removing the pieces one at a time showed that only the
+  other words' spines moved it, and that with them present but cut off from every shared net EVAL
+  came back within 0.2 ps. The decks only step differently. With ``.options trtol=1`` both decks
+  hold codes 6 and 7 there, so today's code 5 at that condition is itself a step-control result.
+  The lumped decks were not taken, because a held code may not move, and the full decks stay.
 
 Drawn array
 -----------
@@ -260,7 +291,7 @@ one corner, on the machine of the CI figures in the README.
   source and drain resistances, which add internal nodes), about 200 time points and four Newton
   iterations a point (``rusage all`` in a ``top`` run of seven cycles at tt). The row stays open in
   ``signoff/pending`` with this figure.
-- **Issue 7's benches raised the CI cost again.** The ``.ci/run`` on a clean clone of 3b42af3 took 67
+- **The extracted loads of the reduced decks and the model bench raised the CI cost again.** The ``.ci/run`` on a clean clone of 3b42af3 took 67
   minutes and 302 CPU-minutes (user and system) on the same 8-core machine, against 44.5 and 205 for
   9f5d06d. The benches' ngspice time was 265 CPU-minutes: ``top`` 75, ``cal`` 51, ``yield`` 45,
   ``cross`` 29, ``refill`` 10, ``model`` 10, ``blk_sldrv`` 10, ``power`` 9, ``array`` 9,

@@ -25,7 +25,7 @@ Findings on the first plan
      - high
      - Every core input passes a latch that is transparent in the low phase and closed before EVAL
        rises.
-     - ``top`` searches complementary keys back to back on matching words (cycles 29 to 31 of the
+     - ``top`` searches complementary keys back to back on matching words (cycles 20 to 22 of the
        typical pattern). ``blk_sldrv`` prints ``sl_idle_peak_frac`` through a key change every cycle;
        the project holds it at 0.1 at every corner.
    * - R2
@@ -46,7 +46,7 @@ Findings on the first plan
      - high
      - The replica latches take an earlier tap of the delay line. The FML pull-downs are lvt devices.
        The guard step covers quantization only.
-     - ``yield`` prints each sample's FML at the strobe and its margin in ps. ``cal`` prints the
+     - ``yield`` prints each sample's FML at the strobe and its margin in ps. ``top`` prints the
        nominal critical-row FML at the calibrated strobe (``fml_strobe_frac``).
    * - R4
      - With 16 stack sources, 8 data channels and the pull-down gate, Cs is near 0.8 Cm, so a
@@ -79,7 +79,7 @@ Findings on the first plan
      - medium
      - A bias through a kit resistor, code 0 at about 0.4 of the code-5 delay, and a ss_cold to tt
        ratio of 2.5 to 3.3. The bias was later rebuilt as a copy of the compare path (T1).
-     - ``blk_dline`` prints D(0), D(15) and the steps at every corner. ``cal`` prints the sweep and
+     - ``blk_dline`` prints D(0), D(15) and the steps at every corner. ``top`` prints the sweep and
        the first passing code at every corner.
    * - R8
      - Sampling the replicas one cycle late reads the next code's result, so a first pass at 6
@@ -92,7 +92,7 @@ Findings on the first plan
    * - R9
      - Only code 15 passes: the guard step saturates and calibration ends silently.
      - medium
-     - ``cal_fail`` on no pass, on a first pass at 15, or on a failed confirming search. ``cal``
+     - ``cal_fail`` on no pass, on a first pass at 15, or on a failed confirming search. ``top``
        prints ``code_error`` only when a code with a spare step was found and ``cal_fail`` is low.
      - The logic testbench injects no pass, only 15, code 0, a one-code window, a held code that fails
        its confirmation, and a non-monotonic pattern. The calibration now finds the first passing code
@@ -132,7 +132,7 @@ Second review of the plan
      - The code passes through the same kind of input latch as the key, inside ``ht_dline``. The
        calibration state moves at the falling edge, so the code for a search is set up in the low
        phase before it and still held when its result is sampled.
-     - ``cal`` prints ``tag_errors``: the search cycles in which the code latched at the delay line
+     - ``top`` prints ``tag_errors``: the search cycles in which the code latched at the delay line
        differs from the code the logic judges the result against.
    * - S2
      - A die calibrated at 1.98 V that later runs at 1.62 V slows its search path more than its delay
@@ -175,13 +175,13 @@ The landed circuit was read again with CI rerun on a clean clone.
        again in the CI run of 3b42af3: 0 failures, worst margin 32 ps at fs_hot, and 40 of 40 with
        smallest margins of 543 and 487 ps. ``top`` at ss_cold read 3.31 ns against 3.82 ns before.
    * - T2
-     - Code 0 passed at tt, ff_hot and sf_cold, so ``cal.code_error`` could not fail there and a fast
+     - Code 0 passed at tt, ff_hot and sf_cold, so the code error could not fail there and a fast
        die could not be trimmed.
      - medium
-     - Not fixed. ``cal`` prints ``first_code`` and the project row ``calibration_first_code`` holds
+     - Not fixed. ``top`` prints ``first_code`` and the project row ``calibration_first_code`` holds
        it between 1 and 13 at every corner. ``cross`` prints the first passing code at each supply
        and temperature extreme. Three attempts are in the design notes (delay line).
-     - ``cal`` at every corner in CI. The row is listed in ``signoff/pending`` with its figures.
+     - ``top`` at every corner in CI. The row is listed in ``signoff/pending`` with its figures.
    * - T5
      - The model bench compared the model with a reduced deck built from the model's own typed-in
        loads at the model's own code, so it showed only that the characterised stages add up.
@@ -218,10 +218,79 @@ The landed circuit was read again with CI rerun on a clean clone.
      - ``search_ns`` took the far-end miss's falling output only, while a word turning from miss to
        match came 0.04 to 0.07 ns later.
      - low
-     - The pattern ends with two timed cycles (35 and 36). In each, the word that matched in the cycle
+     - The pattern ends with two timed cycles (26 and 27). In each, the word that matched in the cycle
        before turns into a far-end single-bit miss (word 15 at bit 0, then word 14 at bit 15) while
        another word turns into a match. ``search_ns`` is the latest output of those cycles, either
        edge, interpolated at VDD/2.
      - ``top`` prints ``search_rise_ns``, ``search_fall_ns`` and ``search_ns`` at every corner. In the
        CI run of 2862faa the rising output came 0.03 to 0.06 ns after the falling one and set the
        figure at every corner (3.84 against 3.78 ns at ss_cold).
+
+Review of the drawn array
+-------------------------
+
+The landed circuit was read again, with CI rerun on a clean clone and three runs made outside it.
+U1 and the second half of U4 are design changes to the strobe and the delay line that are not
+started yet, and they stay open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 35
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - The replica latch decides at the end of its seven-inverter STBR pulse while the array is
+       judged at the rising edge of STB, so the margin held is the tap offset less the pulse width
+       (0.07 ns at ff_hot). At fs, with the code held at 1.98 V and 85 C used at 1.62 V, the far-end
+       miss's FML was above 0.2 VDD at the strobe in 14 of 40 mismatch samples (worst 0.386 VDD).
+     - high
+     - Not started. Both latches are to decide at one point of their strobes, the tap offset is to be
+       sized again for mismatch and supply drift alone, and the code range set again so that the
+       first passing code lies between 6 and 13.
+     - The project row ``drift_yield`` (40 samples at fs_hot, code held at 1.98 V and used at 1.62 V,
+       at least 39 of 40) is not built and is listed in ``signoff/pending``.
+   * - U2
+     - ``phase_order`` timed PRE_N and SMLRST at VDD/2 against EVAL at VDD/2, so it passed with the
+       precharge or reset device still on when the first search line turns a stack on.
+     - medium
+     - None was needed in the timing block. The rising-edge margin now takes the first of SL2 (key 1)
+       and SLB1 (key 0) past 0.1 VDD against PRE_N past 0.9 VDD and SMLRST past 0.1 VDD, at the
+       same edge.
+     - ``blk_sldrv`` prints ``rise_order_ns`` and ``fall_order_ns`` and holds the smaller in
+       ``order_margin_ns`` at every corner. The rising margins were 0.136, 0.214, 0.102, 0.171 and
+       0.125 ns at tt, ss_cold, ff_hot, sf_cold and fs_hot (``signoff sim`` of 7beb941), each set by
+       PRE_N against SLB1. The SMLRST margins are larger (0.126 ns and up).
+   * - U3
+     - At tt the model held code 3 and the macro code 1. With steps of 23 to 29 ps the 10 % row on the
+       search time tolerates about five codes, and ``model_margin`` is read at the model's own code.
+     - medium
+     - The model's critical row is now taken from the extracted array as drawn, with its own
+       junctions and wiring, which moved its FML 18 ps earlier. About 16 ps of the rest comes from a
+       neighbouring word whose FML falls early in the calibration cycles and couples into replica A's
+       FML, and 13 to 15 ps from the lumped search-line gate load of the other rows. Neither is put
+       into the model yet.
+     - ``model`` prints ``code_step_error`` and ``margin_macro_code_ps``, and the project row
+       ``model_code`` holds the error at 1 step at tt. It read 2 (``margin_macro_code_ps`` 277 ps) on
+       the macro waveforms of a ``model`` run at tt, so the row is listed in ``signoff/pending``.
+   * - U4
+     - ``power`` integrates the core's supply and VPRE only (0.645 mW against 0.7 mW). The logic was
+       in no figure, and the delay-line bias alone draws 73 uA at tt against the 20 uA planned.
+     - medium
+     - The ``flow`` bench simulates the routed netlist in Icarus over the power pattern after the
+       logic's own calibration, reads that activity into OpenSTA at the typical library with the
+       routed parasitics, and prints ``logic_power_mw``. The bias is not reduced yet.
+     - ``flow`` printed 0.0968 mW with every one of 912 pins annotated (``signoff sim`` of 7beb941).
+       With ``power`` at 0.657 mW the macro's total is 0.754 mW. The bias is listed in
+       ``signoff/pending``.
+   * - U5
+     - The refill figure took the difference of a miss cycle and a match cycle in which the other
+       fifteen words missed in 14 and 16 bits, so their stack middle nodes joined the difference.
+     - low
+     - A reference pair follows, with the key changed in the same two bits while word 0 misses in both
+       segments in both cycles. The figure is the difference of the two differences.
+     - ``refill`` prints ``pair_ratio`` (the old figure) and ``ratio``. At tt they read 0.540 and 0.450
+       Cm VDD (``signoff sim`` of 7beb941).
