@@ -8,11 +8,11 @@ eight bits with a slave line each, so a mismatch shares charge instead of discha
 Two replica words let the logic choose, at reset, the shortest strobe code at which a far-end
 single-bit miss still reads correctly, and it holds that code with one guard step.
 
-The array is drawn and extracted (capacitance only), and ``top``, ``cal``, ``refill``, ``power``,
-``model`` and ``array`` simulate its extracted netlist with the other blocks as schematics. The reduced
-decks of ``yield`` and ``cross`` and the model's block decks use schematic cells with the extracted
-wiring, and the block benches are schematic runs. Each figure names the bench that made it. Unless a
-figure names another run, it is from the ``.ci/run`` made on a clean clone of 3b42af3.
+The array is drawn and extracted (capacitance only), and ``top``, ``refill``, ``power``, ``model`` and
+``array`` simulate its extracted netlist with the other blocks as schematics. The reduced decks of
+``yield`` and ``cross`` and the model's block decks use schematic cells with the extracted wiring, and
+the block benches are schematic runs. Each figure names the bench that made it. Unless a figure names
+another run, it is from the ``.ci/run`` made on a clean clone of 05ff62a, pinned to two cores.
 
 Operation
 ---------
@@ -103,7 +103,7 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - 3.31
      - 1.00
      - 1.96
-     - 1.25
+     - 1.23
      - ``top``
    * - Search time as above, schematic array (ns)
      - at most 5
@@ -129,14 +129,14 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - 0
      - 0
      - ``top``
-   * - Held code (``cal`` at trtol 1, ``top`` at trtol 3, equal in this run)
+   * - Held code
      -
      - 1
      - 6
      - 1
      - 1
-     - 3
-     - ``cal``, ``top``
+     - 2
+     - ``top``
    * - First passing code of the calibration sweep
      - 1 to 13 (open)
      - 0
@@ -144,7 +144,7 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - 0
      - 0
      - 2
-     - ``cal``
+     - ``top``
    * - Calibration, cycles from reset release to ``cal_done``
      - at most 32
      - 10
@@ -152,15 +152,15 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - 10
      - 10
      - 10
-     - ``cal``
+     - ``top``
    * - Held code against the static sweep (steps)
      - at most 1
      - 0
      - 0
      - 0
      - 0
-     - 0
-     - ``cal``
+     - 1
+     - ``top``
    * - Searches failing with a code held at another supply and temperature extreme
      - 0
      - 0
@@ -179,11 +179,11 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - ``cross``
    * - Model's predicted margin at its held code (ps)
      - at least 0
-     - 307
-     - 1083
-     - 182
-     - 589
-     - 214
+     - 328
+     - 1078
+     - 198
+     - 600
+     - 222
      - ``model_margin``
    * - Delay-line bias current (uA)
      -
@@ -204,12 +204,14 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - Bench
    * - Supply power at 50 MHz on random data, tt (mW)
      - at most 0.7
-     - 0.645 (schematic array 0.494)
+     - 0.657 (schematic array 0.494, 3b42af3, through the logic after calibration). The routed
+       logic adds 0.097 (``flow``)
      - ``power``
    * - Master-line refill after a miss in both segments (Cm VDD)
      - at most 0.65
-     - 0.511 at tt (Cm 87.0 fF, of which 18.7 fF is extracted wiring). Schematic array 0.460 (Cm
-       68.4 fF)
+     - 0.450 at tt, word 0's own (Cm 87.0 fF, of which 18.7 fF is extracted wiring). The difference
+       of the miss and match cycles alone reads 0.540. Schematic array 0.460 (Cm 68.4 fF, 3b42af3,
+       the older figure)
      - ``refill``
    * - Critical-row yield at ss_cold, 40 mismatch samples, code from the nominal circuit
      - at least 0.975
@@ -227,15 +229,17 @@ looks for the extracted wiring that the schematic array does not have.
 
 In the ``cross`` row the margin is from a miss's FML reaching 0.2 VDD to the strobe, and the smallest
 is at fs with a code held at 1.98 V and used at 1.62 V. The power figure covers the macro's own supply
-and precharge supply, without the logic. ``refill`` and ``power`` hold their words from power-up.
-Before the delay line's bias was rebuilt, the refill read 0.477 Cm VDD at ss_cold and 0.504 at ff_hot
-on the extracted array (``signoff sim`` of 9f5d06d, outside CI).
+and precharge supply, without the logic. ``refill`` and ``power`` hold their words from power-up and
+drive the core without the logic, at code 1. Before the delay line's bias was rebuilt, and with the
+older refill figure, the refill read 0.477 Cm VDD at ss_cold and 0.504 at ff_hot on the extracted
+array (``signoff sim`` of 9f5d06d, outside CI).
 
 Energy per search
 -----------------
 
 The ``power`` bench integrates the macro supply and the precharge supply over twelve searches on
-random keys at tt. From the CI run named above:
+random keys at tt, after a warm-up search, with the core driven at code 1 without the logic. From the
+CI run named above:
 
 .. list-table::
    :header-rows: 1
@@ -245,13 +249,13 @@ random keys at tt. From the CI run named above:
      - pJ per search
      - fJ per bit per search
    * - Macro, supply and precharge supply (measured)
-     - 12.9
-     - 50.4
+     - 13.1
+     - 51.3
    * - Array alone: master lines from the precharge supply (measured) and search lines (computed)
      - 4.2
      - 16.4
 
-The precharge supply delivered 1.31 pC a search, or 2.35 pJ. The search lines are computed, not
+The precharge supply delivered 1.30 pC a search, or 2.34 pJ. The search lines are computed, not
 measured: in each of the 16 columns one of SL and SLB rises, with 22.1 fF of extracted wiring and 18
 compare gates of about 0.75 fF, which gives 16 x 35.6 fF x (1.8 V)^2 = 1.85 pJ. The FML precharge of
 the missing words is not counted. Published CAMs usually quote the array alone, so the second row is
@@ -301,8 +305,8 @@ Search path
 -----------
 
 Stage delays of a far-end single-bit miss from the behavioural model, which characterises each stage
-on block decks with the extracted array's wiring, at the code its own calibration holds. The model
-columns are from ``model_margin`` in the CI run named above. The macro column is the extracted macro
+on block decks with the extracted array's wiring and the critical row as drawn, at the code its own
+calibration holds. The model columns are from ``model_margin`` in the CI run named above. The macro column is the extracted macro
 of the ``model`` bench at tt, which calibrated itself to code 1, read at its own nodes.
 
 .. list-table::
@@ -326,21 +330,21 @@ of the ``model`` bench at tt, which calibrated itself to code 1, read at its own
      -
      - 0.208
    * - search line to SML past the pull-down threshold
-     - 0.189
+     - 0.175
      -
-     - 0.473
+     - 0.436
    * - SML past the threshold to FML at VDD/2
-     - 0.262
+     - 0.257
      -
-     - 0.706
+     - 0.740
    * - clk pin to FML at VDD/2
-     - 0.843
+     - 0.825
      - 0.794
-     - 1.753
+     - 1.751
    * - clk pin to FML at 0.2 VDD
-     - 0.921
+     - 0.900
      - 0.866
-     - 2.016
+     - 2.022
    * - START to STB at the held code (3 and 1 at tt, 7 at ss_cold)
      - 0.713
      -
@@ -447,3 +451,8 @@ Limitations
   model puts the strobe 1.08 ns after a miss's FML has reached 0.2 VDD (``model_margin``), so most of
   the tap offset is slack there. The offset is set by a code held at 1.98 V and used at 1.62 V at fs,
   where ``cross`` leaves 32 ps.
+- The replica latch decides at the end of its STBR pulse while the array is judged at the rise of
+  STB, so the margin the array really holds is the tap offset less the pulse width. Mismatch with a
+  code held across the supply range at fs is not yet judged (``drift_yield`` in ``signoff/pending``).
+- The power figure is the analog core's. The routed logic adds about 0.1 mW at tt (``flow``), and the
+  delay-line bias draws 73 uA there against the 20 uA planned.

@@ -304,4 +304,50 @@ one corner, on the machine of the CI figures in the README.
   CPU-minutes. A second run on a clean clone of 84643f0, with the same circuits and nothing else
   running on the machine, took 56 minutes and 252 CPU-minutes (``top`` 70, ``cal`` 42, ``yield`` 37,
   ``cross`` 23). On a 2-core machine these runs would take about 125 to 150 minutes.
-
+- **One calibration a corner serves the pattern and the calibration rows.** ``cal`` ran the logic's
+  calibration and a four-code sweep at trtol 1, and ``top`` calibrated again at trtol 3 before writing
+  all sixteen words. ``top`` now calibrates, sweeps four codes around its held code on the trim
+  override, releases it and runs the pattern, with only the words of the write-path cases written
+  (words 12 and 13, complementary and adjacent, and word 15 twice, once under the dropped search). The
+  other words are held from power-up, and each written word powers up as the complement of its data, so
+  every write flips every bit. The deck is 28 cycles, against 37 for ``top`` and 16 for ``cal``. Its
+  five corners took 90 CPU-minutes by ngspice's count in ``signoff sim`` runs of 7beb941 on a loaded
+  machine (1007 s at tt, 1118 at ss_cold, 943 at ff_hot, 1312 at sf_cold, 1031 at fs_hot).
+- **trtol 3 moves the held code at fs_hot by one step.** The calibration part of the same deck (its
+  first 16 cycles) was run again at ngspice's trtol of 1 at all five corners (scratch copies of
+  7beb941). The held code, the first passing code of the sweep and the code error were the same at tt,
+  ss_cold, ff_hot and sf_cold (held codes 1, 6, 1, 1). At fs_hot trtol 1 held code 3 with the sweep's
+  first pass at 2, an error of 0, while trtol 3 held code 2 with the sweep's first pass also at 2, an
+  error of 1: the logic's probe of code 1 passed there, and the sweep's search at code 1 failed in the
+  same run. The replica race at code 1 is within the step-size noise at fs_hot. The error is within
+  the row's one step, and the pattern read every output right at the lower code.
+- **The refill and power decks need neither the logic nor its calibration.** Neither row names
+  calibration, so both decks drive the core's buffered inputs from their own sources with code 1 on
+  the trim inputs, the code the calibration holds at tt, and hold their words from power-up. ``refill``
+  is 5 cycles and ``power`` 13, against 16 and 24. ``power`` read 0.657 mW against 0.645 mW on the same
+  keys and words, after one warm-up search in place of twelve calibration cycles (``signoff sim`` of
+  7beb941).
+- **The refill figure now subtracts what the other words add.** Without the calibration cycles the old
+  difference of a miss cycle and a match cycle read 0.540 Cm VDD, against 0.511 in the last CI, which
+  shows how much of it came from the rest of the array's history. A reference pair now follows: the key
+  changes in the same two bits, so the other fifteen words and the search lines see the same change,
+  while word 0 misses in both segments in both cycles. The difference of the two differences read
+  0.450 Cm VDD at tt, close to the plan's 0.49 (``signoff sim`` of 7beb941).
+- **OpenSTA's activity from the ports alone stopped at the calibration multiplexers.** With the key
+  ports at an activity of one half and the other inputs held, the state registers carried no activity
+  or duty, so the key path read no switching and the routed logic 0.085 mW. The ``flow`` bench now
+  simulates the routed netlist in Icarus over the power pattern after the logic's own calibration and
+  reads that dump into OpenSTA, with every pin annotated: 0.0968 mW at tt, of which 43 uW is the clock
+  tree and 41 uW the registers' clock pins. The output loads into the core's input pins are in neither
+  this figure nor ``power``, and the functional cell models count no glitches.
+- **The two-core CI did not fit in 110 minutes.** The ``.ci/run`` on a clean clone of 05ff62a with an
+  empty HOME, pinned to two cores of this machine, took 8398 s for the ``heist_tag`` spec check alone
+  and 153 minutes 57 s (293 CPU-minutes of user and system time) in all. The benches' ngspice time was 257 CPU-minutes (``top`` 85, ``yield`` 66, ``cross``
+  41, ``model`` 11, ``power`` 10, ``array`` 10, ``model_margin`` 8, ``refill`` 7, block benches 17). The same decks
+  ran 1.5 to 2 times slower here than on the machine of the last 8-core CI (``top`` 17 to 20
+  CPU-minutes a corner for 28 cycles against 14 for 37, ``yield`` 66 against 37), so the cycle counts
+  are the comparable figure: 28 whole-circuit cycles a corner for the pattern and the calibration rows
+  against 53, 5 and 13 for ``refill`` and ``power`` against 16 and 24. The levers left are the
+  ``yield`` bench's nominal search, repeated in each of its 40 samples (about half of its time), which
+  can only be made lighter once its code no longer sits in step-control noise (above), ``top``'s cost
+  a time point, and ``power`` at 48 CPU-seconds a cycle.

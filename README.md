@@ -31,49 +31,68 @@ and hold that 4-bit code with one guard step.
 
 ## Results
 
-The array is drawn, and every whole-circuit bench (`top`, `cal`, `refill`, `power`, `model`) and the
-`array` bench simulate its extracted netlist (Magic, capacitance only). The other blocks are still schematics
+The array is drawn, and every whole-circuit bench (`top`, `refill`, `power`, `model`) and the `array`
+bench simulate its extracted netlist (Magic, capacitance only). The other blocks are still schematics
 with estimated wire loads. The reduced decks of `yield` and `cross` use the schematic cells with each
 net's extracted wiring, and real cells and sense latches for the other words on the two columns of the
-judged misses. Unless a row names another run, each figure is from the `.ci/run` made on a clean
-clone of 3b42af3 (empty HOME, 8-core machine), at the corner given. CI makes the whole table again.
-The datasheet (`doc/datasheet.rst`) has the figures by corner.
+judged misses. `top` calibrates, sweeps four codes around its held code on the trim override, releases
+it and runs the pattern, so one calibration a corner gives the pattern and the calibration rows.
+`refill` and `power` drive the core's inputs without the logic, with code 1 on the trim inputs (the
+code the calibration holds at tt), and hold their words from power-up. Unless a row names another run,
+each figure is from the `.ci/run` made on a clean clone of 05ff62a with an empty HOME, pinned to two
+cores of this machine (`taskset -c 0,1 bash .ci/run`), at the corner given. CI makes the whole table
+again. The datasheet (`doc/datasheet.rst`) has the figures by corner.
 
 | Row | Limit | Figure | Corner | Run | View |
 |---|---|---|---|---|---|
-| Search time, latest output of the timed cycles, either edge | at most 5 ns | 3.31 ns (tt 1.41, ff_hot 1.00, sf_cold 1.96, fs_hot 1.25) | ss_cold worst | `top` | extracted array |
+| Search time, latest output of the timed cycles, either edge | at most 5 ns | 3.31 ns (tt 1.41, ff_hot 1.00, sf_cold 1.96, fs_hot 1.23) | ss_cold worst | `top` | extracted array |
 | Pattern after calibration, wrong outputs (typical) | 0 | 0 | tt | `top` | extracted array |
 | Pattern after calibration, wrong outputs | 0 | 0 | all five | `top` | extracted array |
 | Yield, 40 mismatch samples of the critical row, a far-end miss in each segment | at least 0.975 | 1.0 (40 of 40 at code 5, smallest margins 543 ps in segment 0 and 487 ps in segment 1) | ss_cold | `yield` | schematic, extracted wiring |
-| Master-line refill after a miss in both segments | at most 0.65 Cm VDD | 0.511 (Cm 87.0 fF, of which 18.7 fF extracted wiring) | tt | `refill` | extracted array |
-| Calibration settling | at most 32 cycles | 10 cycles | all five | `cal` | extracted array |
-| Calibrated code against the sweep | at most 1 step | 0 steps (held codes 1, 6, 1, 1, 3) | all five | `cal` | extracted array |
-| First passing code of the calibration (project row) | 1 to 13 | 0 at tt, ff_hot and sf_cold, 5 at ss_cold, 2 at fs_hot (open) | all five | `cal` | extracted array |
-| Supply power, 50 MHz, random data | at most 0.7 mW | 0.645 mW | tt | `power` | extracted array |
+| Master-line refill after a miss in both segments, word 0's own | at most 0.65 Cm VDD | 0.450 (Cm 87.0 fF, of which 18.7 fF extracted wiring) | tt | `refill` | extracted array |
+| Calibration settling | at most 32 cycles | 10 cycles | all five | `top` | extracted array |
+| Calibrated code against the sweep | at most 1 step | 0 steps at four corners, 1 at fs_hot (held codes 1, 6, 1, 1, 2) | all five | `top` | extracted array |
+| First passing code of the calibration (project row) | 1 to 13 | 0 at tt, ff_hot and sf_cold, 5 at ss_cold, 2 at fs_hot (open) | all five | `top` | extracted array |
+| Supply power, 50 MHz, random data | at most 0.7 mW | 0.657 mW | tt | `power` | extracted array |
+| Routed logic's power, 50 MHz, the power bench's activity (no row) | | 0.097 mW (clock tree 0.043, registers 0.041, gates 0.013; every one of 912 pins annotated) | tt Liberty | `flow` | routed, gate-level activity |
 | Model search time against the transistors | at most 10 % | 3.70 % (1.417 against 1.366 ns, held codes 3 and 1) | tt | `model` | model and extracted macro |
-| Model's predicted margin at its held code (project row) | at least 0 ps | 182 ps (tt 307, ss_cold 1083, sf_cold 589, fs_hot 214) | ff_hot worst | `model_margin` | model |
+| Model's held code against the macro's (project row) | at most 1 step | 2 steps (held codes 3 and 1; margin at the macro's code 277 ps) (open) | tt | `model` | model and extracted macro |
+| Model's predicted margin at its held code (project row) | at least 0 ps | 198 ps (tt 328, ss_cold 1078, sf_cold 600, fs_hot 222) | ff_hot worst | `model_margin` | model |
+| Phase order at both clock edges, at 0.1 and 0.9 VDD | at least 0.001 ns | 0.077 ns (rising edge 0.102 ns) | ff_hot worst | `blk_sldrv` | schematic |
 | Logic testbenches, failures and unknown bits after reset | 0, 0 | 0, 0 | none | `logic` (Icarus, SystemVerilog and cocotb) | RTL |
 | Routed logic, setup and hold slack, violations | at least 0 ns, 0 | 0.24 ns, 0.26 ns, 0 | ss 1.60 V -40 C and ff 1.95 V -40 C Liberty, 5 % derate | `flow` | routed |
 | Code held at one supply and temperature extreme, used at another (project row) | 0 failures | 0 (smallest margin 32 ps, at fs_hot) | all five processes | `cross` | schematic, extracted wiring |
 | Extracted array alone, wrong reads (`signoff/ht_array.toml`) | 0 | 0 | tt, ss_cold, ff_hot | `array` | extracted array |
-| DRC (KLayout, Magic), LVS, layout fault | clean, match, caught | clean, match, caught | | `signoff run signoff/ht_array.toml` | layout |
+| DRC (KLayout, Magic), LVS, layout fault | clean, match, caught | clean, match, caught (area 5037 um2) | | `signoff run signoff/ht_array.toml` | layout |
 
 In that run `signoff run signoff/ht_array.toml` ended in SIGNOFF PASS and `signoff run
-signoff/heist_tag.toml` in SIGNOFF OPEN: every row was met except the project's row on the first
-passing code, which is on the pending list, and the three planted faults were caught. `cal` runs at
-ngspice's trtol of 1 and `top` at 3, and both held the same codes in this run. The
-search time is set by a word turning from miss to match at every corner. It misses the 3 ns stretch
-goal at ss_cold by 0.31 ns, against 0.82 ns before the delay line's bias was rebuilt. Code 0 still
-passes where the slave line is fast, so the row on the first passing code is open (design notes).
-`refill` and `power` hold their words from power-up and only `top` writes the array. The power figure
-excludes the co-simulated logic, and rose from 0.568 mW because the new bias draws 73 uA at tt.
+signoff/heist_tag.toml` in SIGNOFF OPEN: 26 of 28 rows were met, the two open ones (the first passing
+code and the model's held code) are on the pending list, and the three planted faults were caught.
+The run exited 0 and pytest passed 305 tests.
 
-That CI run took 67 minutes and 302 CPU-minutes of user and system time on an 8-core machine. A
-second `.ci/run` on a clean clone of 84643f0 (the same circuits, docs changed) gave the same figures in
-56 minutes and 252 CPU-minutes, with nothing else running. Its benches' ngspice analysis time was 222
-CPU-minutes: `top` 70, `cal` 42, `yield` 37, `cross` 23, `refill` 9, `array` 8, `blk_sldrv` 7, `model`
-7, `power` 7, `model_margin` 4, the other block benches 8. The 45 minutes and 150 CPU-minutes aimed at
-are not met (`signoff/pending`, design notes).
+The search time is set by a word turning from miss to match at every corner, and misses the 3 ns
+stretch goal at ss_cold by 0.31 ns. Code 0 still passes where the slave line is fast, so the row on the
+first passing code is open. `top` runs at ngspice's trtol of 3. The calibration part of its deck, run
+again at trtol 1 outside CI, held the same codes with the same errors at four corners; at fs_hot it held
+code 3 with an error of 0, against code 2 with an error of 1 at trtol 3 (design notes, CI cost). The
+refill figure is now word 0's own: the difference of a miss and a match cycle, less that of a reference
+pair on which word 0 misses in both cycles while the key changes in the same two bits. The old figure
+(`pair_ratio`) read 0.540. The power figure covers the macro's supply and precharge supply only. With
+the routed logic beside it the macro's total is 0.754 mW, above the 0.7 mW that the row holds for
+the core, because the delay-line bias draws 73 uA at tt against the 20 uA planned; that bias is listed
+in `signoff/pending`.
+
+That run did not fit two cores. The sign-off of `heist_tag` alone (its `spec` check, every bench at
+every corner, two at a time) took 8398 s, or 140 minutes, so the whole `.ci/run` took 153 minutes 57 s (293 CPU-minutes of user and system time) against
+the 110 minutes aimed at and the 120 that a landing has. The benches' ngspice time was 257
+CPU-minutes: `top` 85, `yield` 66, `cross` 41, `model` 11, `power` 10, `array` 10, `model_margin` 8,
+`refill` 7, `blk_cell` 6, and the other block benches 11 (`blk_sldrv` 3.8, from about 7 before). This machine ran
+the same decks 1.5 to 2 times slower than the one of the last 8-core CI: `top` took 17 to 20
+CPU-minutes a corner for 28 cycles, where it took 14 for 37 cycles there, and `yield` 66 against 37.
+Folding `cal` into `top` took the whole-circuit cycles a corner from 53 (37 and 16) to 28, `refill`
+and `power` went from 16 and 24 cycles to 5 and 13, and `blk_sldrv` from 4306 time points to 1082.
+The levers left are in the design notes (CI
+cost), and the budget stays open in `signoff/pending`.
 
 Runs outside CI with `signoff sim`, named by commit:
 
@@ -84,6 +103,8 @@ Runs outside CI with `signoff sim`, named by commit:
 | `make bridge-sweep` (`top` at ss_cold, ff_hot and fs_hot, logic output delay 1 ps, 0.5 ns and 1 ns), 9f5d06d (delay line before its bias was rebuilt) | 0 wrong outputs in all nine runs |
 | `top` at every corner on the schematic array (`--schematic`, power-up state renamed to its nodes in a scratch copy), 3b42af3 | 0 wrong outputs; search time 1.41, 2.89, 1.00, 1.95 and 1.21 ns at tt, ss_cold, ff_hot, sf_cold and fs_hot (held codes 1, 2, 1, 1, 1) |
 | `power` and `refill` at tt on the schematic array, the same way, 3b42af3 | 0.494 mW and 0.460 Cm VDD (Cm 68.4 fF, ratio computed from the waveform with `measure.refill_ratio`, since the post looks for extracted wiring) |
+| The first 16 cycles of `top` (calibration and sweep) at trtol 1, all five corners, scratch copies of 7beb941 | held codes 1, 6, 1, 1, 3, first passing codes 0, 5, 0, 0, 2, code errors 0 at every corner (at trtol 3 fs_hot holds 2 with an error of 1) |
+| `blk_sldrv` at the four crossings (`benches/crossings.toml`), 05ff62a | every block row met; smallest order margin 0.077 ns (ff_hot with high passives), idle search line at most 0.0007 VDD |
 | `cross` at all five corners and `yield` at ss_cold, b9d3afd | 0 failures (worst margin 32 ps, at fs_hot) and 40 of 40 (smallest margins 543 and 487 ps), as in CI |
 
 The rows not yet met, and the parts not yet built, are listed with their reasons in
@@ -141,7 +162,7 @@ SIGNOFF OPEN has every failure on the pending list.
 | `make test` | builds the co-simulation library and runs the tests (the project's test command) |
 | `make typ` | the whole circuit at tt: calibration, then the typical write and search pattern |
 | `make corners` | the same at every corner |
-| `make cal CORNER=ss_cold` | the logic's own calibration, then a static sweep of four codes around its held code, at one corner |
+| `make cal CORNER=ss_cold` | `top` at one corner: the logic's own calibration, a static sweep of four codes around its held code, then the pattern |
 | `make mc VDD=1.62 T=-20` | the yield bench with its mismatch samples at the slow corner |
 | `make blocks` | every block bench at every corner |
 | `make crossings` | every block bench at the crossings beyond the corners |
