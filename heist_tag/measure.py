@@ -288,13 +288,12 @@ def own_refill_ratio(table, record, cm_farad, vdd):
     """The refill ratio less the same difference over the reference pair, in which the key changes as
     between the miss and the match while the word misses in both segments in both cycles, so that what
     the other words' lines and the search lines add to the difference cancels."""
-    if not cm_farad > 0:
-        raise MeasureError("Cm must be positive")
     try:
         reference = (cycle_charge(table, record, record["reference_miss_cycle"])
                      - cycle_charge(table, record, record["reference_match_cycle"]))
     except KeyError as error:
         raise MeasureError(f"the record names no {error.args[0]}") from None
+    # refill_ratio comes first, so a bad Cm is refused before the division
     return refill_ratio(table, record, cm_farad, vdd) - reference / (cm_farad * vdd)
 
 
