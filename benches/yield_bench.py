@@ -1,5 +1,9 @@
+import fcntl
 import functools
+import hashlib
+import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -240,6 +244,56 @@ def nominal_code(folder, header, netlist, vdd, name="nominal"):
     return held_code(first_pass(searched)), sweep_passes(searched)
 
 
+def nominal_key(header, netlist, vdd):
+    """What the nominal search depends on: the corner's header without its title and seed lines (mismatch
+    is off in the deck), the netlist and the deck itself."""
+    kept = [line for line in Path(header).read_text().splitlines()
+            if not line.startswith("*") and not line.lower().replace(" ", "").startswith(".optionseed")]
+    text = deck(header, netlist, [KEY] * PROBES, FIRST_WIDTH - 1, True, search_control(vdd, "nominal.txt"))
+    text = text.replace(str(header), "HEADER").replace(str(netlist), "NETLIST")
+    digest = hashlib.sha256()
+    for part in ("\n".join(kept), Path(netlist).read_text(errors="replace"), text):
+        digest.update(part.encode() + b"\0")
+    return digest.hexdigest()[:16]
+
+
+def read_probes(path):
+    """The probes a shared nominal search left, as (code, passed) pairs."""
+    try:
+        probes = json.loads(path.read_text())["probes"]
+        searched = [(int(code), bool(passed)) for code, passed in probes]
+    except (ValueError, KeyError, TypeError) as error:
+        raise measure.MeasureError(f"{path} is not a nominal search's record: {error}") from error
+    if len(searched) != PROBES:
+        raise measure.MeasureError(f"{path} holds {len(searched)} probes, where the search runs {PROBES}")
+    return searched
+
+
+def shared_nominal_code(folder, header, netlist, vdd):
+    """nominal_code, run once for all the samples of a corner. Mismatch is off in its deck, so every sample
+    would run the same search: the first sample to get here runs it in a folder beside the samples' own,
+    named by nominal_key, and the others wait for it and read its probes. A failed search is recorded,
+    and every sample that reads it fails."""
+    shared = Path(folder).parent / f"nominal_{nominal_key(header, netlist, vdd)}"
+    shared.mkdir(exist_ok=True)
+    record, failure = shared / "probes.json", shared / "failed.txt"
+    with open(shared / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not record.exists() and not failure.exists():
+            shutil.copyfile(header, shared / "header.spice")
+            shutil.copyfile(netlist, shared / "cells.spice")
+            try:
+                searched = nominal_search(shared, shared / "header.spice", shared / "cells.spice", vdd)
+            except measure.MeasureError as error:
+                failure.write_text(f"{error}\n")
+                raise
+            record.write_text(json.dumps({"probes": searched, "run_by": Path(folder).name}) + "\n")
+    if failure.exists():
+        raise measure.MeasureError(f"the shared nominal search in {shared} failed: {failure.read_text().strip()}")
+    searched = read_probes(record)
+    return held_code(first_pass(searched)), sweep_passes(searched), shared
+
+
 def judge(table, vdd):
     """FML levels at the strobe and margins of the two far-end misses and the match, and the verdict."""
     result, latched = {}, {}
@@ -291,9 +345,9 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
     # NOMINAL SEARCH
-    code, passes = nominal_code(folder, header, netlist, vdd)
-    print("nominal search: " + ", ".join(f"code {code} {'pass' if passed else 'fail'}"
-                                         for code, passed in enumerate(passes) if passed is not None))
+    code, passes, shared = shared_nominal_code(folder, header, netlist, vdd)
+    print(f"nominal search (run once for every sample, in {shared.name}): "
+          + ", ".join(f"code {code} {'pass' if passed else 'fail'}" for code, passed in enumerate(passes) if passed is not None))
     if code is None:
         raise measure.MeasureError("the nominal search leaves no code with a spare step")
     print(f"yield_code = {code}")

@@ -141,6 +141,80 @@ def test_nominal_code_fails_when_no_code_is_left_to_spare(monkeypatch):
     assert [code for code, passed in enumerate(passes) if passed is False] == [7, 11, 13, 14]
 
 
+HEADER = "* ss_cold sample {seed}\n.param MC_MM_SWITCH=1\n.include models_{process}.spice\n.option seed={seed} \n.temp -20\n"
+
+
+def shared_setup(tmp_path, monkeypatch, outcomes):
+    """Two sample folders under one bench folder, and a stand-in for the nominal search that answers from
+    outcomes in turn (a list of probes, or an exception) and counts its runs."""
+    text, _ = extracted_array()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    runs = []
+
+    def fake_search(folder, header, netlist_path, vdd, name="nominal"):
+        runs.append(Path(folder))
+        outcome = outcomes[len(runs) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(yield_bench, "nominal_search", fake_search)
+    folders = []
+    for seed in (1, 2):
+        folder = tmp_path / "yield" / f"ss_cold_sample_{seed}"
+        folder.mkdir(parents=True)
+        folders.append(folder)
+    return netlist, folders, runs
+
+
+def write_header(folder, seed=1, process="ss"):
+    path = folder / "header.spice"
+    path.write_text(HEADER.format(seed=seed, process=process))
+    return path
+
+
+def test_shared_nominal_search_runs_once_for_samples_that_differ_only_in_seed(tmp_path, monkeypatch):
+    probes = [(7, True), (3, False), (5, True), (4, True)]
+    netlist, folders, runs = shared_setup(tmp_path, monkeypatch, [probes])
+    first = yield_bench.shared_nominal_code(folders[0], write_header(folders[0], 1), netlist, VDD)
+    second = yield_bench.shared_nominal_code(folders[1], write_header(folders[1], 2), netlist, VDD)
+    assert len(runs) == 1 and runs[0].parent == folders[0].parent
+    assert first[:2] == second[:2] and first[0] == 5
+    assert (runs[0] / "header.spice").read_text() == HEADER.format(seed=1, process="ss")
+
+
+def test_shared_nominal_search_runs_again_for_another_corner_or_supply(tmp_path, monkeypatch):
+    fast = [(7, True), (3, True), (1, True), (0, True)]
+    slow = [(7, False), (11, True), (9, False), (10, True)]
+    netlist, folders, runs = shared_setup(tmp_path, monkeypatch, [fast, slow, slow])
+    assert yield_bench.shared_nominal_code(folders[0], write_header(folders[0], 1, "ff"), netlist, VDD)[0] == 1
+    assert yield_bench.shared_nominal_code(folders[1], write_header(folders[1], 2, "ss"), netlist, VDD)[0] == 11
+    assert yield_bench.shared_nominal_code(folders[1], folders[1] / "header.spice", netlist, 1.98)[0] == 11
+    assert len(runs) == 3 and len(set(runs)) == 3
+
+
+def test_a_failed_shared_nominal_search_fails_every_sample_without_rerunning(tmp_path, monkeypatch):
+    netlist, folders, runs = shared_setup(tmp_path, monkeypatch, [measure.MeasureError("ngspice failed")])
+    with pytest.raises(measure.MeasureError, match="ngspice failed"):
+        yield_bench.shared_nominal_code(folders[0], write_header(folders[0], 1), netlist, VDD)
+    with pytest.raises(measure.MeasureError, match="shared nominal search .* failed: ngspice failed"):
+        yield_bench.shared_nominal_code(folders[1], write_header(folders[1], 2), netlist, VDD)
+    assert len(runs) == 1
+
+
+@pytest.mark.parametrize("record", ["", "{}", '{"probes": [[7, true], [3]]}', '{"probes": [[7, true], [3, false]]}'])
+def test_a_garbled_or_short_shared_record_fails(tmp_path, monkeypatch, record):
+    netlist, folders, runs = shared_setup(tmp_path, monkeypatch, [])
+    header = write_header(folders[0])
+    shared = folders[0].parent / f"nominal_{yield_bench.nominal_key(header, netlist, VDD)}"
+    shared.mkdir()
+    (shared / "probes.json").write_text(record)
+    with pytest.raises(measure.MeasureError):
+        yield_bench.shared_nominal_code(folders[0], header, netlist, VDD)
+    assert runs == []
+
+
 def test_searched_codes_refuse_a_code_at_mid_rail():
     table = code_table([7, 11, 9, 8], [False, True, True, True])
     table["xdl.code2"] = np.full_like(table["time"], VDD / 2)
