@@ -182,9 +182,9 @@ def transient(stop_ns, output, vectors):
 
 # DECKS
 def front_deck(header, netlists, loads, drawn):
-    """Timing, search-line drivers and the critical row as drawn, whose sense latch is held open so
-    that its FML reaches the output as it falls. A delay line loads START and LATG. The same deck gives
-    Cm and Cs at the precharged operating point."""
+    """Timing, search-line drivers and the critical row as drawn. Its sense latch has STB tied low, so
+    the sampling switch stays on and sense_n follows the FML as it falls. A delay line loads START and
+    LATG. The same deck gives Cm and Cs at the precharged operating point."""
     _, columns = loads
     row, subckt = drawn
     keys = [KEY ^ 1, KEY]
@@ -195,7 +195,7 @@ def front_deck(header, netlists, loads, drawn):
               f"cstbr_idle stbr_idle 0 {2 * LATCH_STROBE_FF:g}f"]
     lines += subckt
     instance, levels = drawn_word("crit", ROWS["crit"], row, subckt[0].split()[1])
-    lines += instance + ["xfml_crit fml_crit vpwr match0 pre_n vpwr 0 ht_fml", "cload match0 0 20f"]
+    lines += instance + ["xfml_crit fml_crit 0 match0 pre_n vpwr 0 ht_fml", "cload match0 0 20f"]
 
     lines += ["iacm 0 mml_crit dc 0 ac 1", "iacs 0 sml0_crit dc 0 ac 0"]
     lines += starting_levels(levels, (".nodeset", ".ic"))
@@ -204,8 +204,7 @@ def front_deck(header, netlists, loads, drawn):
               "ac lin 1 10meg 10meg", "let cm_ff = imag(1/v(mml_crit))/(2*pi*10e6)*1e15", 'echo "cm_ff = $&cm_ff"',
               "alter iacm acmag=0", "alter iacs acmag=1",
               "ac lin 1 10meg 10meg", "let cs_ff = imag(1/v(sml0_crit))/(2*pi*10e6)*1e15", 'echo "cs_ff = $&cs_ff"']
-    vectors = ["clk", "eval", "start", FAR_LINE, "sml0_crit", "fml_crit", "xfml_crit.state", "xfml_crit.state_n",
-               "match0"]
+    vectors = ["clk", "eval", "start", FAR_LINE, "sml0_crit", "fml_crit", "xfml_crit.sense_n"]
     lines += transient(edge_ns(1) + PERIOD_NS / 2, "front.txt", vectors) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -235,9 +234,10 @@ def strobe_deck(header, netlists, loads):
     rows, _ = loads
     codes = [0] + list(range(model.CODES))
     lines = prologue("strobe path", header, netlists) + clock_and_timing(3, 0) + code_inputs(codes)
-    # The other 14 sense latches are lumped on STB.
-    lines += ["xdl start code0 code1 code2 code3 latg stb stbr vpwr 0 ht_dline",
-              f"cstbload stb 0 {STROBE_WIRE_FF + (16 - 2) * LATCH_STROBE_FF:g}f"]
+    lines += ["xdl start code0 code1 code2 code3 latg stb stbr vpwr 0 ht_dline", f"cstbwire stb 0 {STROBE_WIRE_FF:g}f"]
+    # The other 14 sense latches are placed as drawn, because the sampling switch's gate made a lumped
+    # strobe input too light. Each reads a matching word.
+    lines += [f"xfml_idle{index} vpwr stb idle{index} 0 vpwr 0 ht_fml" for index in range(16 - 2)]
     for name, parity in (("x", 1), ("y", 0)):
         points = ["0 0"]
         for cycle in range(1, len(codes)):
@@ -252,7 +252,7 @@ def strobe_deck(header, netlists, loads):
     for name in ("a", "b"):
         lines += [f"xfml_rep{name} fml_rep{name} stbr rep_{name} pre_n vpwr 0 ht_fml",
                   f"cw_fml_rep{name} fml_rep{name} 0 {rows[f'rep{name}']['fml']:.3f}f", f"crep{name} rep_{name} 0 2f"]
-    vectors = ["clk", "start", "stbr", "xfml_repa.set_n", "xdl.pulse_array", "stb", "out_x", "out_y"]
+    vectors = ["clk", "start", "stbr", "xdl.pulse_array", "stb", "out_x", "out_y"]
     lines += [".options klu bypass=1", ".control"]
     lines += transient(edge_ns(len(codes) - 1) + PERIOD_NS / 2, "strobe.txt", vectors) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -277,8 +277,6 @@ def front_stages(folder, table, vdd):
               "pulldown_threshold_v": measure.printed_value(statics, "vth_pd_v"),
               "sml_ceiling_v": measure.printed_value(statics, "ceiling_v")}
     threshold = params["pulldown_threshold_v"] / vdd
-    # The set-reset pair has turned over, and holds without its strobe, once state falls below state_n.
-    table["turnover"] = measure.column(table, "xfml_crit.state") - measure.column(table, "xfml_crit.state_n")
     start, stop = edge_ns(1) * 1e-9 - 1e-9, (edge_ns(1) + PERIOD_NS / 2) * 1e-9
 
     def stage(trigger, target, trigger_rising=True, target_rising=True, trigger_level=0.5, target_level=0.5):
@@ -290,15 +288,13 @@ def front_stages(folder, table, vdd):
                "share_ns": stage(FAR_LINE, "sml0_crit", target_level=threshold),
                "fml_trip_ns": stage("sml0_crit", "fml_crit", True, False, threshold, 0.5),
                "fml_low_ns": stage("sml0_crit", "fml_crit", True, False, threshold, model.LOW_FRACTION),
-               "open_latch_ns": stage("fml_crit", "match0", False, False),
-               "latch_flip_ns": stage("fml_crit", "turnover", False, False, target_level=0)}
+               "sense_ns": stage("fml_crit", "xfml_crit.sense_n", False, True)}
     settled = measure.level_at(table, "sml0_crit", stop - 1e-9)
     return params, settled
 
 
 def strobe_stages(table, vdd):
-    """Per code: START to each tap, the strobe buffer, the replica latch's open window and the array
-    latch's clock to output."""
+    """Per code: START to each tap, the strobe buffer and the array latch's clock to output."""
     rows = []
     for code in range(model.CODES):
         edge = edge_ns(code + 1) * 1e-9
@@ -308,8 +304,7 @@ def strobe_stages(table, vdd):
         def stage(trigger, target, target_rising=True):
             return 1e9 * measure.delay(table, trigger, target, vdd, start, stop, True, target_rising)
 
-        rows.append({"replica_tap_ns": stage("start", "stbr"), "replica_window_ns": stage("stbr", "xfml_repa.set_n"),
-                     "delay_line_ns": stage("start", "xdl.pulse_array"),
+        rows.append({"replica_tap_ns": stage("start", "stbr"), "delay_line_ns": stage("start", "xdl.pulse_array"),
                      "strobe_buffer_ns": stage("xdl.pulse_array", "stb"), "latch_ns": stage("stb", output, False)})
     return rows
 
@@ -330,7 +325,7 @@ def characterise(folder, header, netlists, vdd, loads, drawn):
     for name in ("delay_line_ns", "replica_tap_ns"):
         params[name] = [row[name] for row in per_code]
     # These stages come after the taps, so the code moves them by a few ps only, and the median is used.
-    for name in ("strobe_buffer_ns", "replica_window_ns", "latch_ns"):
+    for name in ("strobe_buffer_ns", "latch_ns"):
         values = sorted(row[name] for row in per_code)
         params[name] = (values[7] + values[8]) / 2
         print(f"{name} spread over the codes: {1e3 * spread(values):.1f} ps")
@@ -347,9 +342,8 @@ def predict(params, settled):
         print(f"{name} = {params[name]:.4f}")
     for name in model.TABLES:
         print(f"{name} by code: " + " ".join(f"{value:.4f}" for value in params[name]))
-    closes = [timing.replica_strobe_at(code) + params["replica_window_ns"] for code in range(model.CODES)]
-    turned = timing.fml_trip_at() + params["latch_flip_ns"]
-    print("replica latch slack by code (ps): " + " ".join(f"{1e3 * (close - turned):.0f}" for close in closes))
+    slacks = [timing.replica_slack_ns(code) for code in range(model.CODES)]
+    print("replica latch slack by code, STBR less sense_n (ps): " + " ".join(f"{1e3 * slack:.0f}" for slack in slacks))
     print(f"balance_v = {timing.balance_v(1):.4f} (settled SML of the front end {settled:.4f})")
     print(f"two_segment_balance_v = {timing.balance_v(2):.4f}")
     if held is None:

@@ -12,10 +12,8 @@ STAGES = (
     "fml_trip_ns",          # SML past the threshold to FML at the latch trip point (VDD/2)
     "fml_low_ns",           # SML past the threshold to FML at 0.2 VDD
     "strobe_buffer_ns",     # array tap to STB
-    "latch_ns",             # STB to match output, FML already low
-    "open_latch_ns",        # FML trip to match output, strobe already high
-    "latch_flip_ns",        # FML trip to the latch state turning over, strobe already high
-    "replica_window_ns",    # STBR rising to the replica latch's strobe gates closing again
+    "sense_ns",             # FML falling through VDD/2 to sense_n rising through VDD/2, strobe low
+    "latch_ns",             # STB to match output, sense_n already high
 )
 LEVELS = ("vdd", "mml_ff", "sml_ff", "sml_ceiling_v", "pulldown_threshold_v")
 TABLES = (
@@ -82,6 +80,9 @@ class SearchTiming:
     def fml_low_at(self):
         return self.sml_at() + self.p["fml_low_ns"]
 
+    def sense_at(self):
+        return self.fml_trip_at() + self.p["sense_ns"]
+
     def strobe_at(self, code):
         return self.start_at() + self.p["delay_line_ns"][code] + self.p["strobe_buffer_ns"]
 
@@ -90,12 +91,9 @@ class SearchTiming:
 
     # SEARCH
     def search_ns(self, code):
-        """The match output falls when the strobe path has fired the latch. The sense latch is
-        transparent while its strobe is high, so a FML that trips inside the pulse reaches the output
-        through the open latch instead, and the later of the two paths sets the time."""
-        strobed = self.strobe_at(code) + self.p["latch_ns"]
-        through = self.fml_trip_at() + self.p["open_latch_ns"]
-        return max(strobed, through)
+        """The sense latch samples at the rising edge of its strobe, so the match output follows the
+        strobe path alone."""
+        return self.strobe_at(code) + self.p["latch_ns"]
 
     def margin_ns(self, code):
         """Strobe time less the time at which a far-end miss's FML reaches 0.2 VDD. A read is safe
@@ -103,11 +101,15 @@ class SearchTiming:
         return self.strobe_at(code) - self.fml_low_at()
 
     # CALIBRATION
+    def replica_slack_ns(self, code):
+        """STBR rising less sense_n rising in replica A's latch."""
+        return self.replica_strobe_at(code) - self.sense_at()
+
     def replica_passes(self, code):
-        """Replica A reads a miss when its latch has turned over before the strobe gates close, a gate
-        delay after STBR falls. Replica B's FML stays high in this model, so it always reads a match."""
-        closes = self.replica_strobe_at(code) + self.p["replica_window_ns"]
-        return self.fml_trip_at() + self.p["latch_flip_ns"] <= closes
+        """Replica A reads a miss when its sense_n has passed VDD/2 before STBR rises, because the
+        sampling switch keeps sense_n from rising while STBR is high. Replica B's FML stays high in
+        this model, so it always reads a match."""
+        return self.replica_slack_ns(code) > 0
 
     def calibration(self):
         """Pass flag of every code and the held code, or None where calibration fails."""

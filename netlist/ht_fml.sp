@@ -5,8 +5,13 @@ XPRE FML PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856
 XKEEP FML sense_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, adds under 0.1 ns to a miss at ss_cold
 
 * TRIP INVERTER
-XSN0 sense_n FML VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trip point near VDD/2 with XSP0
-XSP0 sense_n FML VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the n width for a centred trip point
+* sense_n can rise only while STB is low, so a miss counts only if its FML passed the trip point
+* before the strobe's rising edge. The replica and the array latch both decide at that edge, and
+* the pulse that follows only has to turn the latch over. A weak pull-up froze sense_n half-way at
+* fs, 1.62 V and 85 C and moved the first pass up by nine codes, so the pull-up is strong.
+XSN0 sense_n FML VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds sense_n low while FML is high
+XSP0 sense_n FML samp VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.06 ps=7.06 $ strong with XSS0, trips above VDD/2 where FML falls fastest
+XSS0 samp STB VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.06 ps=7.06 $ sampling switch, off once STB is within a threshold of VDD
 XSN1 sense sense_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, true copy for the set gate
 XSP1 sense sense_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
 

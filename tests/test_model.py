@@ -16,10 +16,9 @@ VDD = 1.8
 def parameters(**changes):
     params = {"vdd": VDD, "mml_ff": 80.0, "sml_ff": 40.0, "sml_ceiling_v": 1.3, "pulldown_threshold_v": 0.5,
               "clock_to_eval_ns": 0.2, "eval_to_start_ns": 0.1, "search_line_ns": 0.1, "share_ns": 0.15,
-              "fml_trip_ns": 0.25, "fml_low_ns": 0.3, "strobe_buffer_ns": 0.12, "latch_ns": 0.2,
-              "open_latch_ns": 0.25, "latch_flip_ns": 0.2, "replica_window_ns": 0.31,
+              "fml_trip_ns": 0.25, "fml_low_ns": 0.3, "strobe_buffer_ns": 0.12, "sense_ns": 0.08, "latch_ns": 0.2,
               "delay_line_ns": [0.3 + 0.05 * code for code in range(16)],
-              "replica_tap_ns": [0.2 + 0.05 * code for code in range(16)]}
+              "replica_tap_ns": [0.41 + 0.05 * code for code in range(16)]}
     params.update(changes)
     return params
 
@@ -30,8 +29,9 @@ def test_events_add_the_stages():
     assert timing.start_at() == pytest.approx(0.3)
     assert timing.fml_trip_at() == pytest.approx(0.7)
     assert timing.fml_low_at() == pytest.approx(0.75)
+    assert timing.sense_at() == pytest.approx(0.78)
     assert timing.strobe_at(5) == pytest.approx(0.3 + 0.55 + 0.12)
-    assert timing.replica_strobe_at(5) == pytest.approx(0.3 + 0.45)
+    assert timing.replica_strobe_at(5) == pytest.approx(0.3 + 0.66)
 
 
 def test_search_time_follows_the_strobe_path():
@@ -40,11 +40,12 @@ def test_search_time_follows_the_strobe_path():
     assert timing.margin_ns(5) == pytest.approx(0.97 - 0.75)
 
 
-@pytest.mark.parametrize("open_latch, expected", [(0.25, 0.95), (0.1, 0.92)])
-def test_search_time_takes_the_later_path_in_either_order(open_latch, expected):
-    # At code 0 the strobe path gives 0.92 ns and the path through the open latch 0.7 + open_latch.
-    timing = model.SearchTiming(parameters(open_latch_ns=open_latch))
-    assert timing.search_ns(0) == pytest.approx(expected)
+def test_search_time_is_the_strobe_path_even_when_the_fml_trips_late():
+    # At code 0 the strobe rises at 0.72 ns and sense_n only at 0.93 ns.
+    timing = model.SearchTiming(parameters(fml_trip_ns=0.4))
+    assert timing.search_ns(0) == pytest.approx(0.92)
+    for code in range(16):
+        assert timing.search_ns(code) - timing.strobe_at(code) == pytest.approx(0.2)
 
 
 def test_a_late_fml_gives_a_negative_margin():
@@ -65,11 +66,23 @@ def test_a_balance_below_the_threshold_never_fires():
     assert not timing.fires(1)
     assert timing.fml_trip_at() == math.inf
     assert timing.margin_ns(15) == -math.inf
+    assert timing.replica_slack_ns(15) == -math.inf
+    assert timing.calibration() == ([False] * 16, None)
 
 
 # CALIBRATION
+@pytest.mark.parametrize("offset_ns, passed", [(0.001, True), (-0.001, False)])
+def test_replica_passes_when_sense_n_crosses_before_stbr(offset_ns, passed):
+    # sense_n crosses at 0.78 ns, and STBR at code 5 rises at 0.3 ns + its tap.
+    taps = [0.41 + 0.05 * code for code in range(16)]
+    taps[5] = 0.48 + offset_ns
+    timing = model.SearchTiming(parameters(replica_tap_ns=taps))
+    assert timing.replica_slack_ns(5) == pytest.approx(offset_ns, abs=1e-9)
+    assert timing.replica_passes(5) is passed
+
+
 def test_calibration_holds_the_first_pass_plus_one():
-    # Replica A turns over at 0.9 ns; the replica latch closes at 0.81 + 0.05 code.
+    # sense_n of replica A crosses at 0.78 ns, and STBR rises at 0.71 + 0.05 code.
     timing = model.SearchTiming(parameters())
     passes, held = timing.calibration()
     assert passes == [code >= 2 for code in range(16)]
@@ -77,7 +90,7 @@ def test_calibration_holds_the_first_pass_plus_one():
 
 
 def test_calibration_fails_with_no_pass_or_a_last_code_pass():
-    never = model.SearchTiming(parameters(latch_flip_ns=5.0))
+    never = model.SearchTiming(parameters(sense_ns=5.0))
     assert never.calibration() == ([False] * 16, None)
     last = model.SearchTiming(parameters(replica_tap_ns=[0.2] * 15 + [0.5]))
     passes, held = last.calibration()
@@ -87,8 +100,8 @@ def test_calibration_fails_with_no_pass_or_a_last_code_pass():
 
 def test_calibration_fails_when_the_confirming_code_fails():
     # Codes 1 and 3 upward pass, code 2 fails: the search takes 1 as the first pass and 2 fails.
-    taps = [0.2 + 0.05 * code for code in range(16)]
-    taps[1], taps[2] = 0.3, 0.1
+    taps = [0.41 + 0.05 * code for code in range(16)]
+    taps[1], taps[2] = 0.6, 0.1
     passes, held = model.SearchTiming(parameters(replica_tap_ns=taps)).calibration()
     assert passes[:4] == [False, True, False, True]
     assert held is None
@@ -124,7 +137,15 @@ def test_missing_parameter_is_refused():
         model.SearchTiming(params)
 
 
+def test_the_old_transparent_latch_stages_do_not_stand_in_for_the_sense_stage():
+    params = parameters(open_latch_ns=0.25, latch_flip_ns=0.2, replica_window_ns=0.31)
+    del params["sense_ns"]
+    with pytest.raises(model.ModelError, match="sense_ns"):
+        model.SearchTiming(params)
+
+
 @pytest.mark.parametrize("name, value", [("latch_ns", "fast"), ("share_ns", float("nan")), ("vdd", -1.8),
+                                         ("sense_ns", 0), ("sense_ns", -0.08), ("sense_ns", "0.08 ns"),
                                          ("strobe_buffer_ns", None), ("delay_line_ns", [0.3] * 15),
                                          ("replica_tap_ns", "0.2"), ("delay_line_ns", [0.3] * 15 + [math.inf])])
 def test_garbled_parameter_is_refused(name, value):
@@ -148,7 +169,7 @@ def test_cam_ignores_accesses_until_calibrated():
 
 def test_cam_failed_calibration_raises_cal_fail_at_the_slowest_code():
     cam = model.Cam()
-    assert cam.calibrate(model.SearchTiming(parameters(latch_flip_ns=5.0))) is None
+    assert cam.calibrate(model.SearchTiming(parameters(sense_ns=5.0))) is None
     assert (cam.cal_done, cam.cal_fail, cam.code) == (0, 1, 15)
     cam.cycle(we=1, waddr=0, wdata=0x1234)
     assert cam.words[0] == 0x1234
@@ -369,6 +390,75 @@ def test_block_decks_carry_the_extracted_wiring():
     strobe = model_bench.strobe_deck("h.spice", ["c.spice"], fake_loads())
     assert "cw_fml_repa fml_repa 0 23.125f" in strobe and "cw_fml_repb fml_repb 0 33.125f" in strobe
     assert "cw_fml_x fml_x 0 13.125f" in strobe
+    # Every one of the 16 array latches is a sense latch on STB, with only the wire lumped.
+    latches = [line for line in strobe.splitlines() if line.startswith("xfml_") and line.split()[2] == "stb"]
+    assert len(latches) == 16 and all(line.endswith(" ht_fml") for line in latches)
+    assert [line for line in strobe.splitlines() if line.split()[1:2] == ["stb"] and line.startswith("c")] == [
+        f"cstbwire stb 0 {model_bench.STROBE_WIRE_FF:g}f"]
+
+
+def test_front_deck_keeps_the_critical_latch_sampling():
+    # STB tied high would hold sense_n low through the sampling switch.
+    subckt = model_bench.extracted_row(ARRAY, 1, "ht_row_crit")
+    front = model_bench.front_deck("h.spice", ["c.spice"], fake_loads(), (1, subckt))
+    assert "xfml_crit fml_crit 0 match0 pre_n vpwr 0 ht_fml" in front
+    assert "v(xfml_crit.sense_n)" in next(line for line in front.splitlines() if line.startswith("wrdata front.txt"))
+
+
+# FRONT-END STAGES
+def front_table(sense_rising=True):
+    """Edges after the clk edge of cycle 1 (ns): eval 0.2, start 0.3, the far line 0.3, SML through
+    0.5 V at 0.45, FML through VDD/2 at 0.7 and 0.2 VDD at 0.76, sense_n through VDD/2 at 0.75."""
+    edge = pattern.edge_ns(1)
+    time = np.arange(0, 36e-9, 1e-12)
+
+    def ramp(start_ns, stop_ns, low, high):
+        return np.interp(time, [(edge + start_ns) * 1e-9, (edge + stop_ns) * 1e-9], [low, high])
+
+    sense_n = ramp(0.73, 0.77, 0.0, VDD)
+    return {"time": time, "clk": ramp(-0.05, 0.05, 0.0, VDD), "eval": ramp(0.15, 0.25, 0.0, VDD),
+            "start": ramp(0.25, 0.35, 0.0, VDD), model_bench.FAR_LINE: ramp(0.25, 0.35, 0.0, VDD),
+            "sml0_crit": ramp(0.4, 0.5, 0.0, 1.0), "fml_crit": ramp(0.6, 0.8, VDD, 0.0),
+            "xfml_crit.sense_n": sense_n if sense_rising else VDD - sense_n}
+
+
+def front_logs(folder):
+    (folder / "front.log").write_text("cm_ff = 87.0\ncs_ff = 30.2\n")
+    (folder / "statics.log").write_text("vth_pd_v = 0.5\nceiling_v = 1.3\n")
+
+
+def test_front_stages_known_answer(tmp_path):
+    front_logs(tmp_path)
+    params, settled = model_bench.front_stages(tmp_path, front_table(), VDD)
+    expected = {"clock_to_eval_ns": 0.2, "eval_to_start_ns": 0.1, "search_line_ns": 0.1, "share_ns": 0.15,
+                "fml_trip_ns": 0.25, "fml_low_ns": 0.31, "sense_ns": 0.05}
+    assert {name: params[name] for name in expected} == pytest.approx(expected, abs=2e-3)
+    assert (params["mml_ff"], params["sml_ff"], params["pulldown_threshold_v"]) == (87.0, 30.2, 0.5)
+    assert settled == pytest.approx(1.0)
+
+
+def test_front_stages_need_a_rising_sense_n(tmp_path):
+    front_logs(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        model_bench.front_stages(tmp_path, front_table(sense_rising=False), VDD)
+    table = front_table()
+    del table["xfml_crit.sense_n"]
+    with pytest.raises(measure.MeasureError):
+        model_bench.front_stages(tmp_path, table, VDD)
+
+
+def test_predict_prints_the_replica_slack_by_code(capsys):
+    params = parameters()
+    timing, held = model_bench.predict(params, 1.2)
+    assert held == 3
+    line = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("replica latch slack"))
+    # STBR at 0.71 + 0.05 code less sense_n at 0.78.
+    assert [int(value) for value in line.split(":")[1].split()] == [-70 + 50 * code for code in range(16)]
+
+
+def test_predict_refuses_a_model_that_holds_no_code():
+    with pytest.raises(measure.MeasureError):
+        model_bench.predict(parameters(sense_ns=5.0), 1.2)
 
 
 # DRAWN ROWS

@@ -1,0 +1,58 @@
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from heist_tag import measure  # noqa: E402
+import cross_cal_bench  # noqa: E402
+import yield_bench  # noqa: E402
+
+CALIBRATED = (1.98, 85)
+SEARCHED = (1.62, 85)
+
+
+def sample(folder, header_text, netlist):
+    """The code the nominal circuit holds at CALIBRATED, and this mismatch sample's two far-end misses
+    and its match judged at SEARCHED with that code. Only the supply and temperature lines of the corner's
+    header change, so the sample keeps its own seed."""
+    headers = {}
+    for name, condition in (("calibrated", CALIBRATED), ("searched", SEARCHED)):
+        headers[name] = folder / f"header_{name}.spice"
+        headers[name].write_text(cross_cal_bench.header_at(header_text, *condition))
+
+    code, passes, shared = yield_bench.shared_nominal_code(folder, headers["calibrated"], netlist, CALIBRATED[0])
+    if code is None:
+        raise measure.MeasureError(f"the nominal search at {CALIBRATED[0]:g} V leaves no code with a spare step")
+    result = yield_bench.judge_search(folder, headers["searched"], netlist, SEARCHED[0], code)
+    return code, passes, shared, result
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    code, passes, shared, result = sample(folder, header_text, os.environ["SIGNOFF_NETLIST"])
+
+    print(f"nominal search at {CALIBRATED[0]:g} V, {CALIBRATED[1]:g} C (run once for every sample, in {shared.name}): "
+          + ", ".join(f"code {code} {'pass' if passed else 'fail'}" for code, passed in enumerate(passes) if passed is not None))
+    print(f"drift_code = {code}")
+    print(f"searched at {SEARCHED[0]:g} V, {SEARCHED[1]:g} C")
+    for label in yield_bench.JUDGED:
+        print(f"fml_{label}_frac = {result[label + '_frac']:.4f}")
+    for segment in (0, 1):
+        margin = result[f"margin{segment}_ps"]
+        if margin is None:
+            print(f"margin{segment}: the FML never reaches 0.2 VDD before the strobe window ends")
+        else:
+            print(f"margin{segment}_ps = {margin:.1f}")
+    if result["margin_ps"] is not None:
+        print(f"margin_ps = {result['margin_ps']:.1f}")
+    print(f"pass = {int(result['passed'])}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"drift: {error}")

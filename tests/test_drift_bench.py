@@ -1,0 +1,53 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import drift_bench  # noqa: E402
+import yield_bench  # noqa: E402
+from heist_tag import measure  # noqa: E402
+
+HEADER = "* fs_hot sample 7\n.param MC_MM_SWITCH=1\n.include models_fs.spice\n.option seed=7\n.param vdd=1.8\n.temp 85\n"
+
+
+def stand_ins(monkeypatch, code):
+    """Stand-ins for the shared nominal search and the judged search that record what they were given."""
+    calls = {}
+
+    def nominal(folder, header, netlist, vdd):
+        calls["nominal"] = (Path(header).read_text(), vdd)
+        return code, [None] * yield_bench.CODES, Path(folder).parent / "nominal_x"
+
+    def search(folder, header, netlist, vdd, held, name="sample"):
+        calls["search"] = (Path(header).read_text(), vdd, held)
+        return {"passed": True}
+
+    monkeypatch.setattr(yield_bench, "shared_nominal_code", nominal)
+    monkeypatch.setattr(yield_bench, "judge_search", search)
+    return calls
+
+
+def test_code_held_at_the_high_supply_is_searched_at_the_low_one(tmp_path, monkeypatch):
+    calls = stand_ins(monkeypatch, 9)
+    code, _, _, result = drift_bench.sample(tmp_path, HEADER, "cells.spice")
+    calibrated, searched = calls["nominal"], calls["search"]
+    assert code == 9 and result["passed"]
+    assert calibrated[1] == 1.98 and ".param vdd=1.98\n" in calibrated[0] and ".temp 85\n" in calibrated[0]
+    assert searched[1] == 1.62 and searched[2] == 9
+    assert ".param vdd=1.62\n" in searched[0] and ".temp 85\n" in searched[0]
+    assert ".option seed=7\n" in calibrated[0] and ".option seed=7\n" in searched[0]
+
+
+def test_a_nominal_search_with_no_spare_code_fails(tmp_path, monkeypatch):
+    stand_ins(monkeypatch, None)
+    with pytest.raises(measure.MeasureError, match="no code with a spare step"):
+        drift_bench.sample(tmp_path, HEADER, "cells.spice")
+
+
+@pytest.mark.parametrize("header", [HEADER.replace(".temp 85\n", ""), HEADER.replace(".param vdd=1.8\n", ""), ""])
+def test_a_header_without_its_supply_or_temperature_fails(tmp_path, monkeypatch, header):
+    calls = stand_ins(monkeypatch, 9)
+    with pytest.raises(measure.MeasureError):
+        drift_bench.sample(tmp_path, header, "cells.spice")
+    assert calls == {}
