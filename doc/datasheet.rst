@@ -12,7 +12,7 @@ The array is drawn and extracted (capacitance only), and ``top``, ``refill``, ``
 ``array`` simulate its extracted netlist with the other blocks as schematics. The reduced decks of
 ``yield`` and ``cross`` and the model's block decks use schematic cells with the extracted wiring, and
 the block benches are schematic runs. Each figure names the bench that made it. Unless a figure names
-another run, it is from the ``.ci/run`` made on a clean clone of 05ff62a, pinned to two cores.
+another run, it is from the ``.ci/run`` made on a clean clone of 66e1866, pinned to two cores.
 
 Operation
 ---------
@@ -24,6 +24,9 @@ Operation
 - A search (``se``) drives the key onto the search lines. Each word's match output is valid at the
   search time after the rising edge and is held until the next strobe. ``match_valid`` marks the
   cycles whose outputs come from an accepted search.
+- Each sense latch samples its final match line at the rising edge of its strobe. The trip inverter
+  can flag a miss only while the strobe is low, and the pulse then turns the latch over. The replica
+  latches sample the same way on STBR, so the offset from STBR to STB is the margin the array holds.
 - After ``rst_n`` is released the logic writes both replicas, searches them with a successive
   approximation over the 16 codes, adds one guard step, confirms the held code with one more search,
   and raises ``cal_done``. ``cal_fail`` rises instead when no code with a spare step passes or the
@@ -99,13 +102,13 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - Bench
    * - Search time, clk to the latest match output of the timed cycles (ns)
      - at most 5
+     - 1.61
+     - 3.52
+     - 1.12
+     - 2.13
      - 1.41
-     - 3.31
-     - 1.00
-     - 1.96
-     - 1.23
      - ``top``
-   * - Search time as above, schematic array (ns)
+   * - Search time as above, schematic array, 3b42af3 before the edge-sampled strobe (ns)
      - at most 5
      - 1.41
      - 2.89
@@ -113,7 +116,7 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - 1.95
      - 1.21
      - ``top``, schematic
-   * - Held code, schematic array
+   * - Held code, schematic array, 3b42af3 before the edge-sampled strobe
      -
      - 1
      - 2
@@ -131,19 +134,19 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - ``top``
    * - Held code
      -
-     - 1
-     - 6
-     - 1
-     - 1
-     - 2
+     - 8
+     - 7
+     - 9
+     - 5
+     - 9
      - ``top``
    * - First passing code of the calibration sweep
-     - 1 to 13 (open)
-     - 0
-     - 5
-     - 0
-     - 0
-     - 2
+     - 1 to 13
+     - 7
+     - 6
+     - 8
+     - 4
+     - 8
      - ``top``
    * - Calibration, cycles from reset release to ``cal_done``
      - at most 32
@@ -159,7 +162,7 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - 0
      - 0
      - 0
-     - 1
+     - 0
      - ``top``
    * - Searches failing with a code held at another supply and temperature extreme
      - 0
@@ -171,19 +174,27 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - ``cross``
    * - Smallest margin of those searches (ps)
      -
-     - 213
-     - 213
-     - 192
-     - 301
-     - 32
+     - 335
+     - 478
+     - 267
+     - 353
+     - 272
      - ``cross``
+   * - Code held at 1.98 V and 85 C, used at 1.62 V and 85 C, share of 40 mismatch samples
+     - at least 0.975
+     -
+     -
+     -
+     -
+     - 1.0
+     - ``drift``
    * - Model's predicted margin at its held code (ps)
-     - at least 0
-     - 328
-     - 1078
-     - 198
-     - 600
-     - 222
+     - at least 300
+     - 516
+     - 1177
+     - 348
+     - 789
+     - 379
      - ``model_margin``
    * - Delay-line bias current (uA)
      -
@@ -204,33 +215,34 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - Bench
    * - Supply power at 50 MHz on random data, tt (mW)
      - at most 0.7
-     - 0.657 (schematic array 0.494, 3b42af3, through the logic after calibration). The routed
-       logic adds 0.097 (``flow``)
+     - 0.683 at code 8 (schematic array 0.494, 3b42af3, before the edge-sampled strobe, through the
+       logic after calibration). The routed logic adds 0.097 (``flow``, 7beb941)
      - ``power``
    * - Master-line refill after a miss in both segments (Cm VDD)
      - at most 0.65
-     - 0.450 at tt, word 0's own (Cm 87.0 fF, of which 18.7 fF is extracted wiring). The difference
-       of the miss and match cycles alone reads 0.540. Schematic array 0.460 (Cm 68.4 fF, 3b42af3,
+     - 0.440 at tt, word 0's own (Cm 87.0 fF, of which 18.7 fF is extracted wiring). The difference
+       of the miss and match cycles alone reads 0.509. Schematic array 0.460 (Cm 68.4 fF, 3b42af3,
        the older figure)
      - ``refill``
    * - Critical-row yield at ss_cold, 40 mismatch samples, code from the nominal circuit
      - at least 0.975
-     - 1.0 (40 of 40 at code 5). Smallest margins 543 ps in segment 0 and 487 ps in segment 1, means
-       910 and 895 ps
+     - 1.0 (40 of 40 at code 8). Smallest margins 777 ps in segment 0 and 587 ps in segment 1
      - ``yield``
    * - Model search time against the transistors, tt (%)
      - at most 10
-     - 3.70 (1.417 against 1.366 ns, held codes 3 and 1)
+     - 4.83 (1.645 against 1.569 ns, held codes 11 and 8)
      - ``model``
 
 The schematic figures in this table are from the same ``--schematic`` runs. The schematic refill
 was computed by ``measure.refill_ratio`` from that run's waveform, because its post stops where it
 looks for the extracted wiring that the schematic array does not have.
 
-In the ``cross`` row the margin is from a miss's FML reaching 0.2 VDD to the strobe, and the smallest
-is at fs with a code held at 1.98 V and used at 1.62 V. The power figure covers the macro's own supply
+In the ``cross`` row the margin is from a miss's FML reaching 0.2 VDD to the strobe. The ``drift`` row
+holds 40 mismatch samples at fs_hot with the code calibrated on the nominal circuit at 1.98 V and
+85 C (12), searched at 1.62 V and 85 C. Its smallest margins were 186 ps in segment 0 and 124 ps in
+segment 1. The power figure covers the macro's own supply
 and precharge supply, without the logic. ``refill`` and ``power`` hold their words from power-up and
-drive the core without the logic, at code 1. Before the delay line's bias was rebuilt, and with the
+drive the core without the logic, at code 8. Before the delay line's bias was rebuilt, and with the
 older refill figure, the refill read 0.477 Cm VDD at ss_cold and 0.504 at ff_hot on the extracted
 array (``signoff sim`` of 9f5d06d, outside CI).
 
@@ -238,7 +250,7 @@ Energy per search
 -----------------
 
 The ``power`` bench integrates the macro supply and the precharge supply over twelve searches on
-random keys at tt, after a warm-up search, with the core driven at code 1 without the logic. From the
+random keys at tt, after a warm-up search, with the core driven at code 8 without the logic. From the
 CI run named above:
 
 .. list-table::
@@ -249,8 +261,8 @@ CI run named above:
      - pJ per search
      - fJ per bit per search
    * - Macro, supply and precharge supply (measured)
-     - 13.1
-     - 51.3
+     - 13.7
+     - 53.3
    * - Array alone: master lines from the precharge supply (measured) and search lines (computed)
      - 4.2
      - 16.4
@@ -307,7 +319,8 @@ Search path
 Stage delays of a far-end single-bit miss from the behavioural model, which characterises each stage
 on block decks with the extracted array's wiring and the critical row as drawn, at the code its own
 calibration holds. The model columns are from ``model_margin`` in the CI run named above. The macro column is the extracted macro
-of the ``model`` bench at tt, which calibrated itself to code 1, read at its own nodes.
+of the ``model`` bench at tt, which calibrated itself to code 8, read at its own nodes. The model
+holds code 11 there, three steps above the macro (``model_code`` in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -323,54 +336,58 @@ of the ``model`` bench at tt, which calibrated itself to code 1, read at its own
      - 0.366
    * - EVAL to START of the delay line
      - 0.128
-     - 0.130
+     - 0.131
      - 0.208
    * - EVAL to the far-end search line
      - 0.141
      -
-     - 0.208
+     - 0.209
    * - search line to SML past the pull-down threshold
      - 0.175
      -
      - 0.436
    * - SML past the threshold to FML at VDD/2
-     - 0.257
+     - 0.276
      -
-     - 0.740
-   * - clk pin to FML at VDD/2
-     - 0.825
      - 0.794
-     - 1.751
+   * - clk pin to FML at VDD/2
+     - 0.845
+     - 0.813
+     - 1.805
    * - clk pin to FML at 0.2 VDD
-     - 0.900
-     - 0.866
-     - 2.022
-   * - START to STB at the held code (3 and 1 at tt, 7 at ss_cold)
-     - 0.713
+     - 0.928
+     - 0.893
+     - 2.104
+   * - FML at VDD/2 to sense_n at VDD/2, strobe low
+     - 0.071
      -
-     - 2.313
+     - 0.254
+   * - START to STB at the held code (11 at tt, 8 at ss_cold)
+     - 1.064
+     -
+     - 2.707
    * - clk pin to STB
-     - 1.228
-     - 1.178
-     -
-   * - strobe buffer
-     - 0.135
-     -
-     - 0.213
-   * - sense latch, STB to match output
-     - 0.189
-     -
-     - 0.288
-   * - search time
-     - 1.417
+     - 1.444
      - 1.366
-     - 3.387
+     - 3.281
+   * - strobe buffer
+     - 0.195
+     -
+     - 0.304
+   * - sense latch, STB to match output
+     - 0.200
+     -
+     - 0.308
+   * - search time
+     - 1.645
+     - 1.569
+     - 3.589
 
 Delay line
 ----------
 
-The delay line is one current-starved stage with a binary trim of 15 unit capacitors of 5.3 fF, then an
-offset stage. The replica strobe STBR is taken after the trimmed stage and the array strobe STB after
+The delay line is one current-starved stage with a binary trim of 15 unit capacitors of 5.3 fF and a
+fixed capacitor of about three units, then an offset stage of about 30 fF. The replica strobe STBR is taken after the trimmed stage and the array strobe STB after
 the offset stage, so the offset covers the critical row's spread and the drift of a held code between
 supply and temperature extremes. Both stages run on one tracking current: eight pairs of the cell's lvt
 compare devices lift a share node to a slave line's level, and two copies of the FML pull-down turn
@@ -388,38 +405,38 @@ that level into the master current, so the line slows as the slave-line discharg
      - sf_cold
      - fs_hot
    * - D(0), START to STBR at code 0
-     - 0.197
-     - 0.417
-     - 0.138
-     - 0.266
+     - 0.278
+     - 0.776
      - 0.176
+     - 0.382
+     - 0.246
    * - D(15), START to STBR at code 15
-     - 0.596
-     - 2.066
-     - 0.321
-     - 0.859
-     - 0.523
+     - 0.672
+     - 2.446
+     - 0.354
+     - 0.967
+     - 0.591
    * - smallest step between codes
      - 0.023
-     - 0.095
-     - 0.010
-     - 0.032
-     - 0.018
+     - 0.101
+     - 0.011
+     - 0.035
+     - 0.021
    * - largest step between codes
      - 0.029
-     - 0.117
+     - 0.119
      - 0.013
-     - 0.045
-     - 0.025
+     - 0.041
+     - 0.026
    * - tap offset, STBR to STB
-     - 0.588
-     - 1.379
-     - 0.388
-     - 0.886
-     - 0.478
+     - 0.442
+     - 0.970
+     - 0.303
+     - 0.660
+     - 0.363
    * - STB pulse width
      - 0.396
-     - 0.628
+     - 0.629
      - 0.318
      - 0.530
      - 0.356
@@ -443,16 +460,13 @@ Limitations
 - Only the array is drawn. The periphery is simulated as schematics with estimated wire loads. The
   reduced decks of ``yield`` and ``cross`` use schematic cells with the extracted array's wiring, and
   real cells for the other words only on the two columns of the judged misses.
-- Code 0 still passes at tt, ff_hot and sf_cold (first passing code 0), so the held code sits at the
-  bottom of the range and the guard step is the only quantization margin left there. The replica latch
-  samples at the end of its pulse, seven kit inverters long, and that gate delay does not track the
-  slave line (design notes).
-- The search time at ss_cold (3.31 ns) misses the 3 ns goal. At the nominal ss_cold condition the
-  model puts the strobe 1.08 ns after a miss's FML has reached 0.2 VDD (``model_margin``), so most of
-  the tap offset is slack there. The offset is set by a code held at 1.98 V and used at 1.62 V at fs,
-  where ``cross`` leaves 32 ps.
-- The replica latch decides at the end of its STBR pulse while the array is judged at the rise of
-  STB, so the margin the array really holds is the tap offset less the pulse width. Mismatch with a
-  code held across the supply range at fs is not yet judged (``drift_yield`` in ``signoff/pending``).
-- The power figure is the analog core's. The routed logic adds about 0.1 mW at tt (``flow``), and the
-  delay-line bias draws 73 uA there against the 20 uA planned.
+- The first passing code lies at 4 to 8 at the five corners and at 4 to 14 over the supply and
+  temperature extremes of ``cross``. sf_cold lands at 4, two below the 6 aimed at, and ff at 1.62 V
+  and 85 C at 14, the last code that leaves a spare step.
+- The search time at ss_cold (3.52 ns) misses the 3 ns goal. The tap offset runs on the tracking
+  current, so it is longest at ss_cold (0.97 ns), where the worst ``yield`` sample still keeps
+  587 ps. An offset part that follows the supply alone is not built.
+- The model holds its code three steps above the macro's at tt (``model_code`` in
+  ``signoff/pending``).
+- The power figure is the analog core's (0.683 mW). The routed logic adds about 0.1 mW at tt
+  (``flow``), and the delay-line bias draws 73 uA there against the 20 uA planned.

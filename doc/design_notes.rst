@@ -124,6 +124,56 @@ Delay line
   scratch runs, loaded EVAL and lowered the codes further. The pulse keeps seven inverters, and the row
   on the first passing code stays open.
 
+- **The replica decided at the end of its pulse and the array at the start of its own (U1).** The
+  sense latch followed its FML through the whole strobe pulse, so the replica effectively sampled at
+  the fall of STBR, seven kit inverters after its rise, while the array is judged at the rise of STB.
+  The margin held was the tap offset less that pulse. The trip inverter's pull-up now runs through a
+  PMOS switch gated by the strobe, so ``sense_n`` can rise only before the strobe's rising edge and the
+  pulse only turns the latch over. Both latches therefore decide at that edge. The first ``cross`` runs
+  with the switch (``signoff sim`` on the working tree before 66e1866) went wrong in two ways before
+  the present sizes.
+
+  - With the old inverter strength (two 1.68 um PMOS in series for the 0.84 um pull-up) and no other
+    change, the first passing codes of ``cross`` rose from between 0 and 10 to between 9 and 14 where
+    a code passed at all, and 9 of the 20 calibrations found no code with a spare step. That rise was
+    expected, since the pulse no longer counts.
+  - A fixed capacitor of about eight trim units on ``slow1`` brought the codes down to 2 to 12, but fs
+    at 1.62 V needed code 12 at 85 C against 3 at -20 C. A run with the replica nodes saved showed
+    ``sense_n`` following the slowly falling FML and frozen by the switch at 0.72 to 0.79 V, below the
+    gates' mid-rail, so the latch read a match. The pull-up devices are now 3.36 um each. The inverter
+    trips above VDD/2, where the FML falls fastest, and the spread of the first passing codes over the
+    twenty conditions of ``cross`` fell from ten codes to eight.
+  - With the strong pull-up the worst ``cross`` margins were 390 to 480 ps, and 1.5 ns at ss_cold
+    (search time 3.91 ns at 1.62 V and -20 C), because the offset no longer has to cover the pulse. The
+    offset capacitor went from about 50 to about 30 fF. With the fixed capacitor at two units the
+    calibration at ff, 1.62 V and 85 C then found no spare code (first pass beyond 14), so the fixed
+    capacitor is now about three units (2.6 um square).
+
+  The ``.ci/run`` of 66e1866 then gave the following. ``cross`` had 0 failures at all five
+  corners, with worst margins of 335, 478,
+  267, 353 and 272 ps at tt, ss_cold, ff_hot, sf_cold and fs_hot, and first passing codes from 4 (sf,
+  1.98 V, -20 C) to 14 (ff, 1.62 V, 85 C). ``yield`` at ss_cold held 40 of 40 at code 8 (smallest
+  margins 777 and 587 ps in segments 0 and 1), and the new ``drift`` bench at fs_hot held 40 of 40 with
+  the code held at 1.98 V and 85 C (12) used at 1.62 V and 85 C (smallest margins 186 and 124 ps). The
+  offset still scales with the tracking current, so ss_cold keeps the largest margin. An offset part
+  that follows the supply alone was not tried. ``top`` read 0 wrong outputs at every corner, first
+  passing codes of 7, 6, 8, 4 and 8 at tt, ss_cold, ff_hot, sf_cold and fs_hot, and search times of
+  1.61, 3.52, 1.12, 2.13 and 1.41 ns against 1.41, 3.31, 1.00, 1.96 and 1.23 ns before. The search
+  is slower because the offset is now margin the array really has, where the old effective margin
+  was the offset less the pulse. sf_cold lands at 4, two below the 6 aimed at.
+- **The offset slip no longer moved the model's margin below zero.** With edge sampling the guard
+  step alone keeps the replica strobe behind a miss's FML at 0.2 VDD, so the model's margin at its
+  held code stays positive with no offset at all. The planted slip of the offset capacitor to a tenth
+  of its area read 300, 608, 222, 458 and 216 ps at tt, ss_cold, ff_hot, sf_cold and fs_hot, against
+  516, 1177, 348, 789 and 379 ps without it (``model_margin``, ``signoff sim`` of a patched copy of the tree
+  committed as 66e1866). The row now asks for 300 ps, three sigma of the margin's spread under mismatch in the
+  ``drift`` samples at fs_hot (90 to 106 ps).
+- **blk_fml stopped at ff_hot on a timestep error.** With the sampling switch the block bench at
+  ff_hot stopped at 80.1 ns, on a pulse corner of the precharge sources, with ngspice's timestep at
+  2.5e-23 s (``trouble with node vstb#branch``). Gear integration, a tighter reltol or a larger gmin
+  did not help, and a print step of 10 ps in place of 20 ps did. The bench now uses 10 ps at every
+  corner.
+
 Whole-circuit benches
 ---------------------
 
@@ -181,6 +231,16 @@ Model
   load of the other rows (0.75 fF each) makes SL0 19 ps slower than in the macro. The model keeps
   quiet neighbours and the estimate, so ``code_step_error`` still reads 2 (``signoff sim`` of
   7beb941, post on the macro waveforms of a ``model`` run at tt).
+- **The sampling switch made the lumped strobe load too light.** With the edge-sampled sense latch
+  the model's replica passes where ``sense_n`` has risen through VDD/2 before STBR rises, and the
+  front-end deck ties its latch's strobe low so that ``sense_n`` follows the FML. The strobe deck
+  lumped the fourteen idle array latches as 3 fF each, which put the model's STB 59 ps ahead of the
+  macro's at the same code, because each latch's strobe input now carries the switch's 3.36 um gate.
+  They are real ``ht_fml`` instances now, and STB agrees within 7 ps. The held codes are still three
+  steps apart (model 11, macro 8, at tt in the ``.ci/run`` of 66e1866). The model's FML crosses VDD/2
+  32 ps late, and the neighbour coupling above adds about 16 ps, which together make about one step.
+  The rest is not traced. One candidate is the switch itself, which opens only once STBR is within a
+  threshold of VDD, past the mid-rail that the model takes.
 
 Periphery
 ---------
@@ -351,3 +411,9 @@ one corner, on the machine of the CI figures in the README.
   ``yield`` bench's nominal search, repeated in each of its 40 samples (about half of its time), which
   can only be made lighter once its code no longer sits in step-control noise (above), ``top``'s cost
   a time point, and ``power`` at 48 CPU-seconds a cycle.
+- **Two cores within 110 minutes.** The ``.ci/run`` on a clean clone of 66e1866 pinned to two cores
+  took 106 minutes 51 s and 205 CPU-minutes, against 153 minutes 57 s and 293 CPU-minutes for 05ff62a
+  on the same machine. ``yield`` ran its nominal search once a corner and read 18 CPU-minutes for 41
+  runs, against 66 before. The new ``drift`` bench shares its nominal search the same way and
+  took 14 CPU-minutes. ``top`` took about 11 CPU-minutes a corner and ``cross`` 36 in all. The 8-core
+  figure of 150 CPU-minutes is still missed, so ``ci_budget`` stays open.

@@ -230,8 +230,7 @@ Review of the drawn array
 -------------------------
 
 The landed circuit was read again, with CI rerun on a clean clone and three runs made outside it.
-U1 and the second half of U4 are design changes to the strobe and the delay line that are not
-started yet, and they stay open in ``signoff/pending``.
+The second half of U4, the delay-line bias, is not reduced yet and stays open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -243,16 +242,22 @@ started yet, and they stay open in ``signoff/pending``.
      - Fix
      - Test or run
    * - U1
-     - The replica latch decides at the end of its seven-inverter STBR pulse while the array is
-       judged at the rising edge of STB, so the margin held is the tap offset less the pulse width
+     - The replica latch decided at the end of its seven-inverter STBR pulse while the array is
+       judged at the rising edge of STB, so the margin held was the tap offset less the pulse width
        (0.07 ns at ff_hot). At fs, with the code held at 1.98 V and 85 C used at 1.62 V, the far-end
        miss's FML was above 0.2 VDD at the strobe in 14 of 40 mismatch samples (worst 0.386 VDD).
      - high
-     - Not started. Both latches are to decide at one point of their strobes, the tap offset is to be
-       sized again for mismatch and supply drift alone, and the code range set again so that the
-       first passing code lies between 6 and 13.
-     - The project row ``drift_yield`` (40 samples at fs_hot, code held at 1.98 V and used at 1.62 V,
-       at least 39 of 40) is not built and is listed in ``signoff/pending``.
+     - The trip inverter's pull-up runs through a PMOS switch gated by the strobe, so both latches
+       decide at the rising edge of their strobes and the pulse only turns the latch over. The
+       pull-up is strong enough that the inverter trips above VDD/2. A fixed capacitor of about three
+       trim units on the trimmed node puts the first passing code near mid-range, and the offset
+       capacitor fell from about 50 to about 30 fF (design notes, delay line).
+     - The project row ``drift_yield`` (``drift`` bench, 40 samples at fs_hot, code held at 1.98 V
+       and 85 C and used at 1.62 V) held 40 of 40 at code 12, smallest margins 186 and 124 ps in
+       segments 0 and 1. ``cross`` gave 0 failures at all five corners (worst margin 267 ps, at
+       ff_hot), ``yield`` 40 of 40 at ss_cold (smallest margins 777 and 587 ps) and ``top`` 0 wrong
+       outputs at all five corners, with first passing codes 7, 6, 8, 4 and 8 at tt, ss_cold,
+       ff_hot, sf_cold and fs_hot, all in the ``.ci/run`` of 66e1866.
    * - U2
      - ``phase_order`` timed PRE_N and SMLRST at VDD/2 against EVAL at VDD/2, so it passed with the
        precharge or reset device still on when the first search line turns a stack on.
@@ -275,7 +280,10 @@ started yet, and they stay open in ``signoff/pending``.
        into the model yet.
      - ``model`` prints ``code_step_error`` and ``margin_macro_code_ps``, and the project row
        ``model_code`` holds the error at 1 step at tt. It read 2 (``margin_macro_code_ps`` 277 ps) on
-       the macro waveforms of a ``model`` run at tt, so the row is listed in ``signoff/pending``.
+       the macro waveforms of a ``model`` run at tt of 7beb941. After the strobe change of U1 the model
+       is edge-sampled too, with a ``sense_ns`` stage in place of the latch's open window, and a
+       ``model`` run at tt in the ``.ci/run`` of 66e1866 read 3 (model code 11, macro code 8, margin 431 ps at the macro's
+       code). The row is listed in ``signoff/pending``.
    * - U4
      - ``power`` integrates the core's supply and VPRE only (0.645 mW against 0.7 mW). The logic was
        in no figure, and the delay-line bias alone draws 73 uA at tt against the 20 uA planned.

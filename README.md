@@ -37,62 +37,65 @@ with estimated wire loads. The reduced decks of `yield` and `cross` use the sche
 net's extracted wiring, and real cells and sense latches for the other words on the two columns of the
 judged misses. `top` calibrates, sweeps four codes around its held code on the trim override, releases
 it and runs the pattern, so one calibration a corner gives the pattern and the calibration rows.
-`refill` and `power` drive the core's inputs without the logic, with code 1 on the trim inputs (the
-code the calibration holds at tt), and hold their words from power-up. Unless a row names another run,
-each figure is from the `.ci/run` made on a clean clone of 05ff62a with an empty HOME, pinned to two
-cores of this machine (`taskset -c 0,1 bash .ci/run`), at the corner given. CI makes the whole table
+`refill` and `power` drive the core's inputs without the logic, with code 8 on the trim inputs (the
+code the calibration holds at tt), and hold their words from power-up. Both sense latches of the
+strobe path (the replicas on STBR, the array on STB) sample at the rising edge of their strobes, so the
+tap offset is the margin the array holds. Unless a row names another run, each figure is from the
+`.ci/run` made on a clean clone of 66e1866 with an empty HOME, pinned to two cores of this machine
+(`taskset -c 0,1 bash .ci/run`), at the corner given. CI makes the whole table
 again. The datasheet (`doc/datasheet.rst`) has the figures by corner.
 
 | Row | Limit | Figure | Corner | Run | View |
 |---|---|---|---|---|---|
-| Search time, latest output of the timed cycles, either edge | at most 5 ns | 3.31 ns (tt 1.41, ff_hot 1.00, sf_cold 1.96, fs_hot 1.23) | ss_cold worst | `top` | extracted array |
+| Search time, latest output of the timed cycles, either edge | at most 5 ns | 3.52 ns (tt 1.61, ff_hot 1.12, sf_cold 2.13, fs_hot 1.41) | ss_cold worst | `top` | extracted array |
 | Pattern after calibration, wrong outputs (typical) | 0 | 0 | tt | `top` | extracted array |
 | Pattern after calibration, wrong outputs | 0 | 0 | all five | `top` | extracted array |
-| Yield, 40 mismatch samples of the critical row, a far-end miss in each segment | at least 0.975 | 1.0 (40 of 40 at code 5, smallest margins 543 ps in segment 0 and 487 ps in segment 1) | ss_cold | `yield` | schematic, extracted wiring |
-| Master-line refill after a miss in both segments, word 0's own | at most 0.65 Cm VDD | 0.450 (Cm 87.0 fF, of which 18.7 fF extracted wiring) | tt | `refill` | extracted array |
+| Yield, 40 mismatch samples of the critical row, a far-end miss in each segment | at least 0.975 | 1.0 (40 of 40 at code 8, smallest margins 777 ps in segment 0 and 587 ps in segment 1) | ss_cold | `yield` | schematic, extracted wiring |
+| Master-line refill after a miss in both segments, word 0's own | at most 0.65 Cm VDD | 0.440 (Cm 87.0 fF, of which 18.7 fF extracted wiring) | tt | `refill` | extracted array |
 | Calibration settling | at most 32 cycles | 10 cycles | all five | `top` | extracted array |
-| Calibrated code against the sweep | at most 1 step | 0 steps at four corners, 1 at fs_hot (held codes 1, 6, 1, 1, 2) | all five | `top` | extracted array |
-| First passing code of the calibration (project row) | 1 to 13 | 0 at tt, ff_hot and sf_cold, 5 at ss_cold, 2 at fs_hot (open) | all five | `top` | extracted array |
-| Supply power, 50 MHz, random data | at most 0.7 mW | 0.657 mW | tt | `power` | extracted array |
+| Calibrated code against the sweep | at most 1 step | 0 steps (held codes 8, 7, 9, 5, 9) | all five | `top` | extracted array |
+| First passing code of the calibration (project row) | 1 to 13 | 7, 6, 8, 4 and 8 at tt, ss_cold, ff_hot, sf_cold and fs_hot | all five | `top` | extracted array |
+| Supply power, 50 MHz, random data | at most 0.7 mW | 0.683 mW | tt | `power` | extracted array |
 | Routed logic's power, 50 MHz, the power bench's activity (no row) | | 0.097 mW (clock tree 0.043, registers 0.041, gates 0.013; every one of 912 pins annotated) | tt Liberty | `flow` | routed, gate-level activity |
-| Model search time against the transistors | at most 10 % | 3.70 % (1.417 against 1.366 ns, held codes 3 and 1) | tt | `model` | model and extracted macro |
-| Model's held code against the macro's (project row) | at most 1 step | 2 steps (held codes 3 and 1; margin at the macro's code 277 ps) (open) | tt | `model` | model and extracted macro |
-| Model's predicted margin at its held code (project row) | at least 0 ps | 198 ps (tt 328, ss_cold 1078, sf_cold 600, fs_hot 222) | ff_hot worst | `model_margin` | model |
+| Model search time against the transistors | at most 10 % | 4.83 % (1.645 against 1.569 ns, held codes 11 and 8) | tt | `model` | model and extracted macro |
+| Model's held code against the macro's (project row) | at most 1 step | 3 steps (held codes 11 and 8; margin at the macro's code 431 ps) (open) | tt | `model` | model and extracted macro |
+| Model's predicted margin at its held code (project row) | at least 300 ps | 348 ps (tt 516, ss_cold 1177, sf_cold 789, fs_hot 379) | ff_hot worst | `model_margin` | model |
 | Phase order at both clock edges, at 0.1 and 0.9 VDD | at least 0.001 ns | 0.077 ns (rising edge 0.102 ns) | ff_hot worst | `blk_sldrv` | schematic |
 | Logic testbenches, failures and unknown bits after reset | 0, 0 | 0, 0 | none | `logic` (Icarus, SystemVerilog and cocotb) | RTL |
 | Routed logic, setup and hold slack, violations | at least 0 ns, 0 | 0.24 ns, 0.26 ns, 0 | ss 1.60 V -40 C and ff 1.95 V -40 C Liberty, 5 % derate | `flow` | routed |
-| Code held at one supply and temperature extreme, used at another (project row) | 0 failures | 0 (smallest margin 32 ps, at fs_hot) | all five processes | `cross` | schematic, extracted wiring |
+| Code held at one supply and temperature extreme, used at another (project row) | 0 failures | 0 (smallest margin 267 ps, at ff_hot) | all five processes | `cross` | schematic, extracted wiring |
+| Code held at 1.98 V and 85 C, used at 1.62 V and 85 C, 40 mismatch samples, both far-end misses (project row) | at least 0.975 | 1.0 (40 of 40 at code 12, smallest margins 186 ps in segment 0 and 124 ps in segment 1) | fs_hot | `drift` | schematic, extracted wiring |
 | Extracted array alone, wrong reads (`signoff/ht_array.toml`) | 0 | 0 | tt, ss_cold, ff_hot | `array` | extracted array |
 | DRC (KLayout, Magic), LVS, layout fault | clean, match, caught | clean, match, caught (area 5037 um2) | | `signoff run signoff/ht_array.toml` | layout |
 
 In that run `signoff run signoff/ht_array.toml` ended in SIGNOFF PASS and `signoff run
-signoff/heist_tag.toml` in SIGNOFF OPEN: 26 of 28 rows were met, the two open ones (the first passing
-code and the model's held code) are on the pending list, and the three planted faults were caught.
-The run exited 0 and pytest passed 305 tests.
+signoff/heist_tag.toml` in SIGNOFF OPEN: 28 of 29 rows were met, the open one (the model's held code)
+is on the pending list, and the three planted faults were caught. The run exited 0 and pytest passed
+327 tests.
 
 The search time is set by a word turning from miss to match at every corner, and misses the 3 ns
-stretch goal at ss_cold by 0.31 ns. Code 0 still passes where the slave line is fast, so the row on the
-first passing code is open. `top` runs at ngspice's trtol of 3. The calibration part of its deck, run
-again at trtol 1 outside CI, held the same codes with the same errors at four corners; at fs_hot it held
-code 3 with an error of 0, against code 2 with an error of 1 at trtol 3 (design notes, CI cost). The
-refill figure is now word 0's own: the difference of a miss and a match cycle, less that of a reference
-pair on which word 0 misses in both cycles while the key changes in the same two bits. The old figure
-(`pair_ratio`) read 0.540. The power figure covers the macro's supply and precharge supply only. With
-the routed logic beside it the macro's total is 0.754 mW, above the 0.7 mW that the row holds for
-the core, because the delay-line bias draws 73 uA at tt against the 20 uA planned; that bias is listed
-in `signoff/pending`.
+stretch goal at ss_cold by 0.52 ns. Before both sense latches sampled at the rising edge of their
+strobes, the search times were 1.41, 3.31, 1.00, 1.96 and 1.23 ns at tt, ss_cold, ff_hot, sf_cold and
+fs_hot (the `.ci/run` of 05ff62a), against 1.61, 3.52, 1.12, 2.13 and 1.41 ns now. The old figures
+rested on a margin of the tap offset less the replica pulse (0.07 ns at ff_hot), and the new ones on
+the whole offset. The first passing code now lies between 4 and 8 at the five corners, where it was 0
+at three of them. `top` runs at ngspice's trtol of 3. Its calibration was checked against trtol 1 at
+all five corners on 7beb941, before the strobe change (design notes, CI cost), and not again since.
+The refill figure is word 0's own: the difference of a miss and a match cycle, less that of a
+reference pair on which word 0 misses in both cycles while the key changes in the same two bits. The
+old figure (`pair_ratio`) read 0.509. The power figure covers the macro's supply and precharge supply
+only. With the routed logic beside it (0.097 mW in the same run) the macro's total is 0.780 mW, above
+the 0.7 mW that the row holds for the core, because the delay-line bias draws 73 uA at tt against the
+20 uA planned. That bias is listed in `signoff/pending`.
 
-That run did not fit two cores. The sign-off of `heist_tag` alone (its `spec` check, every bench at
-every corner, two at a time) took 8398 s, or 140 minutes, so the whole `.ci/run` took 153 minutes 57 s (293 CPU-minutes of user and system time) against
-the 110 minutes aimed at and the 120 that a landing has. The benches' ngspice time was 257
-CPU-minutes: `top` 85, `yield` 66, `cross` 41, `model` 11, `power` 10, `array` 10, `model_margin` 8,
-`refill` 7, `blk_cell` 6, and the other block benches 11 (`blk_sldrv` 3.8, from about 7 before). This machine ran
-the same decks 1.5 to 2 times slower than the one of the last 8-core CI: `top` took 17 to 20
-CPU-minutes a corner for 28 cycles, where it took 14 for 37 cycles there, and `yield` 66 against 37.
-Folding `cal` into `top` took the whole-circuit cycles a corner from 53 (37 and 16) to 28, `refill`
-and `power` went from 16 and 24 cycles to 5 and 13, and `blk_sldrv` from 4306 time points to 1082.
-The levers left are in the design notes (CI
-cost), and the budget stays open in `signoff/pending`.
+That run fitted two cores. The whole `.ci/run` took 106 minutes 51 s against the 110 minutes aimed at,
+and 205 CPU-minutes of user and system time. The sign-off of `heist_tag` took 5507 s for its `spec`
+check and 475 s for its faults, and that of `ht_array` about 7 minutes. The benches' ngspice time was
+168 CPU-minutes: `top` 55, `cross` 36, `yield` 18, `drift` 14, `array` 9, `model` 9, `model_margin`
+8, `power` 4, `refill` 4, and the block benches 10. Against the `.ci/run` of 05ff62a (153 minutes
+57 s, 293 CPU-minutes) `yield` runs its nominal search once a corner instead of once a sample, and the
+new `drift` bench costs 14 CPU-minutes. The 8-core target of 150 CPU-minutes is still missed, so the
+budget stays open in `signoff/pending`.
 
 Runs outside CI with `signoff sim`, named by commit:
 
