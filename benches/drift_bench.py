@@ -38,17 +38,7 @@ def main():
           + ", ".join(f"code {code} {'pass' if passed else 'fail'}" for code, passed in enumerate(passes) if passed is not None))
     print(f"drift_code = {code}")
     print(f"searched at {SEARCHED[0]:g} V, {SEARCHED[1]:g} C")
-    for label in yield_bench.JUDGED:
-        print(f"fml_{label}_frac = {result[label + '_frac']:.4f}")
-    for segment in (0, 1):
-        margin = result[f"margin{segment}_ps"]
-        if margin is None:
-            print(f"margin{segment}: the FML never reaches 0.2 VDD before the strobe window ends")
-        else:
-            print(f"margin{segment}_ps = {margin:.1f}")
-    if result["margin_ps"] is not None:
-        print(f"margin_ps = {result['margin_ps']:.1f}")
-    print(f"pass = {int(result['passed'])}")
+    yield_bench.print_judged(result)
 
 
 if __name__ == "__main__":

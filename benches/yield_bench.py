@@ -340,6 +340,20 @@ def judge_search(folder, header, netlist, vdd, code, name="sample"):
     return result
 
 
+def print_judged(result):
+    for label in JUDGED:
+        print(f"fml_{label}_frac = {result[label + '_frac']:.4f}")
+    for segment in (0, 1):
+        margin = result[f"margin{segment}_ps"]
+        if margin is None:
+            print(f"margin{segment}: the FML never reaches 0.2 VDD before the strobe window ends")
+        else:
+            print(f"margin{segment}_ps = {margin:.1f}")
+    if result["margin_ps"] is not None:
+        print(f"margin_ps = {result['margin_ps']:.1f}")
+    print(f"pass = {int(result['passed'])}")
+
+
 def main():
     folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -353,18 +367,7 @@ def main():
     print(f"yield_code = {code}")
 
     # MISMATCH SAMPLE
-    result = judge_search(folder, header, netlist, vdd, code)
-    for label in JUDGED:
-        print(f"fml_{label}_frac = {result[label + '_frac']:.4f}")
-    for segment in (0, 1):
-        margin = result[f"margin{segment}_ps"]
-        if margin is None:
-            print(f"margin{segment}: the FML never reaches 0.2 VDD before the strobe window ends")
-        else:
-            print(f"margin{segment}_ps = {margin:.1f}")
-    if result["margin_ps"] is not None:
-        print(f"margin_ps = {result['margin_ps']:.1f}")
-    print(f"pass = {int(result['passed'])}")
+    print_judged(judge_search(folder, header, netlist, vdd, code))
 
 
 if __name__ == "__main__":

@@ -51,3 +51,12 @@ def test_a_header_without_its_supply_or_temperature_fails(tmp_path, monkeypatch,
     with pytest.raises(measure.MeasureError):
         drift_bench.sample(tmp_path, header, "cells.spice")
     assert calls == {}
+
+
+def test_judged_figures_are_printed_with_a_missing_margin_spelled_out(capsys):
+    result = {"miss0_frac": 0.01, "match_frac": 0.99, "miss1_frac": 0.3, "margin0_ps": 120.0, "margin1_ps": None,
+              "margin_ps": None, "passed": False}
+    yield_bench.print_judged(result)
+    text = capsys.readouterr().out
+    assert "fml_miss1_frac = 0.3000" in text and "margin0_ps = 120.0" in text
+    assert "margin1: the FML never reaches" in text and "margin_ps =" not in text and "pass = 0" in text
