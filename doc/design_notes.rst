@@ -415,5 +415,8 @@ one corner, on the machine of the CI figures in the README.
   took 106 minutes 51 s and 205 CPU-minutes, against 153 minutes 57 s and 293 CPU-minutes for 05ff62a
   on the same machine. ``yield`` ran its nominal search once a corner and read 18 CPU-minutes for 41
   runs, against 66 before. The new ``drift`` bench shares its nominal search the same way and
-  took 14 CPU-minutes. ``top`` took about 11 CPU-minutes a corner and ``cross`` 36 in all. The 8-core
-  figure of 150 CPU-minutes is still missed, so ``ci_budget`` stays open.
+  took 14 CPU-minutes. ``top`` took about 11 CPU-minutes a corner and ``cross`` 36 in all. On all
+  eight cores the ``.ci/run`` of fed93bb took 54 minutes 25 s and 228 CPU-minutes, 188 of them
+  ngspice. Every bench but ``top`` took more CPU time than on two cores (``cross`` 40 against 36,
+  ``model_margin`` 12 against 8), which was not traced further. The
+  8-core figures of 45 minutes and 150 CPU-minutes are still missed, so ``ci_budget`` stays open.

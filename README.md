@@ -94,8 +94,10 @@ check and 475 s for its faults, and that of `ht_array` about 7 minutes. The benc
 168 CPU-minutes: `top` 55, `cross` 36, `yield` 18, `drift` 14, `array` 9, `model` 9, `model_margin`
 8, `power` 4, `refill` 4, and the block benches 10. Against the `.ci/run` of 05ff62a (153 minutes
 57 s, 293 CPU-minutes) `yield` runs its nominal search once a corner instead of once a sample, and the
-new `drift` bench costs 14 CPU-minutes. The 8-core target of 150 CPU-minutes is still missed, so the
-budget stays open in `signoff/pending`.
+new `drift` bench costs 14 CPU-minutes. A `.ci/run` of fed93bb (the same circuit, with these notes
+and a print refactor of `yield` and `drift`) on all eight cores, also on a clean clone with an empty
+HOME, passed the same way in 54 minutes 25 s and 228 CPU-minutes. The 8-core target of 45 minutes and
+150 CPU-minutes is still missed, so the budget stays open in `signoff/pending`.
 
 Runs outside CI with `signoff sim`, named by commit:
 
