@@ -81,7 +81,7 @@ XCBASE1 slow1 VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ about three unit step
 
 * OFFSET STAGE
 * Tracking current only, so the STB to STBR offset follows the search path over process and supply
-* (2.4 times longer at ss_cold than at tt). It is sized for a code held at 1.98 V and used at 1.62 V.
+* (2.2 times longer at ss_cold than at tt). It covers mismatch and a code held at 1.98 V, used at 1.62 V.
 XPTRACK2 feed2 bias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tracking source, 4 copies
 XPSW2 slow2 out1 feed2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drop in series with the source
 XNSW2 slow2 out1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset of the slow node

@@ -32,6 +32,7 @@ vstb stb_src 0 pwl(0 0 3n 0 3.05n {vdd} 3.6n {vdd} 3.65n 0 23n 0 23.05n {vdd} 23
 xstbbuf stb_src 0 0 vdd vdd stb sky130_fd_sc_hd__buf_2
 
 .control
+* A 20 ps step stopped on a timestep error at 80.1 ns at ff_hot.
 tran 10p 140n
 let half = v(vdd)[0]/2
 
