@@ -8,7 +8,10 @@ xlatch3 C3 LATG VSS VSS VDD VDD code3 sky130_fd_sc_hd__dlxtn_1 $ as xlatch0
 
 * TRACKING BIAS
 * The share node copies a slave line lifted through its compare stacks, and the pull-down copies
-* turn its level into the FML discharge current, which the PMOS master mirrors into the chain.
+* turn its level into a current that follows the FML discharge, which the PMOS master mirrors into
+* the chain. The copies sit in series, so the master draws about 20 uA at tt, not the 73 uA of a
+* parallel pair; the sources copy it 12 and 16 times. The series pair follows the supply more
+* steeply than one device, which gives a code held at 1.98 V more room at 1.62 V.
 XSTACK1_0 VDD VDD stack VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ copy of the cell's search-side compare device, eight in parallel to average mismatch
 XSTACK1_1 VDD VDD stack VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK1_0
 XSTACK1_2 VDD VDD stack VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK1_0
@@ -26,9 +29,9 @@ XSTACK2_5 stack VDD share VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.185
 XSTACK2_6 stack VDD share VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK2_0
 XSTACK2_7 stack VDD share VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK2_0
 XRSHARE share VSS VSS sky130_fd_pr__res_high_po w=0.35 l=900 $ about 1 uA, holds share near the slave-line level during evaluation
-XNPD0 bias share VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ FML pull-down copy at its length, two in parallel for matching
-XNPD1 bias share VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XNPD0
-XPBIAS bias bias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ master of the tracking sources, wide for matching
+XNPD0 bias share npd_mid VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ FML pull-down copy at its length, two in series for a quarter of a parallel pair's current
+XNPD1 npd_mid share VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XNPD0
+XPBIAS bias bias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ master of the tracking sources, 0.5 um2 for matching at the sources' current density
 XCBIAS VDD bias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ decoupling against the chain kickback
 
 * INPUT
@@ -39,7 +42,7 @@ XNIN out0 START VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 p
 * Only the rising edge of a slow node is starved, so the chain resets fast when START falls. The
 * source drains on feed1 dump their charge into slow1 when the switch opens. Keep that jump well
 * below the trip point, or the low codes lose their steps (ff_hot first).
-XPTRACK1 feed1 bias VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tracking source, 3 copies of the master
+XPTRACK1 feed1 bias VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tracking source, 12 copies of the master, its length
 XPSW1 slow1 out0 feed1 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ small drop, small charge dump
 XNSW1 slow1 out0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset of the slow node
 XPSENSE1 out1 slow1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak, low trip point
@@ -81,8 +84,8 @@ XCBASE1 slow1 VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ about three unit step
 
 * OFFSET STAGE
 * Tracking current only, so the STB to STBR offset follows the search path over process and supply
-* (2.2 times longer at ss_cold than at tt). It covers mismatch and a code held at 1.98 V, used at 1.62 V.
-XPTRACK2 feed2 bias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tracking source, 4 copies
+* (2.1 times longer at ss_cold than at tt). It covers mismatch and a code held at 1.98 V, used at 1.62 V.
+XPTRACK2 feed2 bias VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ tracking source, 16 copies
 XPSW2 slow2 out1 feed2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small drop in series with the source
 XNSW2 slow2 out1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset of the slow node
 XPSENSE2 out2 slow2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, low trip point

@@ -66,7 +66,7 @@ xlr3 stbr vdd 0 0 vdd vdd nr3 sky130_fd_sc_hd__nand2_1
 cstbr stbr 0 2f
 
 .control
-save v(start) v(stb) v(stbr) i(vdline) v(vdd)
+save v(start) v(stb) v(stbr) i(vdline) v(vdd) @m.xdut.xpbias.msky130_fd_pr__pfet_01v8[id]
 
 * A tight truncation tolerance puts time points on every edge. With the default, the delays came out
 * up to 15 ps off and the steps looked uneven.
@@ -100,8 +100,13 @@ let pulse_ns = t_width * 1e9
 let pulse_replica_ns = t_width_r * 1e9
 
 * REST CURRENT
+* The whole block's supply current with no search, and the master branch of the bias alone; the
+* rest is the share node's sink and the leakage of the latches and gates.
 meas tran i_rest avg i(vdline) from=330n to=344n
 let bias_ua = i_rest * 1e6
+let i_master = @m.xdut.xpbias.msky130_fd_pr__pfet_01v8[id]
+meas tran i_master_avg avg i_master from=330n to=344n
+let master_ua = abs(i_master_avg) * 1e6
 
 * IDLE CYCLE
 let idle = time ge 320n
@@ -123,6 +128,7 @@ echo "offset_ns = $&offset_ns"
 echo "pulse_ns = $&pulse_ns"
 echo "pulse_replica_ns = $&pulse_replica_ns"
 echo "bias_ua = $&bias_ua"
+echo "master_ua = $&master_ua"
 echo "stray_pulses = $&stray_pulses"
 print delay
 rusage time
