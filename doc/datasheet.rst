@@ -12,7 +12,7 @@ The array is drawn and extracted (capacitance only), and ``top``, ``refill``, ``
 ``array`` simulate its extracted netlist with the other blocks as schematics. The reduced decks of
 ``yield`` and ``cross`` and the model's block decks use schematic cells with the extracted wiring, and
 the block benches are schematic runs. Each figure names the bench that made it. Unless a figure names
-another run, it is from the ``.ci/run`` made on a clean clone of 66e1866, pinned to two cores.
+another run, it is from the ``.ci/run`` made on a clean clone of 6554667, pinned to two cores.
 
 Operation
 ---------
@@ -102,11 +102,11 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - Bench
    * - Search time, clk to the latest match output of the timed cycles (ns)
      - at most 5
-     - 1.61
+     - 1.59
      - 3.52
-     - 1.12
-     - 2.13
-     - 1.41
+     - 1.11
+     - 2.12
+     - 1.40
      - ``top``
    * - Search time as above, schematic array, 3b42af3 before the edge-sampled strobe (ns)
      - at most 5
@@ -134,19 +134,19 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - ``top``
    * - Held code
      -
-     - 8
+     - 9
      - 7
-     - 9
-     - 5
-     - 9
+     - 10
+     - 6
+     - 10
      - ``top``
    * - First passing code of the calibration sweep
      - 1 to 13
-     - 7
+     - 8
      - 6
-     - 8
-     - 4
-     - 8
+     - 9
+     - 5
+     - 10
      - ``top``
    * - Calibration, cycles from reset release to ``cal_done``
      - at most 32
@@ -162,7 +162,7 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - 0
      - 0
      - 0
-     - 0
+     - 1
      - ``top``
    * - Searches failing with a code held at another supply and temperature extreme
      - 0
@@ -174,11 +174,11 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - ``cross``
    * - Smallest margin of those searches (ps)
      -
-     - 335
-     - 478
-     - 267
-     - 353
-     - 272
+     - 319
+     - 413
+     - 270
+     - 350
+     - 204
      - ``cross``
    * - Code held at 1.98 V and 85 C, used at 1.62 V and 85 C, share of 40 mismatch samples
      - at least 0.975
@@ -190,19 +190,27 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - ``drift``
    * - Model's predicted margin at its held code (ps)
      - at least 300
-     - 516
-     - 1177
-     - 348
-     - 789
-     - 379
+     - 495
+     - 1186
+     - 343
+     - 787
+     - 363
      - ``model_margin``
-   * - Delay-line bias current (uA)
+   * - Delay-line supply current at rest, the whole block (uA)
      -
-     - 73
-     - 22
-     - 135
-     - 52
-     - 82
+     - 21.0
+     - 7.3
+     - 37.0
+     - 14.4
+     - 24.8
+     - ``blk_dline``
+   * - Delay-line bias, master branch (uA)
+     -
+     - 17.7
+     - 4.8
+     - 32.4
+     - 11.5
+     - 20.9
      - ``blk_dline``
 
 .. list-table::
@@ -215,22 +223,22 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - Bench
    * - Supply power at 50 MHz on random data, tt (mW)
      - at most 0.7
-     - 0.683 at code 8 (schematic array 0.494, 3b42af3, before the edge-sampled strobe, through the
-       logic after calibration). The routed logic adds 0.097 (``flow``, 7beb941)
+     - 0.586 at code 9 (schematic array 0.494, 3b42af3, before the edge-sampled strobe, through the
+       logic after calibration). The routed logic adds 0.097 (``flow``), for a total of 0.683
      - ``power``
    * - Master-line refill after a miss in both segments (Cm VDD)
      - at most 0.65
-     - 0.440 at tt, word 0's own (Cm 87.0 fF, of which 18.7 fF is extracted wiring). The difference
-       of the miss and match cycles alone reads 0.509. Schematic array 0.460 (Cm 68.4 fF, 3b42af3,
+     - 0.442 at tt, word 0's own (Cm 87.0 fF, of which 18.7 fF is extracted wiring). The difference
+       of the miss and match cycles alone reads 0.517. Schematic array 0.460 (Cm 68.4 fF, 3b42af3,
        the older figure)
      - ``refill``
    * - Critical-row yield at ss_cold, 40 mismatch samples, code from the nominal circuit
      - at least 0.975
-     - 1.0 (40 of 40 at code 8). Smallest margins 777 ps in segment 0 and 587 ps in segment 1
+     - 1.0 (40 of 40 at code 8). Smallest margins 771 ps in segment 0 and 581 ps in segment 1
      - ``yield``
    * - Model search time against the transistors, tt (%)
      - at most 10
-     - 4.83 (1.645 against 1.569 ns, held codes 11 and 8)
+     - 4.23 (1.622 against 1.556 ns, held codes 12 and 9)
      - ``model``
 
 The schematic figures in this table are from the same ``--schematic`` runs. The schematic refill
@@ -239,10 +247,11 @@ looks for the extracted wiring that the schematic array does not have.
 
 In the ``cross`` row the margin is from a miss's FML reaching 0.2 VDD to the strobe. The ``drift`` row
 holds 40 mismatch samples at fs_hot with the code calibrated on the nominal circuit at 1.98 V and
-85 C (12), searched at 1.62 V and 85 C. Its smallest margins were 186 ps in segment 0 and 124 ps in
+85 C (13), searched at 1.62 V and 85 C. Its smallest margins were 319 ps in segment 0 and 275 ps in
 segment 1. The power figure covers the macro's own supply
 and precharge supply, without the logic. ``refill`` and ``power`` hold their words from power-up and
-drive the core without the logic, at code 8. Before the delay line's bias was rebuilt, and with the
+drive the core without the logic, at code 9. The refill figure carries about 0.03 of integration
+noise at the bench's time-step settings (design notes, delay line). Before the delay line's bias was rebuilt, and with the
 older refill figure, the refill read 0.477 Cm VDD at ss_cold and 0.504 at ff_hot on the extracted
 array (``signoff sim`` of 9f5d06d, outside CI).
 
@@ -250,7 +259,7 @@ Energy per search
 -----------------
 
 The ``power`` bench integrates the macro supply and the precharge supply over twelve searches on
-random keys at tt, after a warm-up search, with the core driven at code 8 without the logic. From the
+random keys at tt, after a warm-up search, with the core driven at code 9 without the logic. From the
 CI run named above:
 
 .. list-table::
@@ -261,8 +270,8 @@ CI run named above:
      - pJ per search
      - fJ per bit per search
    * - Macro, supply and precharge supply (measured)
-     - 13.7
-     - 53.3
+     - 11.7
+     - 45.8
    * - Array alone: master lines from the precharge supply (measured) and search lines (computed)
      - 4.2
      - 16.4
@@ -319,8 +328,8 @@ Search path
 Stage delays of a far-end single-bit miss from the behavioural model, which characterises each stage
 on block decks with the extracted array's wiring and the critical row as drawn, at the code its own
 calibration holds. The model columns are from ``model_margin`` in the CI run named above. The macro column is the extracted macro
-of the ``model`` bench at tt, which calibrated itself to code 8, read at its own nodes. The model
-holds code 11 there, three steps above the macro (``model_code`` in ``signoff/pending``).
+of the ``model`` bench at tt, which calibrated itself to code 9, read at its own nodes. The model
+holds code 12 there, three steps above the macro (``model_code`` in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -336,7 +345,7 @@ holds code 11 there, three steps above the macro (``model_code`` in ``signoff/pe
      - 0.366
    * - EVAL to START of the delay line
      - 0.128
-     - 0.131
+     - 0.130
      - 0.208
    * - EVAL to the far-end search line
      - 0.141
@@ -362,26 +371,26 @@ holds code 11 there, three steps above the macro (``model_code`` in ``signoff/pe
      - 0.071
      -
      - 0.254
-   * - START to STB at the held code (11 at tt, 8 at ss_cold)
-     - 1.064
+   * - START to STB at the held code (12 at tt, 8 at ss_cold)
+     - 1.043
      -
-     - 2.707
+     - 2.716
    * - clk pin to STB
-     - 1.444
-     - 1.366
-     - 3.281
+     - 1.423
+     - 1.347
+     - 3.290
    * - strobe buffer
-     - 0.195
+     - 0.194
      -
      - 0.304
    * - sense latch, STB to match output
-     - 0.200
+     - 0.199
      -
      - 0.308
    * - search time
-     - 1.645
-     - 1.569
-     - 3.589
+     - 1.622
+     - 1.556
+     - 3.599
 
 Delay line
 ----------
@@ -390,9 +399,12 @@ The delay line is one current-starved stage with a binary trim of 15 unit capaci
 fixed capacitor of about three units, then an offset stage of about 30 fF. The replica strobe STBR is taken after the trimmed stage and the array strobe STB after
 the offset stage, so the offset covers the critical row's spread and the drift of a held code between
 supply and temperature extremes. Both stages run on one tracking current: eight pairs of the cell's lvt
-compare devices lift a share node to a slave line's level, and two copies of the FML pull-down turn
-that level into the master current, so the line slows as the slave-line discharge does. The bias draws
-73 uA at tt, which the power figure includes. Figures from ``blk_dline`` in the CI run named above:
+compare devices lift a share node to a slave line's level, and two copies of the FML pull-down in
+series turn that level into the master current, so the line slows as the slave-line discharge does.
+A PMOS master of 1 by 0.5 um mirrors it into sources that copy it 12 and 16 times. The whole block
+draws 21 uA at tt with no search, 17.7 uA of it in the master branch, which the power figure includes
+(73 uA before the two copies were put in series). Figures from ``blk_dline`` in the CI run named
+above:
 
 .. list-table::
    :header-rows: 1
@@ -405,39 +417,39 @@ that level into the master current, so the line slows as the slave-line discharg
      - sf_cold
      - fs_hot
    * - D(0), START to STBR at code 0
-     - 0.278
-     - 0.776
-     - 0.176
-     - 0.382
-     - 0.246
+     - 0.258
+     - 0.751
+     - 0.167
+     - 0.361
+     - 0.225
    * - D(15), START to STBR at code 15
-     - 0.672
-     - 2.446
-     - 0.354
-     - 0.967
-     - 0.591
+     - 0.635
+     - 2.589
+     - 0.341
+     - 0.934
+     - 0.559
    * - smallest step between codes
-     - 0.023
-     - 0.101
-     - 0.011
-     - 0.035
      - 0.021
+     - 0.113
+     - 0.010
+     - 0.032
+     - 0.020
    * - largest step between codes
-     - 0.029
-     - 0.119
-     - 0.013
-     - 0.041
-     - 0.026
+     - 0.027
+     - 0.128
+     - 0.012
+     - 0.044
+     - 0.024
    * - tap offset, STBR to STB
-     - 0.442
-     - 0.970
-     - 0.303
-     - 0.660
-     - 0.363
+     - 0.430
+     - 0.919
+     - 0.298
+     - 0.644
+     - 0.352
    * - STB pulse width
      - 0.396
-     - 0.629
-     - 0.318
+     - 0.631
+     - 0.319
      - 0.530
      - 0.356
 
@@ -460,13 +472,17 @@ Limitations
 - Only the array is drawn. The periphery is simulated as schematics with estimated wire loads. The
   reduced decks of ``yield`` and ``cross`` use schematic cells with the extracted array's wiring, and
   real cells for the other words only on the two columns of the judged misses.
-- The first passing code lies at 4 to 8 at the five corners and at 4 to 14 over the supply and
-  temperature extremes of ``cross``. sf_cold lands at 4, two below the 6 aimed at, and ff at 1.62 V
-  and 85 C at 14, the last code that leaves a spare step.
+- The first passing code lies at 5 to 10 at the five corners and at 5 to 12 over the supply and
+  temperature extremes of ``cross``. sf_cold lands at 5, one below the 6 aimed at, in ``top`` and at
+  1.98 V and -20 C in ``cross``. At fs_hot the held code is the sweep's first passing code, with no
+  spare step over it (``calibration_code`` at 1 step, its limit); the same cycles at trtol 1 held a
+  code with a spare step (README, runs outside CI).
 - The search time at ss_cold (3.52 ns) misses the 3 ns goal. The tap offset runs on the tracking
-  current, so it is longest at ss_cold (0.97 ns), where the worst ``yield`` sample still keeps
-  587 ps. An offset part that follows the supply alone is not built.
+  current, so it is longest at ss_cold (0.92 ns), where the worst ``yield`` sample still keeps
+  581 ps. An offset part that follows the supply alone is not built.
 - The model holds its code three steps above the macro's at tt (``model_code`` in
   ``signoff/pending``).
-- The power figure is the analog core's (0.683 mW). The routed logic adds about 0.1 mW at tt
-  (``flow``), and the delay-line bias draws 73 uA there against the 20 uA planned.
+- The power figure is the analog core's (0.586 mW). The routed logic adds about 0.1 mW at tt
+  (``flow``), for a total of 0.683 mW, 0.017 mW inside the 0.7 mW that the row holds for the core.
+- The refill figure carries about 0.03 Cm VDD of integration noise at the bench's time-step settings,
+  which its margin of 0.21 to the limit covers.

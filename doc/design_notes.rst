@@ -173,6 +173,49 @@ Delay line
   2.5e-23 s (``trouble with node vstb#branch``). Gear integration, a tighter reltol or a larger gmin
   did not help, and a print step of 10 ps in place of 20 ps did. The bench now uses 10 ps at every
   corner.
+- **The delay-line bias drew 73 uA at tt (U4).** The master current was the current of two
+  parallel copies of the FML pull-down, which the sources copied three and four times, so the bias
+  alone took a fifth of the power figure. The two copies now sit in series, which gives about a
+  quarter of the current on the same gate area. The PMOS master is 1 by 0.5 um, the same area and
+  current density as the 2 by 0.25 um master at four times the current, and the sources, also
+  0.5 um long, copy it 12 and 16 times, so the chain runs on nearly the same currents. ``blk_dline``
+  at tt reads 17.7 uA in the master branch (the new ``master_ua``) and 21.0 uA for the whole block
+  with no search, against 72.8 uA before; the rest is the share node's sink of about 1 uA and the
+  leakage of the latches and gates.
+
+  - The series pair follows the supply more steeply than the parallel pair. In scratch runs of the
+    ``blk_dline`` deck at fs outside sign-off, D(15) at 1.62 V and -20 C grew from 2.42 to 3.09 ns
+    while at 1.98 V and 85 C it fell from 0.59 to 0.56 ns. Two variants of the same runs put the
+    cause in the series pair: with the parallel pair and the 0.5 um PMOS alone, D(15) at 1.62 V
+    and -20 C was 1.83 ns, and with one 0.7 um long pull-down copy 1.80 ns (that copy drew 27.9 uA
+    at 1.98 V and 85 C, above the series pair's 24.8).
+  - In ``cross`` the held codes at fs now spread from 7 to 13 over the four extremes (9 to 13
+    before), and the worst case moved from a code held at 1.98 V and used at 1.62 V to one held at
+    1.62 V and -20 C and used at 1.98 V and 85 C (204 ps at fs_hot, against 272 ps before). The
+    ``drift`` samples gained: their smallest margins are 319 and 275 ps in segments 0 and 1
+    (186 and 124 ps before), but the spread under mismatch grew from 90 to 106 ps to 114 to 129 ps
+    (one sigma), so the 300 ps of the ``model_margin`` row, set at three sigma of the old spread, is
+    2.3 to 2.6 sigma of the new one. The row was left at 300 ps.
+  - ``top`` held codes 9, 7, 10, 6 and 10 at tt, ss_cold, ff_hot, sf_cold and fs_hot (8, 7, 9, 5
+    and 9 before) with 0 wrong outputs, and search times of 1.59, 3.52, 1.11, 2.12 and 1.40 ns. At
+    fs_hot the sweep after calibration read codes 7 to 9 failing and 10 passing, while the logic
+    held 10, so the held code there is the sweep's first pass with no spare step over it and
+    ``calibration_code`` reads 1 step, its limit. The array's margin at that code is still the tap
+    offset (the critical FML stood at 0.010 VDD at the strobe). ``power`` fell from 0.683 to
+    0.585 mW at code 8. ``refill`` and ``power`` then moved to code 9, the code now held at tt, where
+    they read 0.442 Cm VDD and 0.586 mW.
+  - At code 8 the refill figure rose from 0.440 to 0.488 Cm VDD with no change in the array. In
+    scratch copies of the ``refill`` deck at tt (4a9e60d and the commit before it, outside sign-off)
+    the miss cycle drew 5 fC more from VPRE during the precharge, while word 0's master and slave
+    lines and every other master line ended the evaluation within 1 mV of the old run, and the strobe
+    came 42 ps earlier. With the time step held at 20 ps the two read 0.445 and 0.467, and with the
+    same step, reltol 1e-4 and no device bypass both read 0.449. The move was the integration of the
+    VPRE current on the run's own time points, which leaves about 0.03 of noise in the figure at the
+    bench's settings; the tight settings take 3.5 times the CPU time, so the bench keeps its own.
+
+  These figures are from ``signoff sim`` runs of the tree committed as 4a9e60d (schematic periphery,
+  extracted array where the bench uses it), except the code-9 figures, which are from the ``.ci/run``
+  of 6554667; that run gave the same figures as the ``signoff sim`` runs for every other bench.
 
 Whole-circuit benches
 ---------------------
@@ -420,3 +463,8 @@ one corner, on the machine of the CI figures in the README.
   ngspice. Every bench but ``top`` took more CPU time than on two cores (``cross`` 40 against 36,
   ``model_margin`` 12 against 8), which was not traced further. The
   8-core figures of 45 minutes and 150 CPU-minutes are still missed, so ``ci_budget`` stays open.
+- **The bias cut kept CI within two cores.** The ``.ci/run`` on a clean clone of 6554667 pinned to
+  two cores took 102 minutes 43 s and 198 CPU-minutes of user and system time, 163 of them ngspice
+  (``top`` 59, ``cross`` 29, ``yield`` 19, ``drift`` 14, ``model`` 9, ``array`` 8, ``model_margin``
+  7, ``power`` 6, ``refill`` 4, block benches 9). The ``heist_tag`` spec check took 5344 s and its
+  faults 425 s. ``cross`` took 7 CPU-minutes less than in the run of 66e1866, and ``top`` 4 more.

@@ -230,7 +230,6 @@ Review of the drawn array
 -------------------------
 
 The landed circuit was read again, with CI rerun on a clean clone and three runs made outside it.
-The second half of U4, the delay-line bias, is not reduced yet and stays open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -257,7 +256,10 @@ The second half of U4, the delay-line bias, is not reduced yet and stays open in
        segments 0 and 1. ``cross`` gave 0 failures at all five corners (worst margin 267 ps, at
        ff_hot), ``yield`` 40 of 40 at ss_cold (smallest margins 777 and 587 ps) and ``top`` 0 wrong
        outputs at all five corners, with first passing codes 7, 6, 8, 4 and 8 at tt, ss_cold,
-       ff_hot, sf_cold and fs_hot, all in the ``.ci/run`` of 66e1866.
+       ff_hot, sf_cold and fs_hot, all in the ``.ci/run`` of 66e1866. After the bias cut of U4 the
+       ``.ci/run`` of 6554667 gave ``drift_yield`` 40 of 40 at code 13 (319 and 275 ps), ``cross`` 0
+       failures (worst 204 ps, at fs_hot), ``yield`` 40 of 40 (771 and 581 ps) and ``top`` 0 wrong
+       outputs, with first passing codes 8, 6, 9, 5 and 10.
    * - U2
      - ``phase_order`` timed PRE_N and SMLRST at VDD/2 against EVAL at VDD/2, so it passed with the
        precharge or reset device still on when the first search line turns a stack on.
@@ -283,17 +285,22 @@ The second half of U4, the delay-line bias, is not reduced yet and stays open in
        the macro waveforms of a ``model`` run at tt of 7beb941. After the strobe change of U1 the model
        is edge-sampled too, with a ``sense_ns`` stage in place of the latch's open window, and a
        ``model`` run at tt in the ``.ci/run`` of 66e1866 read 3 (model code 11, macro code 8, margin 431 ps at the macro's
-       code). The row is listed in ``signoff/pending``.
+       code), and after the bias cut of U4 the ``.ci/run`` of 6554667 read 3 again (model code 12,
+       macro code 9, margin 418 ps at the macro's code). The row is listed in ``signoff/pending``.
    * - U4
      - ``power`` integrates the core's supply and VPRE only (0.645 mW against 0.7 mW). The logic was
        in no figure, and the delay-line bias alone draws 73 uA at tt against the 20 uA planned.
      - medium
      - The ``flow`` bench simulates the routed netlist in Icarus over the power pattern after the
        logic's own calibration, reads that activity into OpenSTA at the typical library with the
-       routed parasitics, and prints ``logic_power_mw``. The bias is not reduced yet.
+       routed parasitics, and prints ``logic_power_mw``. The bias's two pull-down copies sit in
+       series, for a quarter of the master current, and the sources copy it 12 and 16 times, so the
+       chain currents stay; ``blk_dline`` prints the master branch's current as ``master_ua``.
      - ``flow`` printed 0.0968 mW with every one of 912 pins annotated (``signoff sim`` of 7beb941).
-       With ``power`` at 0.657 mW the macro's total is 0.754 mW. The bias is listed in
-       ``signoff/pending``.
+       ``blk_dline`` at tt read 17.7 uA in the master branch and 21.0 uA for the whole block at
+       rest, against 72.8 uA before, and ``power`` 0.586 mW at code 9 (the code now held at tt)
+       against 0.683 mW at code 8 before, so the macro's total with the logic is 0.683 mW, all in
+       the ``.ci/run`` of 6554667. Every row met before was met there.
    * - U5
      - The refill figure took the difference of a miss cycle and a match cycle in which the other
        fifteen words missed in 14 and 16 bits, so their stack middle nodes joined the difference.
@@ -301,4 +308,6 @@ The second half of U4, the delay-line bias, is not reduced yet and stays open in
      - A reference pair follows, with the key changed in the same two bits while word 0 misses in both
        segments in both cycles. The figure is the difference of the two differences.
      - ``refill`` prints ``pair_ratio`` (the old figure) and ``ratio``. At tt they read 0.540 and 0.450
-       Cm VDD (``signoff sim`` of 7beb941).
+       Cm VDD (``signoff sim`` of 7beb941), and 0.517 and 0.442 at code 9 in the ``.ci/run`` of
+       6554667. Scratch runs with a 20 ps step show about 0.03 of integration noise in the figure at
+       the bench's settings (design notes, delay line).

@@ -37,67 +37,72 @@ with estimated wire loads. The reduced decks of `yield` and `cross` use the sche
 net's extracted wiring, and real cells and sense latches for the other words on the two columns of the
 judged misses. `top` calibrates, sweeps four codes around its held code on the trim override, releases
 it and runs the pattern, so one calibration a corner gives the pattern and the calibration rows.
-`refill` and `power` drive the core's inputs without the logic, with code 8 on the trim inputs (the
+`refill` and `power` drive the core's inputs without the logic, with code 9 on the trim inputs (the
 code the calibration holds at tt), and hold their words from power-up. Both sense latches of the
 strobe path (the replicas on STBR, the array on STB) sample at the rising edge of their strobes, so the
 tap offset is the margin the array holds. Unless a row names another run, each figure is from the
-`.ci/run` made on a clean clone of 66e1866 with an empty HOME, pinned to two cores of this machine
+`.ci/run` made on a clean clone of 6554667 with an empty HOME, pinned to two cores of this machine
 (`taskset -c 0,1 bash .ci/run`), at the corner given. CI makes the whole table
 again. The datasheet (`doc/datasheet.rst`) has the figures by corner.
 
 | Row | Limit | Figure | Corner | Run | View |
 |---|---|---|---|---|---|
-| Search time, latest output of the timed cycles, either edge | at most 5 ns | 3.52 ns (tt 1.61, ff_hot 1.12, sf_cold 2.13, fs_hot 1.41) | ss_cold worst | `top` | extracted array |
+| Search time, latest output of the timed cycles, either edge | at most 5 ns | 3.52 ns (tt 1.59, ff_hot 1.11, sf_cold 2.12, fs_hot 1.40) | ss_cold worst | `top` | extracted array |
 | Pattern after calibration, wrong outputs (typical) | 0 | 0 | tt | `top` | extracted array |
 | Pattern after calibration, wrong outputs | 0 | 0 | all five | `top` | extracted array |
-| Yield, 40 mismatch samples of the critical row, a far-end miss in each segment | at least 0.975 | 1.0 (40 of 40 at code 8, smallest margins 777 ps in segment 0 and 587 ps in segment 1) | ss_cold | `yield` | schematic, extracted wiring |
-| Master-line refill after a miss in both segments, word 0's own | at most 0.65 Cm VDD | 0.440 (Cm 87.0 fF, of which 18.7 fF extracted wiring) | tt | `refill` | extracted array |
+| Yield, 40 mismatch samples of the critical row, a far-end miss in each segment | at least 0.975 | 1.0 (40 of 40 at code 8, smallest margins 771 ps in segment 0 and 581 ps in segment 1) | ss_cold | `yield` | schematic, extracted wiring |
+| Master-line refill after a miss in both segments, word 0's own | at most 0.65 Cm VDD | 0.442 (Cm 87.0 fF, of which 18.7 fF extracted wiring) | tt | `refill` | extracted array |
 | Calibration settling | at most 32 cycles | 10 cycles | all five | `top` | extracted array |
-| Calibrated code against the sweep | at most 1 step | 0 steps (held codes 8, 7, 9, 5, 9) | all five | `top` | extracted array |
-| First passing code of the calibration (project row) | 1 to 13 | 7, 6, 8, 4 and 8 at tt, ss_cold, ff_hot, sf_cold and fs_hot | all five | `top` | extracted array |
-| Supply power, 50 MHz, random data | at most 0.7 mW | 0.683 mW | tt | `power` | extracted array |
+| Calibrated code against the sweep | at most 1 step | 0 steps at tt, ss_cold, ff_hot and sf_cold, 1 step at fs_hot (held codes 9, 7, 10, 6, 10) | all five | `top` | extracted array |
+| First passing code of the calibration (project row) | 1 to 13 | 8, 6, 9, 5 and 10 at tt, ss_cold, ff_hot, sf_cold and fs_hot | all five | `top` | extracted array |
+| Supply power, 50 MHz, random data | at most 0.7 mW | 0.586 mW | tt | `power` | extracted array |
 | Routed logic's power, 50 MHz, the power bench's activity (no row) | | 0.097 mW (clock tree 0.043, registers 0.041, gates 0.013; every one of 912 pins annotated) | tt Liberty | `flow` | routed, gate-level activity |
-| Model search time against the transistors | at most 10 % | 4.83 % (1.645 against 1.569 ns, held codes 11 and 8) | tt | `model` | model and extracted macro |
-| Model's held code against the macro's (project row) | at most 1 step | 3 steps (held codes 11 and 8; margin at the macro's code 431 ps) (open) | tt | `model` | model and extracted macro |
-| Model's predicted margin at its held code (project row) | at least 300 ps | 348 ps (tt 516, ss_cold 1177, sf_cold 789, fs_hot 379) | ff_hot worst | `model_margin` | model |
+| Model search time against the transistors | at most 10 % | 4.23 % (1.622 against 1.556 ns, held codes 12 and 9) | tt | `model` | model and extracted macro |
+| Model's held code against the macro's (project row) | at most 1 step | 3 steps (held codes 12 and 9; margin at the macro's code 418 ps) (open) | tt | `model` | model and extracted macro |
+| Model's predicted margin at its held code (project row) | at least 300 ps | 343 ps (tt 495, ss_cold 1186, sf_cold 787, fs_hot 363) | ff_hot worst | `model_margin` | model |
 | Phase order at both clock edges, at 0.1 and 0.9 VDD | at least 0.001 ns | 0.077 ns (rising edge 0.102 ns) | ff_hot worst | `blk_sldrv` | schematic |
 | Logic testbenches, failures and unknown bits after reset | 0, 0 | 0, 0 | none | `logic` (Icarus, SystemVerilog and cocotb) | RTL |
 | Routed logic, setup and hold slack, violations | at least 0 ns, 0 | 0.24 ns, 0.26 ns, 0 | ss 1.60 V -40 C and ff 1.95 V -40 C Liberty, 5 % derate | `flow` | routed |
-| Code held at one supply and temperature extreme, used at another (project row) | 0 failures | 0 (smallest margin 267 ps, at ff_hot) | all five processes | `cross` | schematic, extracted wiring |
-| Code held at 1.98 V and 85 C, used at 1.62 V and 85 C, 40 mismatch samples, both far-end misses (project row) | at least 0.975 | 1.0 (40 of 40 at code 12, smallest margins 186 ps in segment 0 and 124 ps in segment 1) | fs_hot | `drift` | schematic, extracted wiring |
+| Code held at one supply and temperature extreme, used at another (project row) | 0 failures | 0 (smallest margin 204 ps, at fs_hot) | all five processes | `cross` | schematic, extracted wiring |
+| Code held at 1.98 V and 85 C, used at 1.62 V and 85 C, 40 mismatch samples, both far-end misses (project row) | at least 0.975 | 1.0 (40 of 40 at code 13, smallest margins 319 ps in segment 0 and 275 ps in segment 1) | fs_hot | `drift` | schematic, extracted wiring |
 | Extracted array alone, wrong reads (`signoff/ht_array.toml`) | 0 | 0 | tt, ss_cold, ff_hot | `array` | extracted array |
 | DRC (KLayout, Magic), LVS, layout fault | clean, match, caught | clean, match, caught (area 5037 um2) | | `signoff run signoff/ht_array.toml` | layout |
 
 In that run `signoff run signoff/ht_array.toml` ended in SIGNOFF PASS and `signoff run
 signoff/heist_tag.toml` in SIGNOFF OPEN: 28 of 29 rows were met, the open one (the model's held code)
 is on the pending list, and the three planted faults were caught. The run exited 0 and pytest passed
-327 tests.
+328 tests.
 
 The search time is set by a word turning from miss to match at every corner, and misses the 3 ns
 stretch goal at ss_cold by 0.52 ns. Before both sense latches sampled at the rising edge of their
 strobes, the search times were 1.41, 3.31, 1.00, 1.96 and 1.23 ns at tt, ss_cold, ff_hot, sf_cold and
-fs_hot (the `.ci/run` of 05ff62a), against 1.61, 3.52, 1.12, 2.13 and 1.41 ns now. The old figures
+fs_hot (the `.ci/run` of 05ff62a), against 1.59, 3.52, 1.11, 2.12 and 1.40 ns now. The old figures
 rested on a margin of the tap offset less the replica pulse (0.07 ns at ff_hot), and the new ones on
-the whole offset. The first passing code now lies between 4 and 8 at the five corners, where it was 0
-at three of them. `top` runs at ngspice's trtol of 3. Its calibration was checked against trtol 1 at
-all five corners on 7beb941, before the strobe change (design notes, CI cost), and not again since.
+the whole offset. The first passing code now lies between 5 and 10 at the five corners, where it was 0
+at three of them. `top` runs at ngspice's trtol of 3. At fs_hot its calibration held code 10, and
+the sweep after it failed at codes 7 to 9 and passed at 10, an error of 1 step, the row's limit. The
+first 16 cycles of the same deck at trtol 1 (a scratch copy of the deck of 4a9e60d, which 6554667
+keeps, outside sign-off) held code
+11 at fs_hot with the sweep's first pass at 10, an error of 0, so the step there comes from the
+time-step control at the race of code 9. The other four corners were last checked at trtol 1 on
+7beb941, before the strobe change and the bias cut (design notes, CI cost).
 The refill figure is word 0's own: the difference of a miss and a match cycle, less that of a
 reference pair on which word 0 misses in both cycles while the key changes in the same two bits. The
-old figure (`pair_ratio`) read 0.509. The power figure covers the macro's supply and precharge supply
-only. With the routed logic beside it (0.097 mW in the same run) the macro's total is 0.780 mW, above
-the 0.7 mW that the row holds for the core, because the delay-line bias draws 73 uA at tt against the
-20 uA planned. That bias is listed in `signoff/pending`.
+old figure (`pair_ratio`) read 0.517. At the bench's time-step settings the figure carries about 0.03
+of integration noise (design notes, delay line). The power figure covers the macro's supply and
+precharge supply only. With the routed logic beside it (0.097 mW in the same run) the macro's total is
+0.683 mW, within the 0.7 mW that the row holds for the core. The delay-line bias draws 21 uA at tt
+(`blk_dline`, the whole block at rest), against 73 uA before it was cut and the 20 uA planned.
 
-That run fitted two cores. The whole `.ci/run` took 106 minutes 51 s against the 110 minutes aimed at,
-and 205 CPU-minutes of user and system time. The sign-off of `heist_tag` took 5507 s for its `spec`
-check and 475 s for its faults, and that of `ht_array` about 7 minutes. The benches' ngspice time was
-168 CPU-minutes: `top` 55, `cross` 36, `yield` 18, `drift` 14, `array` 9, `model` 9, `model_margin`
-8, `power` 4, `refill` 4, and the block benches 10. Against the `.ci/run` of 05ff62a (153 minutes
-57 s, 293 CPU-minutes) `yield` runs its nominal search once a corner instead of once a sample, and the
-new `drift` bench costs 14 CPU-minutes. A `.ci/run` of fed93bb (the same circuit, with these notes
-and a print refactor of `yield` and `drift`) on all eight cores, also on a clean clone with an empty
-HOME, passed the same way in 54 minutes 25 s and 228 CPU-minutes. The 8-core target of 45 minutes and
-150 CPU-minutes is still missed, so the budget stays open in `signoff/pending`.
+That run fitted two cores. The whole `.ci/run` took 102 minutes 43 s against the 110 minutes aimed at,
+and 198 CPU-minutes of user and system time. The sign-off of `heist_tag` took 5344 s for its `spec`
+check and 425 s for its faults, and that of `ht_array` about 6 minutes. The benches' ngspice time was
+163 CPU-minutes: `top` 59, `cross` 29, `yield` 19, `drift` 14, `model` 9, `array` 8, `model_margin`
+7, `power` 6, `refill` 4, and the block benches 9. Against the `.ci/run` of 66e1866 (106 minutes
+51 s, 205 CPU-minutes), `cross` took 7 CPU-minutes less and `top` 4 more. A `.ci/run` of fed93bb (the
+circuit before the bias cut) on all eight cores, also on a clean clone with an empty HOME, passed in
+54 minutes 25 s and 228 CPU-minutes. The 8-core target of 45 minutes and 150 CPU-minutes is still
+missed, so the budget stays open in `signoff/pending`.
 
 Runs outside CI with `signoff sim`, named by commit:
 
@@ -111,6 +116,9 @@ Runs outside CI with `signoff sim`, named by commit:
 | The first 16 cycles of `top` (calibration and sweep) at trtol 1, all five corners, scratch copies of 7beb941 | held codes 1, 6, 1, 1, 3, first passing codes 0, 5, 0, 0, 2, code errors 0 at every corner (at trtol 3 fs_hot holds 2 with an error of 1) |
 | `blk_sldrv` at the four crossings (`benches/crossings.toml`), 05ff62a | every block row met; smallest order margin 0.077 ns (ff_hot with high passives), idle search line at most 0.0007 VDD |
 | `cross` at all five corners and `yield` at ss_cold, b9d3afd | 0 failures (worst margin 32 ps, at fs_hot) and 40 of 40 (smallest margins 543 and 487 ps), as in CI |
+| The first 16 cycles of `top` at trtol 1 at fs_hot, scratch copy of 4a9e60d | held code 11, sweep failing at 8 and 9 and passing at 10 and 11, code error 0 (at trtol 3: held 10, error 1) |
+| `blk_dline` at fs, D(15) at 1.62 V and -20 C and at 1.98 V and 85 C, scratch variants of the delay line made while 4a9e60d was designed | bias before the cut 2.42 and 0.591 ns; the committed series pair 3.09 and 0.559 ns; parallel pair with the 0.5 um PMOS 1.83 and 0.539 ns; one 0.7 um pull-down 1.80 and 0.509 ns |
+| `refill` deck at tt and code 8 on 4a9e60d and on a7835ec (before the bias cut), scratch copies with more saved nodes and tighter steps | 0.488 and 0.440 Cm VDD at the bench's settings; 0.467 and 0.445 with a 20 ps maximum step; 0.449 and 0.449 with that step, reltol 1e-4 and no bypass |
 
 The rows not yet met, and the parts not yet built, are listed with their reasons in
 `signoff/pending`.
