@@ -9,9 +9,10 @@ xlatch3 C3 LATG VSS VSS VDD VDD code3 sky130_fd_sc_hd__dlxtn_1 $ as xlatch0
 * TRACKING BIAS
 * The share node copies a slave line lifted through its compare stacks, and the pull-down copies
 * turn its level into a current that follows the FML discharge, which the PMOS master mirrors into
-* the chain. The copies sit in series, so the master draws about 20 uA at tt, not the 73 uA of a
-* parallel pair; the sources copy it 12 and 16 times. The series pair follows the supply more
-* steeply than one device, which gives a code held at 1.98 V more room at 1.62 V.
+* the chain. The copies sit in series, so the master branch draws about 18 uA at tt and the block
+* about 21 uA at rest, against 73 uA for the block with a parallel pair; the sources copy it 12 and
+* 16 times. The series pair follows the supply more steeply than a parallel pair, which gives a code
+* held at 1.98 V more room at 1.62 V and one held at 1.62 V less at 1.98 V.
 XSTACK1_0 VDD VDD stack VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ copy of the cell's search-side compare device, eight in parallel to average mismatch
 XSTACK1_1 VDD VDD stack VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK1_0
 XSTACK1_2 VDD VDD stack VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XSTACK1_0
