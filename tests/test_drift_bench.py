@@ -28,14 +28,15 @@ def stand_ins(monkeypatch, code):
     return calls
 
 
-def test_code_held_at_the_high_supply_is_searched_at_the_low_one(tmp_path, monkeypatch):
+def test_code_held_low_and_cold_is_searched_high_and_hot(tmp_path, monkeypatch):
     calls = stand_ins(monkeypatch, 9)
     code, _, _, result = drift_bench.sample(tmp_path, HEADER, "cells.spice")
     calibrated, searched = calls["nominal"], calls["search"]
     assert code == 9 and result["passed"]
-    assert calibrated[1] == 1.98 and ".param vdd=1.98\n" in calibrated[0] and ".temp 85\n" in calibrated[0]
-    assert searched[1] == 1.62 and searched[2] == 9
-    assert ".param vdd=1.62\n" in searched[0] and ".temp 85\n" in searched[0]
+    assert calibrated[1] == 1.62 and ".param vdd=1.62\n" in calibrated[0] and ".temp -20\n" in calibrated[0]
+    assert searched[1] == 1.98 and searched[2] == 9
+    assert ".param vdd=1.98\n" in searched[0] and ".temp 85\n" in searched[0]
+    assert ".temp -20" not in searched[0] and ".temp 85" not in calibrated[0]
     assert ".option seed=7\n" in calibrated[0] and ".option seed=7\n" in searched[0]
 
 
