@@ -11,6 +11,11 @@ import yield_bench  # noqa: E402
 
 CONDITIONS = [(1.62, -20), (1.62, 85), (1.98, -20), (1.98, 85)]
 
+# Margins here are read at STB's midpoint. The latch's setup time moves with supply and temperature,
+# and measuring it at each extreme would add four block sweeps a corner, so the drift bench judges the
+# worst pair at the latch's own decision point instead.
+MIDPOINT_SETUP_PS = 0.0
+
 
 def header_at(text, vdd, temp):
     """The corner's header with its supply and temperature lines replaced."""
@@ -86,7 +91,8 @@ def main():
                 continue
             if (searched, code) not in judged:
                 name = f"search_{tag(searched)}_code_{tag(calibrated)}"
-                judged[searched, code] = yield_bench.judge_search(folder, headers[searched], netlist, searched[0], code, name)
+                judged[searched, code] = yield_bench.judge_search(folder, headers[searched], netlist, searched[0], code,
+                                                                  name, setup_ps=MIDPOINT_SETUP_PS)
             result = judged[searched, code]
             searches.append(result)
             print(f"calibrated at {calibrated[0]:g} V, {calibrated[1]:g} C, searched at {searched[0]:g} V, {searched[1]:g} C: "
@@ -99,7 +105,8 @@ def main():
         code = calibrations[condition][0]
         if (condition, code) not in judged:
             name = f"search_{tag(condition)}_own_code"
-            judged[condition, code] = yield_bench.judge_search(folder, headers[condition], netlist, condition[0], code, name)
+            judged[condition, code] = yield_bench.judge_search(folder, headers[condition], netlist, condition[0], code,
+                                                                name, setup_ps=MIDPOINT_SETUP_PS)
         result = judged[condition, code]
         if result["search_ns"] is None:
             print(f"search time at {condition[0]:g} V, {condition[1]:g} C, own code {code}: the miss's output never fell")

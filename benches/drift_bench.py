@@ -16,8 +16,8 @@ SEARCHED = (1.98, 85)
 
 def sample(folder, header_text, netlist):
     """The code the nominal circuit holds at CALIBRATED, and this mismatch sample's two far-end misses
-    and its match judged at SEARCHED with that code. Only the supply and temperature lines of the corner's
-    header change, so the sample keeps its own seed."""
+    and its match judged at SEARCHED with that code, with the array latch's setup time at SEARCHED. Only
+    the supply and temperature lines of the corner's header change, so the sample keeps its own seed."""
     headers = {}
     for name, condition in (("calibrated", CALIBRATED), ("searched", SEARCHED)):
         headers[name] = folder / f"header_{name}.spice"
@@ -26,7 +26,8 @@ def sample(folder, header_text, netlist):
     code, passes, shared = yield_bench.shared_nominal_code(folder, headers["calibrated"], netlist, CALIBRATED[0])
     if code is None:
         raise measure.MeasureError(f"the nominal search at {CALIBRATED[0]:g} V leaves no code with a spare step")
-    result = yield_bench.judge_search(folder, headers["searched"], netlist, SEARCHED[0], code)
+    setup, _ = yield_bench.shared_setup_ps(folder, headers["searched"], netlist, SEARCHED[0])
+    result = yield_bench.judge_search(folder, headers["searched"], netlist, SEARCHED[0], code, setup_ps=setup["array"])
     return code, passes, shared, result
 
 

@@ -313,6 +313,13 @@ def spread(values):
     return max(values) - min(values)
 
 
+def setup_stage(folder, header, netlist, vdd):
+    """The array latch's setup time in ns, from the strobe sweep of blk_fml in a folder of its own."""
+    found = measure.latch_setup_ps(Path(folder) / "latch_setup", header, netlist, vdd)
+    print(f"latch setup: array {found['array']:.1f} ps, replica {found['replica']:.1f} ps")
+    return found["array"] / 1e3
+
+
 def characterise(folder, header, netlists, vdd, loads, drawn):
     """Stage delays and levels of the block decks at this corner, and the front end's settled SML."""
     rows, columns = loads
@@ -329,6 +336,7 @@ def characterise(folder, header, netlists, vdd, loads, drawn):
         values = sorted(row[name] for row in per_code)
         params[name] = (values[7] + values[8]) / 2
         print(f"{name} spread over the codes: {1e3 * spread(values):.1f} ps")
+    params["latch_setup_ns"] = setup_stage(folder, header, netlists[0], vdd)
     return params, settled
 
 
@@ -338,7 +346,7 @@ def predict(params, settled):
     timing = model.SearchTiming(params)
     passes, held = timing.calibration()
     print("model sweep: " + " ".join("pass" if passed else "fail" for passed in passes))
-    for name in model.STAGES + model.LEVELS:
+    for name in model.STAGES + model.SIGNED_STAGES + model.LEVELS:
         print(f"{name} = {params[name]:.4f}")
     for name in model.TABLES:
         print(f"{name} by code: " + " ".join(f"{value:.4f}" for value in params[name]))
@@ -424,6 +432,7 @@ def margin():
     timing, held = model_from_blocks(folder, header, [netlist], text, vdd)
     print(f"held_code_model = {held}")
     print(f"model_ns = {timing.search_ns(held):.4f}")
+    print(f"setup_ps = {1e3 * timing.p['latch_setup_ns']:.1f}")
     print(f"margin_ps = {1e3 * timing.margin_ns(held):.1f}")
 
 
@@ -438,6 +447,7 @@ def agreement():
     netlists = [cells, ROOT / "netlist/ht_cell.sp", ROOT / "netlist/ht_spine.sp"]
     timing, held = model_from_blocks(folder, header, netlists, cells.read_text(errors="replace"), vdd)
     model_ns = timing.search_ns(held)
+    print(f"setup_ps = {1e3 * timing.p['latch_setup_ns']:.1f}")
     print(f"model_margin_ps = {1e3 * timing.margin_ns(held):.1f}")
 
     table = measure.read_table(folder / "model.txt")

@@ -244,17 +244,25 @@ def nominal_code(folder, header, netlist, vdd, name="nominal"):
     return held_code(first_pass(searched)), sweep_passes(searched)
 
 
+def corner_lines(header):
+    """The corner's header without its title and seed lines, which differ between samples only."""
+    return "\n".join(line for line in Path(header).read_text().splitlines()
+                     if not line.startswith("*") and not line.lower().replace(" ", "").startswith(".optionseed"))
+
+
+def digest(parts):
+    hashed = hashlib.sha256()
+    for part in parts:
+        hashed.update(part.encode() + b"\0")
+    return hashed.hexdigest()[:16]
+
+
 def nominal_key(header, netlist, vdd):
-    """What the nominal search depends on: the corner's header without its title and seed lines (mismatch
-    is off in the deck), the netlist and the deck itself."""
-    kept = [line for line in Path(header).read_text().splitlines()
-            if not line.startswith("*") and not line.lower().replace(" ", "").startswith(".optionseed")]
+    """What the nominal search depends on: the corner's header (mismatch is off in the deck), the netlist
+    and the deck itself."""
     text = deck(header, netlist, [KEY] * PROBES, FIRST_WIDTH - 1, True, search_control(vdd, "nominal.txt"))
     text = text.replace(str(header), "HEADER").replace(str(netlist), "NETLIST")
-    digest = hashlib.sha256()
-    for part in ("\n".join(kept), Path(netlist).read_text(errors="replace"), text):
-        digest.update(part.encode() + b"\0")
-    return digest.hexdigest()[:16]
+    return digest([corner_lines(header), Path(netlist).read_text(errors="replace"), text])
 
 
 def read_probes(path):
@@ -269,34 +277,80 @@ def read_probes(path):
     return searched
 
 
-def shared_nominal_code(folder, header, netlist, vdd):
-    """nominal_code, run once for all the samples of a corner. Mismatch is off in its deck, so every sample
-    would run the same search: the first sample to get here runs it in a folder beside the samples' own,
-    named by nominal_key, and the others wait for it and read its probes. A failed search is recorded,
-    and every sample that reads it fails."""
-    shared = Path(folder).parent / f"nominal_{nominal_key(header, netlist, vdd)}"
+def once_for_samples(folder, name, record_name, what, work):
+    """Runs work(shared) once for all the samples of a corner, in a folder named name beside the samples'
+    own, and returns the path of the record that holds the text it gave. The first sample to get here
+    runs it, and the others wait for it and read its record. A failure is recorded, and every sample
+    that reads it fails."""
+    shared = Path(folder).parent / name
     shared.mkdir(exist_ok=True)
-    record, failure = shared / "probes.json", shared / "failed.txt"
+    record, failure = shared / record_name, shared / "failed.txt"
     with open(shared / "lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if not record.exists() and not failure.exists():
-            shutil.copyfile(header, shared / "header.spice")
-            shutil.copyfile(netlist, shared / "cells.spice")
             try:
-                searched = nominal_search(shared, shared / "header.spice", shared / "cells.spice", vdd)
+                text = work(shared)
             except measure.MeasureError as error:
                 failure.write_text(f"{error}\n")
                 raise
-            record.write_text(json.dumps({"probes": searched, "run_by": Path(folder).name}) + "\n")
+            record.write_text(text)
     if failure.exists():
-        raise measure.MeasureError(f"the shared nominal search in {shared} failed: {failure.read_text().strip()}")
+        raise measure.MeasureError(f"the shared {what} in {shared} failed: {failure.read_text().strip()}")
+    return record
+
+
+def shared_nominal_code(folder, header, netlist, vdd):
+    """nominal_code, run once for all the samples of a corner. Mismatch is off in its deck, so every sample
+    would run the same search."""
+    def search(shared):
+        shutil.copyfile(header, shared / "header.spice")
+        shutil.copyfile(netlist, shared / "cells.spice")
+        searched = nominal_search(shared, shared / "header.spice", shared / "cells.spice", vdd)
+        return json.dumps({"probes": searched, "run_by": Path(folder).name}) + "\n"
+
+    record = once_for_samples(folder, f"nominal_{nominal_key(header, netlist, vdd)}", "probes.json",
+                              "nominal search", search)
     searched = read_probes(record)
-    return held_code(first_pass(searched)), sweep_passes(searched), shared
+    return held_code(first_pass(searched)), sweep_passes(searched), record.parent
 
 
-def judge(table, vdd):
-    """FML levels at the strobe and margins of the two far-end misses and the match, and the verdict."""
-    result, latched = {}, {}
+def setup_key(header, netlist, vdd):
+    """What the latch setup times depend on: the corner's header, the netlist, the supply and the
+    measurement's own source."""
+    source = ROOT / "heist_tag" / "latch_setup.py"
+    code = source.read_text() if source.is_file() else ""
+    return digest([corner_lines(header), Path(netlist).read_text(errors="replace"), f"{vdd:.6g}", code])
+
+
+def read_setup(path):
+    try:
+        found = json.loads(path.read_text())
+    except ValueError as error:
+        raise measure.MeasureError(f"{path} is not a latch setup record: {error}") from error
+    return measure.setup_figures(found)
+
+
+def shared_setup_ps(folder, header, netlist, vdd):
+    """The latch setup times at a corner and condition, in ps, measured once for all its samples on the
+    nominal circuit. Mismatch is turned off because the first sample's seed would otherwise set the
+    figure for every other, and which sample runs first is not fixed."""
+    def sweep(shared):
+        nominal = shared / "header.spice"
+        nominal.write_text(Path(header).read_text().rstrip("\n") + "\n.param MC_MM_SWITCH=0\n")
+        shutil.copyfile(netlist, shared / "cells.spice")
+        found = measure.latch_setup_ps(shared / "sweep", nominal, shared / "cells.spice", vdd)
+        return json.dumps(found | {"run_by": Path(folder).name}) + "\n"
+
+    record = once_for_samples(folder, f"setup_{setup_key(header, netlist, vdd)}", "setup.json",
+                              "latch setup measurement", sweep)
+    return read_setup(record), record.parent
+
+
+def judge(table, vdd, setup_ps):
+    """FML levels at the strobe, margins of the two far-end misses and the match, and the verdict. A
+    margin is taken at the array latch's decision point, which lies setup_ps ahead of STB's midpoint."""
+    setup_ps = measure.setup_value(setup_ps, "array latch's setup time")
+    result, latched = {"setup_ps": setup_ps}, {}
     for label, cycle in JUDGED.items():
         edge = measure.edge_time(RECORD, cycle)
         strobe = measure.crossing(table, "stb", vdd / 2, edge, edge + 10e-9, rising=True)
@@ -305,7 +359,7 @@ def judge(table, vdd):
         result[f"{label}_frac"] = measure.level_at(table, "fml_crit", strobe) / vdd
         if label != "match":
             low = measure.crossing(table, "fml_crit", 0.2 * vdd, edge, edge + 10e-9, rising=False)
-            result[f"margin{label[-1]}_ps"] = (strobe - low) * 1e12 if low is not None else None
+            result[f"margin{label[-1]}_ps"] = (strobe - low) * 1e12 - setup_ps if low is not None else None
         latched[label] = measure.logic_at(table, "match_crit", sample_time(cycle), vdd)
     margins = [result["margin0_ps"], result["margin1_ps"]]
     result["margin_ps"] = None if None in margins else min(margins)
@@ -331,16 +385,17 @@ def miss_output_ns(table, vdd):
     return max(delays)
 
 
-def judge_search(folder, header, netlist, vdd, code, name="sample"):
+def judge_search(folder, header, netlist, vdd, code, name="sample", *, setup_ps):
     """A far-end single-bit miss in each segment, each after a match, on the critical row at a fixed code."""
     control = fixed_control(len(SAMPLE_KEYS), f"{name}.txt")
     table = run(folder, name, deck(header, netlist, SAMPLE_KEYS, code, False, control))
-    result = judge(table, vdd)
+    result = judge(table, vdd, setup_ps)
     result["search_ns"] = miss_output_ns(table, vdd)
     return result
 
 
 def print_judged(result):
+    print(f"setup_ps = {result['setup_ps']:.1f}")
     for label in JUDGED:
         print(f"fml_{label}_frac = {result[label + '_frac']:.4f}")
     for segment in (0, 1):
@@ -366,8 +421,13 @@ def main():
         raise measure.MeasureError("the nominal search leaves no code with a spare step")
     print(f"yield_code = {code}")
 
+    # LATCH SETUP
+    setup, shared = shared_setup_ps(folder, header, netlist, vdd)
+    print(f"latch setup (measured once for every sample, in {shared.name}): array {setup['array']:.1f} ps, "
+          f"replica {setup['replica']:.1f} ps")
+
     # MISMATCH SAMPLE
-    print_judged(judge_search(folder, header, netlist, vdd, code))
+    print_judged(judge_search(folder, header, netlist, vdd, code, setup_ps=setup["array"]))
 
 
 if __name__ == "__main__":

@@ -328,3 +328,37 @@ def delay(table, trigger, target, vdd, start, stop, trigger_rising=True, target_
         raise MeasureError(f"{target} does not {'rise' if target_rising else 'fall'} through "
                            f"{target_level:g} VDD after {trigger} by {stop:.4e} s")
     return end - begin
+
+
+# LATCH SETUP
+LATCHES = ("array", "replica")
+
+
+def setup_value(value, name="setup time"):
+    """A setup time in ps. It may be negative where the latch reads a miss whose FML passes 0.2 VDD
+    after the strobe's midpoint."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MeasureError(f"the {name} is not a finite number of ps: {value!r}")
+    return float(value)
+
+
+def setup_figures(found):
+    """The setup times of the array and replica latches, checked."""
+    if not isinstance(found, dict):
+        raise MeasureError(f"the latch setup measurement gave {found!r}, not a setup time for each latch")
+    missing = [latch for latch in LATCHES if latch not in found]
+    if missing:
+        raise MeasureError("the latch setup measurement gave no " + " or ".join(missing) + " setup time")
+    return {latch: setup_value(found[latch], f"{latch} latch's setup time") for latch in LATCHES}
+
+
+def latch_setup_ps(folder, header, netlist, vdd):
+    """Setup times of the array and replica latches at a corner and condition, in ps, from the strobe
+    sweep of blk_fml. The measurement is imported here rather than at the top, so that benches and tests
+    that never call it load without it."""
+    try:
+        from heist_tag import latch_setup
+    except ImportError as error:
+        raise MeasureError(f"the latch setup measurement cannot be loaded: {error}") from error
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    return setup_figures(latch_setup.setup_ps(Path(folder), str(header), str(netlist), vdd))

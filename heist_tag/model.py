@@ -15,6 +15,9 @@ STAGES = (
     "sense_ns",             # FML falling through VDD/2 to sense_n rising through VDD/2, strobe low
     "latch_ns",             # STB to match output, sense_n already high
 )
+SIGNED_STAGES = (
+    "latch_setup_ns",       # array latch: FML at 0.2 VDD ahead of STB at VDD/2 for a miss to be read
+)
 LEVELS = ("vdd", "mml_ff", "sml_ff", "sml_ceiling_v", "pulldown_threshold_v")
 TABLES = (
     "delay_line_ns",        # START to the array tap, per code
@@ -24,6 +27,18 @@ TABLES = (
 
 class ModelError(ValueError):
     pass
+
+
+def _finite(name, value):
+    if isinstance(value, (str, bytes, bool)):
+        raise ModelError(f"{name} is not a number: {value!r}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise ModelError(f"{name} must be finite, not {value!r}")
+    return number
 
 
 def _positive(name, value):
@@ -41,10 +56,12 @@ class SearchTiming:
     is in ns after the clk pin rises."""
 
     def __init__(self, params):
-        missing = [name for name in STAGES + LEVELS + TABLES if name not in params]
+        missing = [name for name in STAGES + SIGNED_STAGES + LEVELS + TABLES if name not in params]
         if missing:
             raise ModelError("missing parameters: " + ", ".join(missing))
         self.p = {name: _positive(name, params[name]) for name in STAGES + LEVELS}
+        # A fast latch can read a miss whose FML passes 0.2 VDD after STB's midpoint.
+        self.p |= {name: _finite(name, params[name]) for name in SIGNED_STAGES}
         for name in TABLES:
             table = params[name]
             if isinstance(table, (str, bytes)) or not hasattr(table, "__len__") or len(table) != CODES:
@@ -95,10 +112,14 @@ class SearchTiming:
         strobe path alone."""
         return self.strobe_at(code) + self.p["latch_ns"]
 
+    def decision_at(self, code):
+        """Where the array latch decides, its setup time ahead of STB's midpoint."""
+        return self.strobe_at(code) - self.p["latch_setup_ns"]
+
     def margin_ns(self, code):
-        """Strobe time less the time at which a far-end miss's FML reaches 0.2 VDD. A read is safe
-        when this is not negative."""
-        return self.strobe_at(code) - self.fml_low_at()
+        """The array latch's decision point less the time at which a far-end miss's FML reaches 0.2 VDD.
+        A read is safe when this is not negative."""
+        return self.decision_at(code) - self.fml_low_at()
 
     # CALIBRATION
     def replica_slack_ns(self, code):

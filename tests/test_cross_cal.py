@@ -119,7 +119,8 @@ def run_main(monkeypatch, tmp_path, capsys, margin_of):
     def fake_search(folder, header, netlist, vdd, name):
         return PROBES[name.removeprefix("cal_")]
 
-    def fake_judge(folder, header, netlist, vdd, code, name):
+    def fake_judge(folder, header, netlist, vdd, code, name, *, setup_ps):
+        assert setup_ps == cross_cal_bench.MIDPOINT_SETUP_PS == 0.0
         searches[name] = code
         margin = margin_of(code)
         return search(margin, margin is not None and margin > 0)

@@ -1,4 +1,5 @@
 import json
+import sys
 
 import numpy as np
 import pytest
@@ -516,3 +517,58 @@ def test_first_passing_code_known_answers(window, first):
 def test_first_passing_code_undecided_or_absent_fails(window):
     with pytest.raises(measure.MeasureError):
         measure.first_passing_code(window)
+
+
+# LATCH SETUP
+class FakeSetup:
+    """A stand-in for the strobe sweep that records its call and gives a fixed answer."""
+
+    def __init__(self, answer):
+        self.answer, self.calls = answer, []
+
+    def setup_ps(self, folder, header, netlist, vdd):
+        self.calls.append((folder, header, netlist, vdd))
+        if isinstance(self.answer, Exception):
+            raise self.answer
+        return self.answer
+
+
+def with_setup(monkeypatch, module):
+    import heist_tag
+    monkeypatch.delattr(heist_tag, "latch_setup", raising=False)
+    monkeypatch.setitem(sys.modules, "heist_tag.latch_setup", module)
+
+
+def test_latch_setup_is_passed_through(tmp_path, monkeypatch):
+    fake = FakeSetup({"array": 204.5, "replica": 98})
+    with_setup(monkeypatch, fake)
+    found = measure.latch_setup_ps(tmp_path / "sweep", tmp_path / "h.spice", "cells.spice", 1.62)
+    assert found == {"array": 204.5, "replica": 98.0}
+    [(folder, header, netlist, vdd)] = fake.calls
+    assert folder == tmp_path / "sweep" and folder.is_dir()
+    assert (header, netlist, vdd) == (str(tmp_path / "h.spice"), "cells.spice", 1.62)
+
+
+def test_a_negative_setup_is_kept():
+    assert measure.setup_figures({"array": -40.0, "replica": 12.5}) == {"array": -40.0, "replica": 12.5}
+
+
+@pytest.mark.parametrize("answer", [{"array": 200.0}, {"replica": 90.0}, {"array": float("nan"), "replica": 90.0},
+                                    {"array": "200", "replica": 90.0}, {"array": None, "replica": 90.0},
+                                    {"array": True, "replica": 90.0}, 200.0, None])
+def test_a_garbled_setup_fails(tmp_path, monkeypatch, answer):
+    with_setup(monkeypatch, FakeSetup(answer))
+    with pytest.raises(measure.MeasureError):
+        measure.latch_setup_ps(tmp_path, "h.spice", "cells.spice", 1.8)
+
+
+def test_a_failed_setup_sweep_fails(tmp_path, monkeypatch):
+    with_setup(monkeypatch, FakeSetup(measure.MeasureError("no STB edge")))
+    with pytest.raises(measure.MeasureError, match="no STB edge"):
+        measure.latch_setup_ps(tmp_path, "h.spice", "cells.spice", 1.8)
+
+
+def test_a_missing_setup_measurement_fails(tmp_path, monkeypatch):
+    with_setup(monkeypatch, None)
+    with pytest.raises(measure.MeasureError, match="cannot be loaded"):
+        measure.latch_setup_ps(tmp_path, "h.spice", "cells.spice", 1.8)

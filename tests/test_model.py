@@ -17,6 +17,7 @@ def parameters(**changes):
     params = {"vdd": VDD, "mml_ff": 80.0, "sml_ff": 40.0, "sml_ceiling_v": 1.3, "pulldown_threshold_v": 0.5,
               "clock_to_eval_ns": 0.2, "eval_to_start_ns": 0.1, "search_line_ns": 0.1, "share_ns": 0.15,
               "fml_trip_ns": 0.25, "fml_low_ns": 0.3, "strobe_buffer_ns": 0.12, "sense_ns": 0.08, "latch_ns": 0.2,
+              "latch_setup_ns": 0.04,
               "delay_line_ns": [0.3 + 0.05 * code for code in range(16)],
               "replica_tap_ns": [0.41 + 0.05 * code for code in range(16)]}
     params.update(changes)
@@ -37,7 +38,7 @@ def test_events_add_the_stages():
 def test_search_time_follows_the_strobe_path():
     timing = model.SearchTiming(parameters())
     assert timing.search_ns(5) == pytest.approx(1.17)
-    assert timing.margin_ns(5) == pytest.approx(0.97 - 0.75)
+    assert timing.margin_ns(5) == pytest.approx(0.97 - 0.04 - 0.75)
 
 
 def test_search_time_is_the_strobe_path_even_when_the_fml_trips_late():
@@ -50,7 +51,35 @@ def test_search_time_is_the_strobe_path_even_when_the_fml_trips_late():
 
 def test_a_late_fml_gives_a_negative_margin():
     timing = model.SearchTiming(parameters(fml_low_ns=0.6))
-    assert timing.margin_ns(0) == pytest.approx(0.72 - 1.05)
+    assert timing.margin_ns(0) == pytest.approx(0.72 - 0.04 - 1.05)
+
+
+# LATCH SETUP
+@pytest.mark.parametrize("setup_ns, margin_ns", [(0.09, 0.13), (-0.03, 0.25), (0.0, 0.22)])
+def test_margin_is_read_at_the_latch_decision_point(setup_ns, margin_ns):
+    # STB's midpoint is at 0.97 ns at code 5 and the FML passes 0.2 VDD at 0.75 ns.
+    timing = model.SearchTiming(parameters(latch_setup_ns=setup_ns))
+    assert timing.decision_at(5) == pytest.approx(0.97 - setup_ns)
+    assert timing.margin_ns(5) == pytest.approx(margin_ns)
+
+
+def test_latch_setup_moves_neither_the_search_time_nor_the_calibration():
+    early, late = (model.SearchTiming(parameters(latch_setup_ns=value)) for value in (-0.05, 0.2))
+    assert early.search_ns(5) == late.search_ns(5) == pytest.approx(1.17)
+    assert early.calibration() == late.calibration()
+
+
+@pytest.mark.parametrize("value", [None, "0.04", float("nan"), math.inf, True, [0.04]])
+def test_garbled_latch_setup_is_refused(value):
+    with pytest.raises(model.ModelError, match="latch_setup_ns"):
+        model.SearchTiming(parameters(latch_setup_ns=value))
+
+
+def test_missing_latch_setup_is_refused():
+    params = parameters()
+    del params["latch_setup_ns"]
+    with pytest.raises(model.ModelError, match="latch_setup_ns"):
+        model.SearchTiming(params)
 
 
 # MATCH LINES
@@ -456,6 +485,48 @@ def test_predict_prints_the_replica_slack_by_code(capsys):
     assert [int(value) for value in line.split(":")[1].split()] == [-70 + 50 * code for code in range(16)]
 
 
+def test_setup_stage_is_the_array_latch_in_ns(tmp_path, monkeypatch, capsys):
+    calls = []
+
+    def fake_setup(folder, header, netlist, vdd):
+        calls.append((folder, header, netlist, vdd))
+        return {"array": 204.0, "replica": 98.0}
+
+    monkeypatch.setattr(model_bench.measure, "latch_setup_ps", fake_setup)
+    assert model_bench.setup_stage(tmp_path, "h.spice", "cells.spice", 1.62) == pytest.approx(0.204)
+    assert calls == [(tmp_path / "latch_setup", "h.spice", "cells.spice", 1.62)]
+    assert "array 204.0 ps, replica 98.0 ps" in capsys.readouterr().out
+
+
+def test_setup_stage_fails_with_its_measurement(tmp_path, monkeypatch):
+    def failing(folder, header, netlist, vdd):
+        raise measure.MeasureError("no STB edge")
+
+    monkeypatch.setattr(model_bench.measure, "latch_setup_ps", failing)
+    with pytest.raises(measure.MeasureError, match="no STB edge"):
+        model_bench.setup_stage(tmp_path, "h.spice", "cells.spice", 1.62)
+
+
+def test_characterise_adds_the_setup_stage_from_the_first_netlist(tmp_path, monkeypatch):
+    given = []
+    monkeypatch.setattr(model_bench, "run", lambda folder, name, text, waveform=True: None)
+    monkeypatch.setattr(model_bench, "front_stages", lambda folder, table, vdd: ({"sense_ns": 0.08}, 1.2))
+    monkeypatch.setattr(model_bench, "strobe_stages", lambda table, vdd: [
+        {"replica_tap_ns": 0.4, "delay_line_ns": 0.3, "strobe_buffer_ns": 0.12, "latch_ns": 0.2}] * 16)
+    monkeypatch.setattr(model_bench, "setup_stage", lambda *args: given.append(args) or 0.15)
+    monkeypatch.setattr(model_bench, "statics_deck", lambda header, netlists: "")
+    monkeypatch.setattr(model_bench, "front_deck", lambda header, netlists, loads, drawn: "")
+    monkeypatch.setattr(model_bench, "strobe_deck", lambda header, netlists, loads: "")
+    params, _ = model_bench.characterise(tmp_path, "h.spice", ["cells.spice", "cell.sp"], 1.62, fake_loads(), (1, []))
+    assert params["latch_setup_ns"] == 0.15
+    assert given == [(tmp_path, "h.spice", "cells.spice", 1.62)]
+
+
+def test_predict_prints_the_latch_setup_stage(capsys):
+    model_bench.predict(parameters(latch_setup_ns=-0.035), 1.2)
+    assert "latch_setup_ns = -0.0350" in capsys.readouterr().out.splitlines()
+
+
 def test_predict_refuses_a_model_that_holds_no_code():
     with pytest.raises(measure.MeasureError):
         model_bench.predict(parameters(sense_ns=5.0), 1.2)
@@ -536,5 +607,5 @@ def test_code_step_error_refuses_a_missing_or_garbled_code(model_code, macro_cod
 def test_margin_is_read_at_either_code():
     # A code below the held one moves the strobe, and so the margin, down by its steps.
     timing = model.SearchTiming(parameters())
-    assert timing.margin_ns(3) == pytest.approx(0.87 - 0.75)
-    assert timing.margin_ns(1) == pytest.approx(0.77 - 0.75)
+    assert timing.margin_ns(3) == pytest.approx(0.87 - 0.04 - 0.75)
+    assert timing.margin_ns(1) == pytest.approx(0.77 - 0.04 - 0.75)

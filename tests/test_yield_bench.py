@@ -215,6 +215,78 @@ def test_a_garbled_or_short_shared_record_fails(tmp_path, monkeypatch, record):
     assert runs == []
 
 
+def setup_stand_in(monkeypatch, outcomes):
+    """A stand-in for the latch setup measurement that answers from outcomes in turn (figures, or an
+    exception) and records what it was given."""
+    calls = []
+
+    def fake_setup(folder, header, netlist, vdd):
+        calls.append((Path(folder), Path(header).read_text(), vdd))
+        outcome = outcomes[len(calls) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(yield_bench.measure, "latch_setup_ps", fake_setup)
+    return calls
+
+
+def test_shared_setup_runs_once_on_the_nominal_circuit_for_samples_that_differ_only_in_seed(tmp_path, monkeypatch):
+    netlist, folders, _ = shared_setup(tmp_path, monkeypatch, [])
+    calls = setup_stand_in(monkeypatch, [{"array": 204.0, "replica": 98.0}])
+    first = yield_bench.shared_setup_ps(folders[0], write_header(folders[0], 1), netlist, VDD)
+    second = yield_bench.shared_setup_ps(folders[1], write_header(folders[1], 2), netlist, VDD)
+    assert first == second and first[0] == {"array": 204.0, "replica": 98.0}
+    [(folder, header, vdd)] = calls
+    assert folder.parent == first[1] and first[1].parent == folders[0].parent and vdd == VDD
+    assert header.startswith(HEADER.format(seed=1, process="ss")) and header.endswith("\n.param MC_MM_SWITCH=0\n")
+
+
+def test_shared_setup_runs_again_for_another_condition(tmp_path, monkeypatch):
+    netlist, folders, _ = shared_setup(tmp_path, monkeypatch, [])
+    calls = setup_stand_in(monkeypatch, [{"array": 204.0, "replica": 98.0}, {"array": -38.0, "replica": 5.0}])
+    cold = write_header(folders[0], 1)
+    hot = folders[1] / "hot.spice"
+    hot.write_text(HEADER.format(seed=2, process="ss").replace(".temp -20", ".temp 85"))
+    assert yield_bench.shared_setup_ps(folders[0], cold, netlist, VDD)[0]["array"] == 204.0
+    assert yield_bench.shared_setup_ps(folders[1], hot, netlist, VDD)[0]["array"] == -38.0
+    assert yield_bench.shared_setup_ps(folders[1], cold, netlist, VDD)[0]["array"] == 204.0
+    assert len(calls) == 2
+
+
+def test_a_failed_shared_setup_fails_every_sample_without_rerunning(tmp_path, monkeypatch):
+    netlist, folders, _ = shared_setup(tmp_path, monkeypatch, [])
+    calls = setup_stand_in(monkeypatch, [measure.MeasureError("no STB edge")])
+    with pytest.raises(measure.MeasureError, match="no STB edge"):
+        yield_bench.shared_setup_ps(folders[0], write_header(folders[0], 1), netlist, VDD)
+    with pytest.raises(measure.MeasureError, match="shared latch setup measurement .* failed: no STB edge"):
+        yield_bench.shared_setup_ps(folders[1], write_header(folders[1], 2), netlist, VDD)
+    assert len(calls) == 1
+
+
+@pytest.mark.parametrize("record", ["", "{}", '{"array": 204.0}', '{"array": "fast", "replica": 98.0}',
+                                    '{"array": NaN, "replica": 98.0}'])
+def test_a_garbled_shared_setup_record_fails(tmp_path, monkeypatch, record):
+    netlist, folders, _ = shared_setup(tmp_path, monkeypatch, [])
+    calls = setup_stand_in(monkeypatch, [])
+    header = write_header(folders[0])
+    shared = folders[0].parent / f"setup_{yield_bench.setup_key(header, netlist, VDD)}"
+    shared.mkdir()
+    (shared / "setup.json").write_text(record)
+    with pytest.raises(measure.MeasureError):
+        yield_bench.shared_setup_ps(folders[0], header, netlist, VDD)
+    assert calls == []
+
+
+def test_a_sample_prints_the_setup_time_it_used(capsys):
+    result = yield_bench.judge(sample_table([3.0, 3.0, 3.0], [2.5, None, 2.0]), VDD, 204.0)
+    yield_bench.print_judged(result)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["setup_ps"]) == 204.0
+    assert float(printed["margin0_ps"]) == pytest.approx(296, abs=2)
+    assert float(printed["margin_ps"]) == pytest.approx(296, abs=2)
+
+
 def test_searched_codes_refuse_a_code_at_mid_rail():
     table = code_table([7, 11, 9, 8], [False, True, True, True])
     table["xdl.code2"] = np.full_like(table["time"], VDD / 2)
@@ -256,10 +328,11 @@ def sample_table(strobes_ns, lows_ns, latched=(1, 0, 1, 0), floor_frac=0.0):
 
 
 def test_judge_known_margins():
-    result = yield_bench.judge(sample_table([3.0, 3.0, 3.2], [2.5, None, 2.0]), VDD)
-    assert result["margin0_ps"] == pytest.approx(500, abs=2)
-    assert result["margin1_ps"] == pytest.approx(1200, abs=2)
-    assert result["margin_ps"] == pytest.approx(500, abs=2)
+    result = yield_bench.judge(sample_table([3.0, 3.0, 3.2], [2.5, None, 2.0]), VDD, 150.0)
+    assert result["margin0_ps"] == pytest.approx(350, abs=2)
+    assert result["margin1_ps"] == pytest.approx(1050, abs=2)
+    assert result["margin_ps"] == pytest.approx(350, abs=2)
+    assert result["setup_ps"] == 150.0
     assert result["miss0_frac"] < 0.01 and result["miss1_frac"] < 0.01
     assert result["match_frac"] == pytest.approx(1.0)
     assert result["passed"]
@@ -267,13 +340,13 @@ def test_judge_known_margins():
 
 @pytest.mark.parametrize("lows, worst_key", [([2.5, None, 2.8], "margin1_ps"), ([2.8, None, 2.5], "margin0_ps")])
 def test_judge_takes_the_smaller_margin_in_either_order(lows, worst_key):
-    result = yield_bench.judge(sample_table([3.0, 3.0, 3.0], lows), VDD)
-    assert result["margin_ps"] == pytest.approx(200, abs=2)
-    assert result[worst_key] == pytest.approx(200, abs=2)
+    result = yield_bench.judge(sample_table([3.0, 3.0, 3.0], lows), VDD, 30.0)
+    assert result["margin_ps"] == pytest.approx(170, abs=2)
+    assert result[worst_key] == pytest.approx(170, abs=2)
 
 
 def test_judge_fails_a_slow_segment_one():
-    result = yield_bench.judge(sample_table([3.0, 3.0, 3.0], [2.0, None, 3.4]), VDD)
+    result = yield_bench.judge(sample_table([3.0, 3.0, 3.0], [2.0, None, 3.4]), VDD, 0.0)
     assert result["margin0_ps"] == pytest.approx(1000, abs=2)
     assert result["margin1_ps"] == pytest.approx(-400, abs=2)
     assert result["miss1_frac"] > 0.2
@@ -281,7 +354,7 @@ def test_judge_fails_a_slow_segment_one():
 
 
 def test_judge_fails_a_miss_that_stops_above_the_limit():
-    result = yield_bench.judge(sample_table([3.0, 3.0, 3.0], [2.0, None, 2.0], floor_frac=0.25), VDD)
+    result = yield_bench.judge(sample_table([3.0, 3.0, 3.0], [2.0, None, 2.0], floor_frac=0.25), VDD, 0.0)
     assert result["margin_ps"] is None
     assert result["miss0_frac"] == pytest.approx(0.25, abs=0.01)
     assert not result["passed"]
@@ -292,26 +365,47 @@ def test_judge_fails_a_sagging_match():
     edge = measure.edge_time(yield_bench.RECORD, 2)
     sag = (table["time"] > edge) & (table["time"] < edge + 10e-9)
     table["fml_crit"][sag] = 0.75 * VDD
-    result = yield_bench.judge(table, VDD)
+    result = yield_bench.judge(table, VDD, 0.0)
     assert result["match_frac"] == pytest.approx(0.75)
     assert not result["passed"]
 
 
 @pytest.mark.parametrize("latched", [(1, 1, 1, 0), (1, 0, 0, 0), (1, 0, 1, 1)])
 def test_judge_fails_a_wrong_latched_output(latched):
-    result = yield_bench.judge(sample_table([3.0, 3.0, 3.0], [2.0, None, 2.0], latched), VDD)
+    result = yield_bench.judge(sample_table([3.0, 3.0, 3.0], [2.0, None, 2.0], latched), VDD, 0.0)
     assert not result["passed"]
+
+
+@pytest.mark.parametrize("setup_ps, margins", [(200.0, (300, 800)), (-40.0, (540, 1040))])
+def test_judge_reads_the_margins_at_the_latch_decision_point(setup_ps, margins):
+    # STB's midpoint is 3.0 ns after each edge, the FML passes 0.2 VDD at 2.5 and 2.0 ns.
+    result = yield_bench.judge(sample_table([3.0, 3.0, 3.0], [2.5, None, 2.0]), VDD, setup_ps)
+    assert (result["margin0_ps"], result["margin1_ps"]) == pytest.approx(margins, abs=2)
+    assert result["margin_ps"] == pytest.approx(margins[0], abs=2)
+
+
+def test_a_setup_time_past_the_margin_leaves_the_verdict_alone():
+    # The FML levels and the latched outputs decide the verdict, so a negative margin here still passes.
+    result = yield_bench.judge(sample_table([3.0, 3.0, 3.0], [2.5, None, 2.0]), VDD, 700.0)
+    assert result["margin_ps"] == pytest.approx(-200, abs=2)
+    assert result["passed"]
+
+
+@pytest.mark.parametrize("setup_ps", [None, float("nan"), "150", True])
+def test_judge_refuses_a_missing_or_garbled_setup_time(setup_ps):
+    with pytest.raises(measure.MeasureError):
+        yield_bench.judge(sample_table([3.0, 3.0, 3.0], [2.0, None, 2.0]), VDD, setup_ps)
 
 
 def test_judge_fails_without_a_strobe_or_a_column(tmp_path):
     table = sample_table([3.0, 3.0, 3.0], [2.0, None, 2.0])
     table["stb"] = np.zeros_like(table["time"])
     with pytest.raises(measure.MeasureError):
-        yield_bench.judge(table, VDD)
+        yield_bench.judge(table, VDD, 0.0)
     table = sample_table([3.0, 3.0, 3.0], [2.0, None, 2.0])
     del table["match_crit"]
     with pytest.raises(measure.MeasureError):
-        yield_bench.judge(table, VDD)
+        yield_bench.judge(table, VDD, 0.0)
     garbled = tmp_path / "sample.txt"
     garbled.write_text("time v(stb)\n0 0\n1e-9 x\n2e-9 0\n")
     with pytest.raises(measure.MeasureError):
@@ -350,14 +444,14 @@ def test_judge_search_runs_the_sample_keys_at_the_code_and_judges_the_table(monk
         return sample_table([3.0, 3.0, 3.2], [2.5, None, 2.0])
 
     monkeypatch.setattr(yield_bench, "run", fake_run)
-    result = yield_bench.judge_search(tmp_path, "corner.spice", "array.spice", VDD, 11, "search_a")
+    result = yield_bench.judge_search(tmp_path, "corner.spice", "array.spice", VDD, 11, "search_a", setup_ps=100.0)
     [(folder, name, text)] = runs
     assert (folder, name) == (tmp_path, "search_a")
     assert deck_keys(text, 4) == yield_bench.SAMPLE_KEYS
     assert deck_code(text) == 11
     assert "MC_MM_SWITCH" not in text and ".include corner.spice" in text
     assert re.search(r"^tran 20p 85n ", text, re.M) and "wrdata search_a.txt" in text
-    assert result["margin_ps"] == pytest.approx(500, abs=2)
+    assert result["margin_ps"] == pytest.approx(400, abs=2)
     assert result["match_frac"] == pytest.approx(1.0)
     assert result["search_ns"] == pytest.approx(3.85, abs=0.01)
     assert result["passed"]
@@ -400,10 +494,10 @@ def test_judge_search_reads_what_ngspice_leaves(monkeypatch, tmp_path, outcome):
 
     monkeypatch.setattr(yield_bench.subprocess, "run", fake_ngspice)
     if outcome == "clean":
-        assert yield_bench.judge_search(tmp_path, "corner.spice", "array.spice", VDD, 4)["passed"]
+        assert yield_bench.judge_search(tmp_path, "corner.spice", "array.spice", VDD, 4, setup_ps=0.0)["passed"]
     else:
         with pytest.raises(measure.MeasureError):
-            yield_bench.judge_search(tmp_path, "corner.spice", "array.spice", VDD, 4)
+            yield_bench.judge_search(tmp_path, "corner.spice", "array.spice", VDD, 4, setup_ps=0.0)
     assert (tmp_path / "sample.sp").is_file()
 
 
