@@ -117,8 +117,8 @@ XCWAIT_replica5 VSS wait_replica5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad
 xwait_replica6 wait_replica5 VSS VSS VDD VDD wait_replica6 sky130_fd_sc_hd__inv_1
 XCWAIT_replica6 VSS wait_replica6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ as XCWAIT_replica1
 xwait_replica7 wait_replica6 VSS VSS VDD VDD late_replica sky130_fd_sc_hd__inv_1
-XPPULSE_replica1 pulse_mid_replica square_replica VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the pulse, drives 2 replica latches
-XPPULSE_replica2 STBR late_replica pulse_mid_replica VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair with XPPULSE_replica1
+XPPULSE_replica1 pulse_mid_replica square_replica VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the pulse, sized for STB's edge into 2 local strobe buffers
+XPPULSE_replica2 STBR late_replica pulse_mid_replica VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair with XPPULSE_replica1
 XNPULSE_replica1 STBR square_replica VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds STBR low at rest
 XNPULSE_replica2 STBR late_replica VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ closes the pulse
 
@@ -143,6 +143,6 @@ XPPULSE_array1 pulse_mid_array square_array VDD VDD sky130_fd_pr__pfet_01v8 w=2 
 XPPULSE_array2 pulse_array late_array pulse_mid_array VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair with XPPULSE_array1
 XNPULSE_array1 pulse_array square_array VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the pulse low at rest
 XNPULSE_array2 pulse_array late_array VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XNPULSE_replica2
-xdrive_array pulse_array VSS VSS VDD VDD strobe_n sky130_fd_sc_hd__inv_2 $ fanout 4 into the last driver
-xstrobe_array strobe_n VSS VSS VDD VDD STB sky130_fd_sc_hd__inv_8 $ 16 sense latches and the strobe wire
+xdrive_array pulse_array VSS VSS VDD VDD strobe_n sky130_fd_sc_hd__inv_2 $ fanout 2 into the last driver
+xstrobe_array strobe_n VSS VSS VDD VDD STB sky130_fd_sc_hd__inv_4 $ 16 local strobe buffers and the strobe wire
 .ends

@@ -25,7 +25,8 @@ xstart eval_src se_src 0 0 vdd vdd start sky130_fd_sc_hd__and2_1
 xdut start c0 c1 c2 c3 latg stb stbr vdline 0 ht_dline
 
 * LOADS
-* Strobe of 16 sense latches and of the 2 replica latches.
+* Each latch takes its strobe through a local buffer whose input is about half a nand2_1 input, so
+* eight gates stand for the 16 sense latches and one for the 2 replica latches.
 xla0 stb vdd 0 0 vdd vdd na0 sky130_fd_sc_hd__nand2_1
 xla1 stb vdd 0 0 vdd vdd na1 sky130_fd_sc_hd__nand2_1
 xla2 stb vdd 0 0 vdd vdd na2 sky130_fd_sc_hd__nand2_1
@@ -34,35 +35,8 @@ xla4 stb vdd 0 0 vdd vdd na4 sky130_fd_sc_hd__nand2_1
 xla5 stb vdd 0 0 vdd vdd na5 sky130_fd_sc_hd__nand2_1
 xla6 stb vdd 0 0 vdd vdd na6 sky130_fd_sc_hd__nand2_1
 xla7 stb vdd 0 0 vdd vdd na7 sky130_fd_sc_hd__nand2_1
-xla8 stb vdd 0 0 vdd vdd na8 sky130_fd_sc_hd__nand2_1
-xla9 stb vdd 0 0 vdd vdd na9 sky130_fd_sc_hd__nand2_1
-xla10 stb vdd 0 0 vdd vdd na10 sky130_fd_sc_hd__nand2_1
-xla11 stb vdd 0 0 vdd vdd na11 sky130_fd_sc_hd__nand2_1
-xla12 stb vdd 0 0 vdd vdd na12 sky130_fd_sc_hd__nand2_1
-xla13 stb vdd 0 0 vdd vdd na13 sky130_fd_sc_hd__nand2_1
-xla14 stb vdd 0 0 vdd vdd na14 sky130_fd_sc_hd__nand2_1
-xla15 stb vdd 0 0 vdd vdd na15 sky130_fd_sc_hd__nand2_1
-xla16 stb vdd 0 0 vdd vdd na16 sky130_fd_sc_hd__nand2_1
-xla17 stb vdd 0 0 vdd vdd na17 sky130_fd_sc_hd__nand2_1
-xla18 stb vdd 0 0 vdd vdd na18 sky130_fd_sc_hd__nand2_1
-xla19 stb vdd 0 0 vdd vdd na19 sky130_fd_sc_hd__nand2_1
-xla20 stb vdd 0 0 vdd vdd na20 sky130_fd_sc_hd__nand2_1
-xla21 stb vdd 0 0 vdd vdd na21 sky130_fd_sc_hd__nand2_1
-xla22 stb vdd 0 0 vdd vdd na22 sky130_fd_sc_hd__nand2_1
-xla23 stb vdd 0 0 vdd vdd na23 sky130_fd_sc_hd__nand2_1
-xla24 stb vdd 0 0 vdd vdd na24 sky130_fd_sc_hd__nand2_1
-xla25 stb vdd 0 0 vdd vdd na25 sky130_fd_sc_hd__nand2_1
-xla26 stb vdd 0 0 vdd vdd na26 sky130_fd_sc_hd__nand2_1
-xla27 stb vdd 0 0 vdd vdd na27 sky130_fd_sc_hd__nand2_1
-xla28 stb vdd 0 0 vdd vdd na28 sky130_fd_sc_hd__nand2_1
-xla29 stb vdd 0 0 vdd vdd na29 sky130_fd_sc_hd__nand2_1
-xla30 stb vdd 0 0 vdd vdd na30 sky130_fd_sc_hd__nand2_1
-xla31 stb vdd 0 0 vdd vdd na31 sky130_fd_sc_hd__nand2_1
 cstb stb 0 8f
 xlr0 stbr vdd 0 0 vdd vdd nr0 sky130_fd_sc_hd__nand2_1
-xlr1 stbr vdd 0 0 vdd vdd nr1 sky130_fd_sc_hd__nand2_1
-xlr2 stbr vdd 0 0 vdd vdd nr2 sky130_fd_sc_hd__nand2_1
-xlr3 stbr vdd 0 0 vdd vdd nr3 sky130_fd_sc_hd__nand2_1
 cstbr stbr 0 2f
 
 .control
