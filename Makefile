@@ -14,9 +14,9 @@ WHOLE_JOBS ?= 5
 COSIM := build/cosim/ht_cosim.so
 GENERATED := netlist/ht_array.sp netlist/heist_tag_core.sp tests/cases/top_stimulus.sp tests/cases/top_expected.json tests/cases/top_powerup.sp
 
-.PHONY: all cosim netlists layout typ corners mc cal blocks crossings bridge-sweep model-check flow plots test clean
+.PHONY: all cosim netlists layout extraction typ corners mc cal blocks crossings bridge-sweep model-check flow plots test clean
 
-all: cosim netlists layout
+all: cosim netlists layout extraction
 
 # LOGIC FOR CO-SIMULATION
 # vlnggen names its library after the first .v file, and maps vector bits by the port order of
@@ -40,6 +40,13 @@ netlists:
 layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/ht_array.py build/layout/ht_array.gds doc/img/ht_array.png
+
+# The benches that include the array read its extraction without the capacitors under 0.01 fF, which
+# saves about a sixth of a whole-circuit run.
+THIN_ARRAY := build/thin/ht_array.spice
+extraction: netlists layout
+	signoff extract signoff/ht_array.toml ht_array
+	$(PYTHON) scripts/thin_extraction.py build/extracted/ht_array.spice $(THIN_ARRAY)
 
 # WHOLE CIRCUIT
 typ: all
