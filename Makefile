@@ -41,8 +41,8 @@ layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/ht_array.py build/layout/ht_array.gds doc/img/ht_array.png
 
-# The benches that include the array read its extraction without the capacitors under 0.01 fF, which
-# saves about a sixth of a whole-circuit run.
+# The benches that include the array read its extraction with the capacitors under 0.01 fF moved to
+# ground, which saves about a sixth of a whole-circuit run.
 THIN_ARRAY := build/thin/ht_array.spice
 extraction: netlists layout
 	signoff extract signoff/ht_array.toml ht_array
