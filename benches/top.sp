@@ -20,8 +20,6 @@ v_zero u_zero 0 0
 + v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 .options klu bypass=1
-* A looser reltol saves about a sixth of the run and was judged on paired runs at five corners
-.options reltol=2e-3
 .tran 20p 555n 0 1n
 
 .control
