@@ -168,11 +168,13 @@ def deck(schedule):
             lines += source(name, name, pulse_points(pulses), CONTROL_OHMS)
     lines.append("")
 
+    # Without its own maximum step ngspice caps the step at the 0.1 ns print step, which took three times
+    # the time points for the same reads.
     stop = fall_ns(count - 1) + STEP_NS + 1.0
     lines += [".control",
               "save v(vpwr) " + " ".join(f"v(fml{row})" for row in range(ROWS)),
               "option klu",
-              f"tran 0.1n {stop:g}n"]
+              f"tran 0.1n {stop:g}n 0 1n"]
     lines += judge(searches, "fml_reads.txt")
     lines += ["rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
