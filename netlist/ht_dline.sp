@@ -81,7 +81,7 @@ XTRIM1_1 slow1 code1 unit1_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 XCTRIM1_1 unit1_1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as XCTRIM3_0
 XTRIM0_0 slow1 code0 unit0_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XTRIM3_0
 XCTRIM0_0 unit0_0 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as XCTRIM3_0
-XCBASE1 slow1 VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ about three unit steps of fixed delay, places the first pass near mid-range
+XCBASE1 slow1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ one unit step of fixed delay, places the first pass near mid-range behind the local strobe buffers
 
 * OFFSET STAGE
 * Tracking current only, so the STB to STBR offset follows the search path over process and supply
@@ -91,7 +91,7 @@ XPSW2 slow2 out1 feed2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XNSW2 slow2 out1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset of the slow node
 XPSENSE2 out2 slow2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, low trip point
 XNSENSE2 out2 slow2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, low trip point
-XCSLOW2 slow2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ sets the offset, about 30 fF, covers mismatch and a code held at 1.98 V and used at 1.62 V
+XCSLOW2 slow2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33 $ sets the offset, about 41 fF, covers mismatch and a code held at one supply and used at the other
 
 * STROBE PULSES
 * Each tap is squared by two inverters before the pulse gate, so a slow tap edge under mismatch
