@@ -182,9 +182,8 @@ def transient(stop_ns, output, vectors):
 
 # DECKS
 def front_deck(header, netlists, loads, drawn):
-    """Timing, search-line drivers and the critical row as drawn. Its sense latch has STB tied low, so
-    the sampling switch stays on and sense_n follows the FML as it falls. A delay line loads START and
-    LATG. The same deck gives Cm and Cs at the precharged operating point."""
+    """Timing, search-line drivers and the critical row as drawn, its sense latch on a strobe tied
+    low. A delay line loads START and LATG. The same deck gives Cm and Cs at the precharged operating point."""
     _, columns = loads
     row, subckt = drawn
     keys = [KEY ^ 1, KEY]
@@ -204,7 +203,7 @@ def front_deck(header, netlists, loads, drawn):
               "ac lin 1 10meg 10meg", "let cm_ff = imag(1/v(mml_crit))/(2*pi*10e6)*1e15", 'echo "cm_ff = $&cm_ff"',
               "alter iacm acmag=0", "alter iacs acmag=1",
               "ac lin 1 10meg 10meg", "let cs_ff = imag(1/v(sml0_crit))/(2*pi*10e6)*1e15", 'echo "cs_ff = $&cs_ff"']
-    vectors = ["clk", "eval", "start", FAR_LINE, "sml0_crit", "fml_crit", "xfml_crit.sense_n"]
+    vectors = ["clk", "eval", "start", FAR_LINE, "sml0_crit", "fml_crit"]
     lines += transient(edge_ns(1) + PERIOD_NS / 2, "front.txt", vectors) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -287,8 +286,7 @@ def front_stages(folder, table, vdd):
                "search_line_ns": stage("eval", FAR_LINE),
                "share_ns": stage(FAR_LINE, "sml0_crit", target_level=threshold),
                "fml_trip_ns": stage("sml0_crit", "fml_crit", True, False, threshold, 0.5),
-               "fml_low_ns": stage("sml0_crit", "fml_crit", True, False, threshold, model.LOW_FRACTION),
-               "sense_ns": stage("fml_crit", "xfml_crit.sense_n", False, True)}
+               "fml_low_ns": stage("sml0_crit", "fml_crit", True, False, threshold, model.LOW_FRACTION)}
     settled = measure.level_at(table, "sml0_crit", stop - 1e-9)
     return params, settled
 
@@ -313,11 +311,12 @@ def spread(values):
     return max(values) - min(values)
 
 
-def setup_stage(folder, header, netlist, vdd):
-    """The array latch's setup time in ns, from the strobe sweep of blk_fml in a folder of its own."""
+def setup_stages(folder, header, netlist, vdd):
+    """The array and replica latches' setup times in ns, from the strobe sweep of blk_fml in a folder of
+    its own."""
     found = measure.latch_setup_ps(Path(folder) / "latch_setup", header, netlist, vdd)
     print(f"latch setup: array {found['array']:.1f} ps, replica {found['replica']:.1f} ps")
-    return found["array"] / 1e3
+    return {"latch_setup_ns": found["array"] / 1e3, "replica_setup_ns": found["replica"] / 1e3}
 
 
 def characterise(folder, header, netlists, vdd, loads, drawn):
@@ -336,7 +335,7 @@ def characterise(folder, header, netlists, vdd, loads, drawn):
         values = sorted(row[name] for row in per_code)
         params[name] = (values[7] + values[8]) / 2
         print(f"{name} spread over the codes: {1e3 * spread(values):.1f} ps")
-    params["latch_setup_ns"] = setup_stage(folder, header, netlists[0], vdd)
+    params |= setup_stages(folder, header, netlists[0], vdd)
     return params, settled
 
 
@@ -351,7 +350,7 @@ def predict(params, settled):
     for name in model.TABLES:
         print(f"{name} by code: " + " ".join(f"{value:.4f}" for value in params[name]))
     slacks = [timing.replica_slack_ns(code) for code in range(model.CODES)]
-    print("replica latch slack by code, STBR less sense_n (ps): " + " ".join(f"{1e3 * slack:.0f}" for slack in slacks))
+    print("replica latch slack by code, decision point less FML at 0.2 VDD (ps): " + " ".join(f"{1e3 * slack:.0f}" for slack in slacks))
     print(f"balance_v = {timing.balance_v(1):.4f} (settled SML of the front end {settled:.4f})")
     print(f"two_segment_balance_v = {timing.balance_v(2):.4f}")
     if held is None:

@@ -12,11 +12,11 @@ STAGES = (
     "fml_trip_ns",          # SML past the threshold to FML at the latch trip point (VDD/2)
     "fml_low_ns",           # SML past the threshold to FML at 0.2 VDD
     "strobe_buffer_ns",     # array tap to STB
-    "sense_ns",             # FML falling through VDD/2 to sense_n rising through VDD/2, strobe low
     "latch_ns",             # STB to match output, sense_n already high
 )
 SIGNED_STAGES = (
     "latch_setup_ns",       # array latch: FML at 0.2 VDD ahead of STB at VDD/2 for a miss to be read
+    "replica_setup_ns",     # replica latch: the same ahead of STBR at VDD/2
 )
 LEVELS = ("vdd", "mml_ff", "sml_ff", "sml_ceiling_v", "pulldown_threshold_v")
 TABLES = (
@@ -97,9 +97,6 @@ class SearchTiming:
     def fml_low_at(self):
         return self.sml_at() + self.p["fml_low_ns"]
 
-    def sense_at(self):
-        return self.fml_trip_at() + self.p["sense_ns"]
-
     def strobe_at(self, code):
         return self.start_at() + self.p["delay_line_ns"][code] + self.p["strobe_buffer_ns"]
 
@@ -123,13 +120,13 @@ class SearchTiming:
 
     # CALIBRATION
     def replica_slack_ns(self, code):
-        """STBR rising less sense_n rising in replica A's latch."""
-        return self.replica_strobe_at(code) - self.sense_at()
+        """Replica A's decision point, its setup time ahead of STBR's midpoint, less the time its FML
+        passes 0.2 VDD."""
+        return self.replica_strobe_at(code) - self.p["replica_setup_ns"] - self.fml_low_at()
 
     def replica_passes(self, code):
-        """Replica A reads a miss when its sense_n has passed VDD/2 before STBR rises, because the
-        sampling switch keeps sense_n from rising while STBR is high. Replica B's FML stays high in
-        this model, so it always reads a match."""
+        """Replica A reads a miss when its FML has passed 0.2 VDD by its decision point. Replica B's FML
+        stays high in this model, so it always reads a match."""
         return self.replica_slack_ns(code) > 0
 
     def calibration(self):

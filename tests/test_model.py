@@ -16,8 +16,8 @@ VDD = 1.8
 def parameters(**changes):
     params = {"vdd": VDD, "mml_ff": 80.0, "sml_ff": 40.0, "sml_ceiling_v": 1.3, "pulldown_threshold_v": 0.5,
               "clock_to_eval_ns": 0.2, "eval_to_start_ns": 0.1, "search_line_ns": 0.1, "share_ns": 0.15,
-              "fml_trip_ns": 0.25, "fml_low_ns": 0.3, "strobe_buffer_ns": 0.12, "sense_ns": 0.08, "latch_ns": 0.2,
-              "latch_setup_ns": 0.04,
+              "fml_trip_ns": 0.25, "fml_low_ns": 0.3, "strobe_buffer_ns": 0.12, "latch_ns": 0.2,
+              "latch_setup_ns": 0.04, "replica_setup_ns": 0.03,
               "delay_line_ns": [0.3 + 0.05 * code for code in range(16)],
               "replica_tap_ns": [0.41 + 0.05 * code for code in range(16)]}
     params.update(changes)
@@ -30,7 +30,6 @@ def test_events_add_the_stages():
     assert timing.start_at() == pytest.approx(0.3)
     assert timing.fml_trip_at() == pytest.approx(0.7)
     assert timing.fml_low_at() == pytest.approx(0.75)
-    assert timing.sense_at() == pytest.approx(0.78)
     assert timing.strobe_at(5) == pytest.approx(0.3 + 0.55 + 0.12)
     assert timing.replica_strobe_at(5) == pytest.approx(0.3 + 0.66)
 
@@ -42,7 +41,7 @@ def test_search_time_follows_the_strobe_path():
 
 
 def test_search_time_is_the_strobe_path_even_when_the_fml_trips_late():
-    # At code 0 the strobe rises at 0.72 ns and sense_n only at 0.93 ns.
+    # At code 0 the strobe rises at 0.72 ns and the FML trips only at 0.85 ns.
     timing = model.SearchTiming(parameters(fml_trip_ns=0.4))
     assert timing.search_ns(0) == pytest.approx(0.92)
     for code in range(16):
@@ -101,8 +100,9 @@ def test_a_balance_below_the_threshold_never_fires():
 
 # CALIBRATION
 @pytest.mark.parametrize("offset_ns, passed", [(0.001, True), (-0.001, False)])
-def test_replica_passes_when_sense_n_crosses_before_stbr(offset_ns, passed):
-    # sense_n crosses at 0.78 ns, and STBR at code 5 rises at 0.3 ns + its tap.
+def test_replica_passes_when_its_fml_is_low_by_its_decision_point(offset_ns, passed):
+    # The FML passes 0.2 VDD at 0.75 ns, and replica A decides 0.03 ns before STBR at code 5 rises at
+    # 0.3 ns + its tap.
     taps = [0.41 + 0.05 * code for code in range(16)]
     taps[5] = 0.48 + offset_ns
     timing = model.SearchTiming(parameters(replica_tap_ns=taps))
@@ -111,7 +111,7 @@ def test_replica_passes_when_sense_n_crosses_before_stbr(offset_ns, passed):
 
 
 def test_calibration_holds_the_first_pass_plus_one():
-    # sense_n of replica A crosses at 0.78 ns, and STBR rises at 0.71 + 0.05 code.
+    # Replica A's FML must be low by 0.78 ns, and STBR rises at 0.71 + 0.05 code.
     timing = model.SearchTiming(parameters())
     passes, held = timing.calibration()
     assert passes == [code >= 2 for code in range(16)]
@@ -119,7 +119,7 @@ def test_calibration_holds_the_first_pass_plus_one():
 
 
 def test_calibration_fails_with_no_pass_or_a_last_code_pass():
-    never = model.SearchTiming(parameters(sense_ns=5.0))
+    never = model.SearchTiming(parameters(replica_setup_ns=5.0))
     assert never.calibration() == ([False] * 16, None)
     last = model.SearchTiming(parameters(replica_tap_ns=[0.2] * 15 + [0.5]))
     passes, held = last.calibration()
@@ -166,15 +166,15 @@ def test_missing_parameter_is_refused():
         model.SearchTiming(params)
 
 
-def test_the_old_transparent_latch_stages_do_not_stand_in_for_the_sense_stage():
-    params = parameters(open_latch_ns=0.25, latch_flip_ns=0.2, replica_window_ns=0.31)
-    del params["sense_ns"]
-    with pytest.raises(model.ModelError, match="sense_ns"):
+def test_the_old_sense_stage_does_not_stand_in_for_the_replica_setup():
+    params = parameters(sense_ns=0.08)
+    del params["replica_setup_ns"]
+    with pytest.raises(model.ModelError, match="replica_setup_ns"):
         model.SearchTiming(params)
 
 
 @pytest.mark.parametrize("name, value", [("latch_ns", "fast"), ("share_ns", float("nan")), ("vdd", -1.8),
-                                         ("sense_ns", 0), ("sense_ns", -0.08), ("sense_ns", "0.08 ns"),
+                                         ("replica_setup_ns", float("nan")), ("replica_setup_ns", "0.03 ns"),
                                          ("strobe_buffer_ns", None), ("delay_line_ns", [0.3] * 15),
                                          ("replica_tap_ns", "0.2"), ("delay_line_ns", [0.3] * 15 + [math.inf])])
 def test_garbled_parameter_is_refused(name, value):
@@ -198,7 +198,7 @@ def test_cam_ignores_accesses_until_calibrated():
 
 def test_cam_failed_calibration_raises_cal_fail_at_the_slowest_code():
     cam = model.Cam()
-    assert cam.calibrate(model.SearchTiming(parameters(sense_ns=5.0))) is None
+    assert cam.calibrate(model.SearchTiming(parameters(replica_setup_ns=5.0))) is None
     assert (cam.cal_done, cam.cal_fail, cam.code) == (0, 1, 15)
     cam.cycle(we=1, waddr=0, wdata=0x1234)
     assert cam.words[0] == 0x1234
@@ -427,28 +427,27 @@ def test_block_decks_carry_the_extracted_wiring():
 
 
 def test_front_deck_keeps_the_critical_latch_sampling():
-    # STB tied high would hold sense_n low through the sampling switch.
+    # STB tied high would hold sense_n low through the sampling switch, and the keeper with it.
     subckt = model_bench.extracted_row(ARRAY, 1, "ht_row_crit")
     front = model_bench.front_deck("h.spice", ["c.spice"], fake_loads(), (1, subckt))
     assert "xfml_crit fml_crit 0 match0 pre_n vpwr 0 ht_fml" in front
-    assert "v(xfml_crit.sense_n)" in next(line for line in front.splitlines() if line.startswith("wrdata front.txt"))
+    assert "v(fml_crit)" in next(line for line in front.splitlines() if line.startswith("wrdata front.txt"))
 
 
 # FRONT-END STAGES
-def front_table(sense_rising=True):
+def front_table(fml_falling=True):
     """Edges after the clk edge of cycle 1 (ns): eval 0.2, start 0.3, the far line 0.3, SML through
-    0.5 V at 0.45, FML through VDD/2 at 0.7 and 0.2 VDD at 0.76, sense_n through VDD/2 at 0.75."""
+    0.5 V at 0.45, FML through VDD/2 at 0.7 and 0.2 VDD at 0.76."""
     edge = pattern.edge_ns(1)
     time = np.arange(0, 36e-9, 1e-12)
 
     def ramp(start_ns, stop_ns, low, high):
         return np.interp(time, [(edge + start_ns) * 1e-9, (edge + stop_ns) * 1e-9], [low, high])
 
-    sense_n = ramp(0.73, 0.77, 0.0, VDD)
+    fml = ramp(0.6, 0.8, VDD, 0.0)
     return {"time": time, "clk": ramp(-0.05, 0.05, 0.0, VDD), "eval": ramp(0.15, 0.25, 0.0, VDD),
             "start": ramp(0.25, 0.35, 0.0, VDD), model_bench.FAR_LINE: ramp(0.25, 0.35, 0.0, VDD),
-            "sml0_crit": ramp(0.4, 0.5, 0.0, 1.0), "fml_crit": ramp(0.6, 0.8, VDD, 0.0),
-            "xfml_crit.sense_n": sense_n if sense_rising else VDD - sense_n}
+            "sml0_crit": ramp(0.4, 0.5, 0.0, 1.0), "fml_crit": fml if fml_falling else VDD - fml}
 
 
 def front_logs(folder):
@@ -460,18 +459,18 @@ def test_front_stages_known_answer(tmp_path):
     front_logs(tmp_path)
     params, settled = model_bench.front_stages(tmp_path, front_table(), VDD)
     expected = {"clock_to_eval_ns": 0.2, "eval_to_start_ns": 0.1, "search_line_ns": 0.1, "share_ns": 0.15,
-                "fml_trip_ns": 0.25, "fml_low_ns": 0.31, "sense_ns": 0.05}
+                "fml_trip_ns": 0.25, "fml_low_ns": 0.31}
     assert {name: params[name] for name in expected} == pytest.approx(expected, abs=2e-3)
     assert (params["mml_ff"], params["sml_ff"], params["pulldown_threshold_v"]) == (87.0, 30.2, 0.5)
     assert settled == pytest.approx(1.0)
 
 
-def test_front_stages_need_a_rising_sense_n(tmp_path):
+def test_front_stages_need_a_falling_fml(tmp_path):
     front_logs(tmp_path)
     with pytest.raises(measure.MeasureError):
-        model_bench.front_stages(tmp_path, front_table(sense_rising=False), VDD)
+        model_bench.front_stages(tmp_path, front_table(fml_falling=False), VDD)
     table = front_table()
-    del table["xfml_crit.sense_n"]
+    del table["fml_crit"]
     with pytest.raises(measure.MeasureError):
         model_bench.front_stages(tmp_path, table, VDD)
 
@@ -481,11 +480,11 @@ def test_predict_prints_the_replica_slack_by_code(capsys):
     timing, held = model_bench.predict(params, 1.2)
     assert held == 3
     line = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("replica latch slack"))
-    # STBR at 0.71 + 0.05 code less sense_n at 0.78.
+    # STBR at 0.71 + 0.05 code, less the setup of 0.03, less the FML low at 0.75.
     assert [int(value) for value in line.split(":")[1].split()] == [-70 + 50 * code for code in range(16)]
 
 
-def test_setup_stage_is_the_array_latch_in_ns(tmp_path, monkeypatch, capsys):
+def test_setup_stages_are_both_latches_in_ns(tmp_path, monkeypatch, capsys):
     calls = []
 
     def fake_setup(folder, header, netlist, vdd):
@@ -493,7 +492,8 @@ def test_setup_stage_is_the_array_latch_in_ns(tmp_path, monkeypatch, capsys):
         return {"array": 204.0, "replica": 98.0}
 
     monkeypatch.setattr(model_bench.measure, "latch_setup_ps", fake_setup)
-    assert model_bench.setup_stage(tmp_path, "h.spice", "cells.spice", 1.62) == pytest.approx(0.204)
+    assert model_bench.setup_stages(tmp_path, "h.spice", "cells.spice", 1.62) == pytest.approx(
+        {"latch_setup_ns": 0.204, "replica_setup_ns": 0.098})
     assert calls == [(tmp_path / "latch_setup", "h.spice", "cells.spice", 1.62)]
     assert "array 204.0 ps, replica 98.0 ps" in capsys.readouterr().out
 
@@ -504,21 +504,22 @@ def test_setup_stage_fails_with_its_measurement(tmp_path, monkeypatch):
 
     monkeypatch.setattr(model_bench.measure, "latch_setup_ps", failing)
     with pytest.raises(measure.MeasureError, match="no STB edge"):
-        model_bench.setup_stage(tmp_path, "h.spice", "cells.spice", 1.62)
+        model_bench.setup_stages(tmp_path, "h.spice", "cells.spice", 1.62)
 
 
 def test_characterise_adds_the_setup_stage_from_the_first_netlist(tmp_path, monkeypatch):
     given = []
     monkeypatch.setattr(model_bench, "run", lambda folder, name, text, waveform=True: None)
-    monkeypatch.setattr(model_bench, "front_stages", lambda folder, table, vdd: ({"sense_ns": 0.08}, 1.2))
+    monkeypatch.setattr(model_bench, "front_stages", lambda folder, table, vdd: ({"fml_low_ns": 0.3}, 1.2))
     monkeypatch.setattr(model_bench, "strobe_stages", lambda table, vdd: [
         {"replica_tap_ns": 0.4, "delay_line_ns": 0.3, "strobe_buffer_ns": 0.12, "latch_ns": 0.2}] * 16)
-    monkeypatch.setattr(model_bench, "setup_stage", lambda *args: given.append(args) or 0.15)
+    monkeypatch.setattr(model_bench, "setup_stages", lambda *args: given.append(args) or {
+        "latch_setup_ns": 0.15, "replica_setup_ns": 0.12})
     monkeypatch.setattr(model_bench, "statics_deck", lambda header, netlists: "")
     monkeypatch.setattr(model_bench, "front_deck", lambda header, netlists, loads, drawn: "")
     monkeypatch.setattr(model_bench, "strobe_deck", lambda header, netlists, loads: "")
     params, _ = model_bench.characterise(tmp_path, "h.spice", ["cells.spice", "cell.sp"], 1.62, fake_loads(), (1, []))
-    assert params["latch_setup_ns"] == 0.15
+    assert (params["latch_setup_ns"], params["replica_setup_ns"]) == (0.15, 0.12)
     assert given == [(tmp_path, "h.spice", "cells.spice", 1.62)]
 
 
@@ -529,7 +530,7 @@ def test_predict_prints_the_latch_setup_stage(capsys):
 
 def test_predict_refuses_a_model_that_holds_no_code():
     with pytest.raises(measure.MeasureError):
-        model_bench.predict(parameters(sense_ns=5.0), 1.2)
+        model_bench.predict(parameters(replica_setup_ns=5.0), 1.2)
 
 
 # DRAWN ROWS

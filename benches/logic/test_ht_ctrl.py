@@ -20,10 +20,11 @@ SEED = 1729
 # put one replica tap out of order, so that a single code fails above the first pass.
 NOMINAL = {"vdd": 1.8, "mml_ff": 80.0, "sml_ff": 40.0, "sml_ceiling_v": 1.3, "pulldown_threshold_v": 0.5,
            "clock_to_eval_ns": 0.2, "eval_to_start_ns": 0.1, "search_line_ns": 0.1, "share_ns": 0.15,
-           "fml_trip_ns": 0.25, "fml_low_ns": 0.3, "strobe_buffer_ns": 0.12, "latch_ns": 0.2, "sense_ns": 0.2,
+           "fml_trip_ns": 0.25, "fml_low_ns": 0.45, "strobe_buffer_ns": 0.12, "latch_ns": 0.2,
+           "latch_setup_ns": 0.0, "replica_setup_ns": 0.0,
            "delay_line_ns": [0.3 + 0.05 * code for code in range(16)],
            "replica_tap_ns": [0.51 + 0.05 * code for code in range(16)]}
-SEARCH_PATH = ("search_line_ns", "share_ns", "fml_trip_ns", "fml_low_ns", "sense_ns")
+SEARCH_PATH = ("search_line_ns", "share_ns", "fml_trip_ns", "fml_low_ns")
 CORNERS = {                 # search path scale, replica taps moved (ns), first passing code
     "pass_from_0": (0.8, {}, 0),
     "pass_from_5": (1.2, {}, 5),
