@@ -30,4 +30,9 @@ export TNS_END_PERCENT    = 100
 # an input buffer would take an eighth of the 2 ns left from the user's inputs to the core.
 export BUFFER_PORTS_ARGS = -outputs -buffer_cell sky130_fd_sc_hd__buf_2
 
+# CLOCK TREE
+# Twenty registers need no clkbuf_16. The default tree drew about half the logic's power at tt, so
+# it is built from small clock buffers.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+
 export NUM_CORES = 2
