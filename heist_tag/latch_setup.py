@@ -145,6 +145,7 @@ while step lt {STEPS + 2}
   let step = step + 1
 end
 echo "probes done"
+rusage time
 .endc"""
 
 
