@@ -335,7 +335,11 @@ def characterise(folder, header, netlists, vdd, loads, drawn):
         values = sorted(row[name] for row in per_code)
         params[name] = (values[7] + values[8]) / 2
         print(f"{name} spread over the codes: {1e3 * spread(values):.1f} ps")
-    params |= setup_stages(folder, header, netlists[0], vdd)
+    # The macro's cells hold the array as extracted, without the spine that the setup deck places, so
+    # the setup deck reads every block netlist through one file of includes.
+    joined = Path(folder) / "blocks.spice"
+    joined.write_text("".join(f".include {netlist}\n" for netlist in netlists))
+    params |= setup_stages(folder, header, joined, vdd)
     return params, settled
 
 

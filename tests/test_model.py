@@ -507,7 +507,7 @@ def test_setup_stage_fails_with_its_measurement(tmp_path, monkeypatch):
         model_bench.setup_stages(tmp_path, "h.spice", "cells.spice", 1.62)
 
 
-def test_characterise_adds_the_setup_stage_from_the_first_netlist(tmp_path, monkeypatch):
+def test_characterise_adds_the_setup_stages_from_every_netlist(tmp_path, monkeypatch):
     given = []
     monkeypatch.setattr(model_bench, "run", lambda folder, name, text, waveform=True: None)
     monkeypatch.setattr(model_bench, "front_stages", lambda folder, table, vdd: ({"fml_low_ns": 0.3}, 1.2))
@@ -520,7 +520,8 @@ def test_characterise_adds_the_setup_stage_from_the_first_netlist(tmp_path, monk
     monkeypatch.setattr(model_bench, "strobe_deck", lambda header, netlists, loads: "")
     params, _ = model_bench.characterise(tmp_path, "h.spice", ["cells.spice", "cell.sp"], 1.62, fake_loads(), (1, []))
     assert (params["latch_setup_ns"], params["replica_setup_ns"]) == (0.15, 0.12)
-    assert given == [(tmp_path, "h.spice", "cells.spice", 1.62)]
+    assert given == [(tmp_path, "h.spice", tmp_path / "blocks.spice", 1.62)]
+    assert (tmp_path / "blocks.spice").read_text() == ".include cells.spice\n.include cell.sp\n"
 
 
 def test_predict_prints_the_latch_setup_stage(capsys):
