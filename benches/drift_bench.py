@@ -9,9 +9,9 @@ from heist_tag import measure  # noqa: E402
 import cross_cal_bench  # noqa: E402
 import yield_bench  # noqa: E402
 
-# Held cold at the low supply and used hot at the high one, the pair that cross leaves least margin at fs
+# Held cold and used hot at the low supply, the pair that cross leaves least margin at fs
 CALIBRATED = (1.62, -20)
-SEARCHED = (1.98, 85)
+SEARCHED = (1.62, 85)
 
 
 def sample(folder, header_text, netlist):

@@ -36,14 +36,14 @@ def stand_ins(monkeypatch, code, setup=None):
     return calls
 
 
-def test_code_held_low_and_cold_is_searched_high_and_hot(tmp_path, monkeypatch):
+def test_code_held_low_and_cold_is_searched_low_and_hot(tmp_path, monkeypatch):
     calls = stand_ins(monkeypatch, 9)
     code, _, _, result = drift_bench.sample(tmp_path, HEADER, "cells.spice")
     calibrated, searched = calls["nominal"], calls["search"]
     assert code == 9 and result["passed"]
     assert calibrated[1] == 1.62 and ".param vdd=1.62\n" in calibrated[0] and ".temp -20\n" in calibrated[0]
-    assert searched[1] == 1.98 and searched[2] == 9 and searched[3] == 61.0
-    assert ".param vdd=1.98\n" in searched[0] and ".temp 85\n" in searched[0]
+    assert searched[1] == 1.62 and searched[2] == 9 and searched[3] == 61.0
+    assert ".param vdd=1.62\n" in searched[0] and ".temp 85\n" in searched[0]
     assert ".temp -20" not in searched[0] and ".temp 85" not in calibrated[0]
     assert ".option seed=7\n" in calibrated[0] and ".option seed=7\n" in searched[0]
 
@@ -52,7 +52,7 @@ def test_the_array_latch_setup_is_taken_where_the_code_is_used(tmp_path, monkeyp
     calls = stand_ins(monkeypatch, 9, {"array": -35.0, "replica": 12.0})
     drift_bench.sample(tmp_path, HEADER, "cells.spice")
     header, vdd = calls["setup"]
-    assert vdd == 1.98 and ".param vdd=1.98\n" in header and ".temp 85\n" in header
+    assert vdd == 1.62 and ".param vdd=1.62\n" in header and ".temp 85\n" in header
     assert calls["search"][3] == -35.0
 
 
