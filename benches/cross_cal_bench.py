@@ -11,8 +11,9 @@ import yield_bench  # noqa: E402
 
 CONDITIONS = [(1.62, -20), (1.62, 85), (1.98, -20), (1.98, 85)]
 
-# Margins here are read at STB's midpoint. The latch's setup time moves with supply and temperature,
-# and measuring it at each extreme would add four block sweeps a corner, so the drift bench judges the
+# Levels and margins here are read at STB's midpoint, ahead of the array latch's decision point, so the
+# verdict is stricter than the latch's own. The setup time moves with supply and temperature, and
+# measuring it at each extreme would add four block sweeps a corner, so the drift bench judges the
 # worst pair at the latch's own decision point instead.
 MIDPOINT_SETUP_PS = 0.0
 

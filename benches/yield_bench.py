@@ -347,8 +347,8 @@ def shared_setup_ps(folder, header, netlist, vdd):
 
 
 def judge(table, vdd, setup_ps):
-    """FML levels at the strobe, margins of the two far-end misses and the match, and the verdict. A
-    margin is taken at the array latch's decision point, which lies setup_ps ahead of STB's midpoint."""
+    """FML levels, margins of the two far-end misses and the match, and the verdict, all taken at the
+    array latch's decision point, which lies setup_ps ahead of STB's midpoint."""
     setup_ps = measure.setup_value(setup_ps, "array latch's setup time")
     result, latched = {"setup_ps": setup_ps}, {}
     for label, cycle in JUDGED.items():
@@ -356,7 +356,7 @@ def judge(table, vdd, setup_ps):
         strobe = measure.crossing(table, "stb", vdd / 2, edge, edge + 10e-9, rising=True)
         if strobe is None:
             raise measure.MeasureError(f"no strobe in cycle {cycle}")
-        result[f"{label}_frac"] = measure.level_at(table, "fml_crit", strobe) / vdd
+        result[f"{label}_frac"] = measure.level_at(table, "fml_crit", strobe - setup_ps * 1e-12) / vdd
         if label != "match":
             low = measure.crossing(table, "fml_crit", 0.2 * vdd, edge, edge + 10e-9, rising=False)
             result[f"margin{label[-1]}_ps"] = (strobe - low) * 1e12 - setup_ps if low is not None else None

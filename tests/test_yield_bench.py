@@ -384,11 +384,15 @@ def test_judge_reads_the_margins_at_the_latch_decision_point(setup_ps, margins):
     assert result["margin_ps"] == pytest.approx(margins[0], abs=2)
 
 
-def test_a_setup_time_past_the_margin_leaves_the_verdict_alone():
-    # The FML levels and the latched outputs decide the verdict, so a negative margin here still passes.
-    result = yield_bench.judge(sample_table([3.0, 3.0, 3.0], [2.5, None, 2.0]), VDD, 700.0)
-    assert result["margin_ps"] == pytest.approx(-200, abs=2)
-    assert result["passed"]
+def test_the_verdict_is_read_at_the_latch_decision_point():
+    # STB's midpoint is 3.0 ns after each edge, and the FML falls by VDD in a ns.
+    early = yield_bench.judge(sample_table([3.0, 3.0, 3.0], [2.5, None, 2.0]), VDD, 700.0)
+    assert early["margin_ps"] == pytest.approx(-200, abs=2)
+    assert early["miss0_frac"] == pytest.approx(0.4, abs=0.01) and not early["passed"]
+    late = yield_bench.judge(sample_table([3.0, 3.0, 3.0], [3.2, None, 3.1]), VDD, -300.0)
+    assert late["margin_ps"] == pytest.approx(100, abs=2)
+    assert late["miss0_frac"] == pytest.approx(0.1, abs=0.01) and late["passed"]
+    assert not yield_bench.judge(sample_table([3.0, 3.0, 3.0], [3.2, None, 3.1]), VDD, 0.0)["passed"]
 
 
 @pytest.mark.parametrize("setup_ps", [None, float("nan"), "150", True])
