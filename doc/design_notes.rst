@@ -20,6 +20,27 @@ Match path
 - **The first leakage figure was negative.** Measured from the level at the start of evaluation, the
   SMLRST kick of about -13 mV made a small rise read below zero. The figure is now the peak less the
   lowest level after the reset releases.
+- **The array and replica latches decided at different points of their strobes (V1).** STB drove the
+  sixteen array latches through one inv_8 and rose from 10 to 50 % in 151 ps at ss_cold, while STBR
+  drove two latches and rose in 60 ps. The sampling switch starts to cut at the foot of the edge and
+  the set gate fires at an NMOS threshold, so a slow edge decides earlier. ``blk_fml``, which now
+  bisects the FML fall against the delay line's own strobes, put the array latch's setup time at
+  91.8 ps and the replica latch's at 39.2 ps at ss_cold, and 100.5 against 42.2 ps at sf_cold
+  (``signoff sim`` of the landed circuit, b78e26e with the new bench). Each latch now buffers its own
+  strobe through four inverters. The second drives the sampling switch and the fourth the set and
+  reset gates, so the switch is off before either gate opens. With that load STB needs only inv_2
+  and inv_4, and STBR's pulse gate was narrowed from 4 to 1 um so that both strobes rise alike (64 and
+  57 ps at ss_cold). The setups then differ by 0.6 to 5.8 ps at the five corners (``signoff sim`` of
+  92540d1), and both latches decide 86 to 127 ps after their strobe's midpoint.
+- **A minimum local buffer lost the short capture pulse.** With every buffer PMOS at minimum width, the
+  slow rising stages swallowed the 0.2 ns strobe of ``blk_fml``'s capture deck at ss_cold
+  (``latch_errors`` 6). The second inverter's PMOS is 0.84 um.
+- **Local buffers alone left the setups 42 ps apart at ss_cold.** With STB on inv_2 alone it still rose
+  twice as slowly as STBR, and a buffer's first stage follows its input edge. The edges were matched by
+  the driver sizes above.
+- **ngspice lost the bisection's loop variables.** Vectors made with ``let`` after a ``tran`` vanish
+  in the plots that later runs make, and a vector named like a node replaces that node's waveform.
+  The setup deck makes all its loop state before the first ``tran`` and names no vector after a node.
 
 Delay line
 ----------
@@ -37,6 +58,25 @@ Delay line
   and a fixed capacitor on each slow node made the steps nearly uniform.
 - **The STB pulse was lost at ss_cold.** A nor2 pulse gate with an RC input gave a pulse too short to
   pass the strobe driver. The pulse gate is now a nand2 behind an inverter that squares the RC edge.
+- **Behind the local strobe buffers the first pass fell, and more base capacitance lowered it further.**
+  Both latches now decide about 100 ps after their strobe's midpoint, so replica A reads its miss at
+  an earlier code: the first pass fell from 8 to 5 at tt and from 6 to 4 at ss_cold (``top`` of the
+  strobe change alone, before the delay line was set again). A first repair grew the base capacitor to
+  about six unit steps, which moved every first pass down by three more (2, 1, 0, 0 and 3 at tt,
+  ss_cold, ff_hot, sf_cold and fs_hot), because fixed delay ahead of the taps does the trim's work.
+  The base capacitor is now one unit step, and ``top`` of 92540d1 gave first passes of 7, 6, 5, 4 and 8.
+- **The faster STB took 64 to 80 ps from the tap offset.** The offset that counts is the gap between
+  the two strobes' midpoints less the difference of the setups. With the lighter STB and the narrower
+  STBR pulse gate it fell from 446, 928, 331, 641 and 375 ps to 382, 848, 258, 575 and 310 ps at tt,
+  ss_cold, ff_hot, sf_cold and fs_hot (``blk_fml`` runs, from the strobe times and setups of its setup
+  deck). The offset capacitor grew from about 30 to about 41 fF, which gives 460, 1071, 303, 699 and
+  370 ps (``signoff sim`` of 92540d1). The slow corners gain more than they lost, so the search time
+  at ss_cold rose from 3.52 to 3.60 ns. Without it the model's margin at ff_hot would have fallen
+  below its 300 ps row.
+- **The STB pulse was lost in ``blk_dline`` at sf_cold.** With STB on inv_1 and inv_2, the bench's old
+  strobe loads (32 nand2 gates standing for the latches' strobe devices) took the pulse. The bench now
+  loads STB with eight nand2 gates and STBR with one, for the buffers' inputs, and the driver is inv_2
+  and inv_4.
 
 - **The code-0 delay was longer than the whole search path.** Integration showed replica A's FML at
   VDD/2 0.50 ns after EVAL at tt, while the first cut's D(0) was 0.495 ns after START, so code 0 passed
@@ -315,6 +355,19 @@ Periphery
   hold codes 6 and 7 there, so today's code 5 at that condition is itself a step-control result.
   The lumped decks were not taken, because a held code may not move, and the full decks stay.
 
+- **Gating the calibration registers' clock cost more than it saved.** After calibration the state,
+  code, base and bit-index registers only hold their values, so their clock was gated behind a latch
+  and an AND gate on the falling edge (a scratch branch of the logic). The flow built a second clock
+  tree of clkbuf_16 behind the gate, so the logic read 0.110 mW against 0.097 mW, and the gate's
+  insertion delay on the half-cycle paths to the core's inputs left -0.70 ns of setup slack at the
+  slow library. The registers keep the free-running clock.
+- **The clock tree was built of clkbuf_16.** The flow's default clock tree for twenty registers drew
+  43 of the logic's 97 uW at tt. Built from clkbuf_2 and clkbuf_4 (three clkbuf_4 were placed) the
+  logic reads 75 uW, with setup slack 0.24 ns and hold slack 0.27 ns as before (``flow`` run of
+  754e5c3's configuration). Core and logic then read 0.607 + 0.075 = 0.682 mW at tt, inside the
+  0.7 mW that the design review asks of both together, where the local strobe buffers alone would have
+  taken the sum to 0.704 mW.
+
 Drawn array
 -----------
 
@@ -468,3 +521,65 @@ one corner, on the machine of the CI figures in the README.
   (``top`` 59, ``cross`` 29, ``yield`` 19, ``drift`` 14, ``model`` 9, ``array`` 8, ``model_margin``
   7, ``power`` 6, ``refill`` 4, block benches 9). The ``heist_tag`` spec check took 5344 s and its
   faults 425 s. ``cross`` took 7 CPU-minutes less than in the run of 66e1866, and ``top`` 4 more.
+- **The array's smallest capacitors are moved to ground (V3, W3).** A build step filters Magic's
+  extraction of ``ht_array`` into the netlist that every bench simulates (``scripts/thin_extraction.py``,
+  the cell's ``extracted`` key). Each of the 6,394 capacitors under 0.01 fF (27.7 of 2,261 fF) is
+  removed and its value added to one capacitor to VGND at each of its nets, so every net keeps its
+  total and the reduced decks' lumped loads print the same to 0.001 fF. Deleting them outright, as the
+  review first measured, lowered those loads by up to 3 % and saved nothing in the reduced decks. The
+  lever was judged on paired ``top`` runs of the landed circuit (b78e26e) with and without it, one
+  core each, the two runs of a corner side by side. The outputs, code errors and held codes were the
+  same at four corners. At fs_hot the held code rose from 10 to 11 on the first-pass boundary that the
+  run without it also shows (held 10 with a code error of 1). At the same held code the search times
+  moved by 0.6 to 4.4 ps. The model bench moved by 0.35 % at tt and ``model_margin`` by 0.8 ps at
+  ff_hot. ``yield``, ``cross``, ``drift``, ``refill`` and ``power`` were not paired.
+
+  .. list-table:: Paired ``top`` runs, ngspice CPU seconds (time points)
+     :header-rows: 1
+
+     * - Corner
+       - Without the lever: held, first, error, search
+       - With it: held, first, error, search
+       - CPU without
+       - CPU with
+     * - tt
+       - 9, 8, 0, 1.5903 ns
+       - 9, 8, 0, 1.5897 ns
+       - 757.5 (4154)
+       - 664.0 (4154)
+     * - ss_cold
+       - 7, 6, 0, 3.5230 ns
+       - 7, 6, 0, 3.5249 ns
+       - 1026.8 (4313)
+       - 890.6 (4313)
+     * - ff_hot
+       - 10, 9, 0, 1.1113 ns
+       - 10, 9, 0, 1.1107 ns
+       - 630.1 (3951)
+       - 562.8 (3953)
+     * - sf_cold
+       - 6, 5, 0, 2.1241 ns
+       - 6, 5, 0, 2.1285 ns
+       - 754.6 (4169)
+       - 704.2 (4169)
+     * - fs_hot
+       - 10, 10, 1, 1.3984 ns
+       - 11, 10, 0, 1.4220 ns
+       - 728.5 (4092)
+       - 670.5 (4105)
+
+  Over the five corners the lever took 3492 against 3898 CPU-seconds, 0.87 to 0.93 of the time.
+- **reltol 2e-3 is not used.** Paired with the extraction lever alone, ``reltol=2e-3`` in the ``top``
+  deck took 0.83 of the time at tt and ss_cold (563 against 684 s and 677 against 814 s, side by side)
+  and added 12 to 13 ps at the same held code at tt, ss_cold and ff_hot. At sf_cold the held code fell
+  from 6 to 5 with a code error of 1, at a corner that the runs without it do not show on a boundary,
+  so the lever fails its check.
+- **The array bench stepped at its print step.** With no maximum step ngspice stepped at the deck's
+  0.1 ns print step. A 1 ns maximum step read 0 errors at tt, ss_cold and ff_hot in 847 against 2612
+  time points at tt and about a third of the CPU time (75, 66 and 68 s against 195, 180 and 177 s),
+  about 5.7 CPU-minutes a CI run. Figures that no row reads moved: the highest miss FML at tt from
+  0.0001 to 0.0037 VDD, the lowest match FML from 0.8982 to 0.8975 VDD.
+- **Work that no row reads.** Every one of ``top``'s 28 cycles is read. ``cross`` also searches each
+  extreme at its own code, which only the datasheet's plot reads (up to four reduced-deck runs a
+  corner, about 6 of its 29 CPU-minutes), and the match before each judged miss in the ``yield`` and
+  ``drift`` samples sets the FML history that the miss is judged on. Both stay.

@@ -311,3 +311,77 @@ The landed circuit was read again, with CI rerun on a clean clone and three runs
        Cm VDD (``signoff sim`` of 7beb941), and 0.517 and 0.442 at code 9 in the ``.ci/run`` of
        6554667. Scratch runs with a 20 ps step show about 0.03 of integration noise in the figure at
        the bench's settings (design notes, delay line).
+
+Review after the two-core landing, and of the parity work orders
+-----------------------------------------------------------------
+
+The landed sense stage, delay line, calibration and margin benches were read again, with block benches
+and scratch decks at three corners and ``top`` runs of two simulation levers. The parity work orders
+were read against the landed tree. Findings W1, W2 and W5 guard the parity mode and enter this table
+when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 35
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - STB drove sixteen latches through one inv_8 and rose from 10 to 50 % in 151 ps at ss_cold,
+       STBR two latches in 60 ps. The sampling switch cuts from the foot of the edge and the set gate
+       fires at an NMOS threshold, so the array latch needed its FML low 106 ps earlier than the
+       replica latch at ss_cold in the review's deck, and the margins read at STB's midpoint were off
+       by up to 200 ps.
+     - medium-high
+     - Each sense latch buffers its own strobe through four inverters: the second drives the sampling
+       switch and the fourth the set and reset gates, so the switch is off before either gate opens.
+       STB is driven by inv_2 and inv_4 and STBR's pulse gate is narrower, so both rise alike into the
+       lighter loads. The base capacitor fell to one unit step and the offset capacitor grew to about
+       41 fF (design notes, delay line). The ``yield``, ``drift`` and ``model_margin`` margins are read
+       at the array latch's decision point, STB's midpoint less its setup time from the sweep of
+       ``blk_fml`` at the same corner and condition, and the model calibrates its replica at the
+       replica latch's own setup time.
+     - ``blk_fml`` bisects the FML fall against the delay line's strobes and prints both setup times;
+       the project row ``latch_setup_match`` holds their difference within 20 ps at every corner. On
+       the landed circuit it read 17.7, 52.7, 2.8, 58.3 and 1.0 ps at tt, ss_cold, ff_hot, sf_cold and
+       fs_hot, and after the change 2.7, 5.8, 1.1, 5.7 and 0.6 ps (``signoff sim`` of 92540d1).
+   * - V2
+     - ``drift_yield`` held the code at 1.98 V and 85 C and used it at 1.62 V, while ``cross`` showed
+       the least margin at fs for a code held at 1.62 V and -20 C and used at 1.98 V and 85 C.
+     - medium
+     - ``drift`` judges the pair that ``cross`` shows worst at fs. On the landed circuit that was the
+       code held at 1.62 V and -20 C and used at 1.98 V and 85 C (204 ps). Behind the local strobe
+       buffers it is the code held at 1.62 V and -20 C and used at 1.62 V and 85 C (92 ps at STB's
+       midpoint, against 148 ps for the old pair, ``cross`` at fs_hot in a ``signoff sim`` of
+       92540d1), so that is the pair ``drift`` now uses.
+     - On the landed circuit with the first new pair, ``drift`` held 40 of 40 at code 7, smallest
+       margins 164 and 142 ps read at STB's midpoint (``signoff sim`` of 542de82).
+   * - V3
+     - The two-core CI took 103 to 106 minutes against 110, with no room for the parity mode.
+     - high
+     - The array's capacitors under 0.01 fF are moved to ground at their own nets in a netlist the
+       build filters from Magic's extraction, the array bench steps at up to 1 ns, and the logic's
+       clock tree is built of small buffers. ``reltol=2e-3`` failed its paired check at sf_cold and
+       is not used.
+     - The paired runs are in the design notes (CI cost).
+   * - W3
+     - The parity cells and the strobe repair would move the figures by more than a lever's
+       tolerance, so a final run could not tell a lever's error from a design change.
+     - medium-high
+     - Each lever was judged on paired runs of the landed tree, with and without it, at all five
+       corners, before the circuit changed.
+     - ``top`` at five corners on b78e26e without and with the extraction lever, side by side, and
+       with ``reltol=2e-3`` added (design notes, CI cost): the extraction lever passed with 0.87 to
+       0.93 of the CPU time, and ``reltol=2e-3`` moved the held code at sf_cold.
+   * - W4
+     - A dummy load on STBR equal to STB's would switch 0.15 to 0.2 pF a search, which with the core's
+       0.586 mW and the logic's 0.097 mW passes 0.7 mW.
+     - medium
+     - Local strobe buffers instead of a dummy load, and a logic clock tree of clkbuf_2 and clkbuf_4
+       in place of clkbuf_16. Gating the calibration registers' clock was tried and cost more than it
+       saved (design notes, periphery).
+     - ``power`` at tt read 0.607 mW at code 8 and ``flow`` 0.075 mW, 0.682 mW together
+       (``signoff sim`` of 92540d1 and a ``flow`` run of 754e5c3's configuration).
