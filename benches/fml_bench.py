@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,15 +17,8 @@ def capture_deck(header, netlist):
 
 
 def run_capture(folder, header, netlist):
-    path = folder / "capture.sp"
-    path.write_text(capture_deck(header, netlist))
-    log_path = folder / "capture.log"
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = log_path.read_text(errors="replace")
-    if done.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in text.splitlines()):
-        raise measure.MeasureError(f"ngspice failed on {path}, see {log_path.name}")
-    return {name: measure.printed_value(log_path, name) for name in ("latch_errors", "stb_to_match_ns")}
+    measure.run_deck(folder, "capture", capture_deck(header, netlist))
+    return {name: measure.printed_value(folder / "capture.log", name) for name in ("latch_errors", "stb_to_match_ns")}
 
 
 def main():

@@ -1,7 +1,6 @@
 import numbers
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -258,13 +257,7 @@ def strobe_deck(header, netlists, loads):
 
 
 def run(folder, name, text, waveform=True):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in text.splitlines()):
-        raise measure.MeasureError(f"ngspice failed on {path}, see {name}.log")
+    measure.run_deck(folder, name, text)
     return measure.read_table(folder / f"{name}.txt") if waveform else None
 
 

@@ -4,7 +4,6 @@ import hashlib
 import json
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -211,13 +210,7 @@ def searched_codes(table, vdd):
 
 
 def run(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in text.splitlines()):
-        raise measure.MeasureError(f"ngspice failed on {path}, see {name}.log")
+    measure.run_deck(folder, name, text)
     return measure.read_table(folder / f"{name}.txt")
 
 

@@ -1,8 +1,6 @@
 import math
-import subprocess
-from pathlib import Path
 
-from heist_tag.measure import MeasureError
+from heist_tag.measure import MeasureError, run_deck
 
 CODE = 7                    # mid-range, the strobe edges do not depend on it
 START_NS = 0.6
@@ -208,13 +206,4 @@ def setups(text, vdd):
 
 
 def setup_ps(folder, header, netlist, vdd):
-    folder = Path(folder)
-    path = folder / "latch_setup.sp"
-    path.write_text(deck(header, netlist))
-    log_path = folder / "latch_setup.log"
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = log_path.read_text(errors="replace")
-    if done.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in text.splitlines()):
-        raise MeasureError(f"ngspice failed on {path}, see {log_path.name}")
-    return setups(text, vdd)
+    return setups(run_deck(folder, "latch_setup", deck(header, netlist)), vdd)

@@ -1,5 +1,6 @@
 import json
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +10,21 @@ UNSURE_FRACTION = 0.1       # a level within 10 % of VDD of mid-rail is neither 
 
 class MeasureError(Exception):
     pass
+
+
+# NGSPICE
+def run_deck(folder, name, text):
+    """Write a deck, run ngspice in batch mode beside it and return its log. A non-zero exit or an error
+    line in the log fails."""
+    folder = Path(folder)
+    path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
+    path.write_text(text)
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log_text = log_path.read_text(errors="replace")
+    if done.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in log_text.splitlines()):
+        raise MeasureError(f"ngspice failed on {path}, see {log_path.name}")
+    return log_text
 
 
 def read_table(path):

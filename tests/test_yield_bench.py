@@ -496,7 +496,7 @@ def test_judge_search_reads_what_ngspice_leaves(monkeypatch, tmp_path, outcome):
             write_wrdata(Path(cwd) / "sample.txt", sample_table([3.0, 3.0, 3.0], [2.0, None, 2.0]))
         return subprocess.CompletedProcess(command, 1 if outcome == "exit status" else 0)
 
-    monkeypatch.setattr(yield_bench.subprocess, "run", fake_ngspice)
+    monkeypatch.setattr(measure.subprocess, "run", fake_ngspice)
     if outcome == "clean":
         assert yield_bench.judge_search(tmp_path, "corner.spice", "array.spice", VDD, 4, setup_ps=0.0)["passed"]
     else:
