@@ -20,7 +20,7 @@ MACRO_RECORD = ROOT / "tests/cases/model_expected.json"
 # are lumped as device loads, and the periphery wires outside the array are estimates.
 ARRAY_ROWS = 18
 SL_GATE_FF = 0.75           # one compare gate with its overlaps
-LATCH_STROBE_FF = 3.0       # strobe input of one sense latch before its sampling switch, idle loads only
+LATCH_STROBE_FF = 1.5       # input of one sense latch's local strobe buffer, idle loads only
 STROBE_WIRE_FF = 8.0        # STB along the 16 sense latches, not extracted
 LATCH_GATE_FF = 1.33        # gate input of one kit latch on LATG
 DRIVER_EVAL_FF = 3.5        # EVAL input of one search-line driver
