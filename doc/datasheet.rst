@@ -12,7 +12,7 @@ The array is drawn and extracted (capacitance only), and ``top``, ``refill``, ``
 ``array`` simulate its extracted netlist with the other blocks as schematics. The reduced decks of
 ``yield`` and ``cross`` and the model's block decks use schematic cells with the extracted wiring, and
 the block benches are schematic runs. Each figure names the bench that made it. Unless a figure names
-another run, it is from the ``.ci/run`` made on a clean clone of 6554667, pinned to two cores.
+another run, it is from the ``.ci/run`` made on a clean clone of f56f8f0, pinned to two cores.
 
 Operation
 ---------
@@ -24,9 +24,11 @@ Operation
 - A search (``se``) drives the key onto the search lines. Each word's match output is valid at the
   search time after the rising edge and is held until the next strobe. ``match_valid`` marks the
   cycles whose outputs come from an accepted search.
-- Each sense latch samples its final match line at the rising edge of its strobe. The trip inverter
-  can flag a miss only while the strobe is low, and the pulse then turns the latch over. The replica
-  latches sample the same way on STBR, so the offset from STBR to STB is the margin the array holds.
+- Each sense latch buffers its own strobe and samples its final match line at the buffered rising
+  edge. The trip inverter can flag a miss only until the second buffer inverter turns the sampling
+  switch off, and the fourth then opens the set and reset gates, which turn the latch over. The
+  replica latches on STBR are the same circuit, so the offset from STBR to STB is the margin the
+  array holds.
 - After ``rst_n`` is released the logic writes both replicas, searches them with a successive
   approximation over the 16 codes, adds one guard step, confirms the held code with one more search,
   and raises ``cal_done``. ``cal_fail`` rises instead when no code with a spare step passes or the
@@ -102,11 +104,11 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - Bench
    * - Search time, clk to the latest match output of the timed cycles (ns)
      - at most 5
-     - 1.59
-     - 3.52
-     - 1.11
-     - 2.12
-     - 1.40
+     - 1.67
+     - 3.60
+     - 1.12
+     - 2.18
+     - 1.47
      - ``top``
    * - Search time as above, schematic array, 3b42af3 before the edge-sampled strobe (ns)
      - at most 5
@@ -134,19 +136,19 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - ``top``
    * - Held code
      -
-     - 9
+     - 8
      - 7
-     - 10
      - 6
-     - 10
+     - 4
+     - 9
      - ``top``
    * - First passing code of the calibration sweep
      - 1 to 13
-     - 8
+     - 7
      - 6
-     - 9
      - 5
-     - 10
+     - 4
+     - 8
      - ``top``
    * - Calibration, cycles from reset release to ``cal_done``
      - at most 32
@@ -161,8 +163,8 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - 0
      - 0
      - 0
-     - 0
      - 1
+     - 0
      - ``top``
    * - Searches failing with a code held at another supply and temperature extreme
      - 0
@@ -172,30 +174,54 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - 0
      - 0
      - ``cross``
-   * - Smallest margin of those searches (ps)
+   * - Smallest margin of those searches, read at STB's midpoint (ps)
      -
-     - 319
-     - 413
-     - 270
-     - 350
-     - 204
+     - 238
+     - 300
+     - 165
+     - 232
+     - 92
      - ``cross``
-   * - Code held at 1.98 V and 85 C, used at 1.62 V and 85 C, share of 40 mismatch samples
+   * - Code held at 1.62 V and -20 C, used at 1.62 V and 85 C, share of 40 mismatch samples
      - at least 0.975
      -
      -
      -
      -
-     - 1.0
+     - 0.975
      - ``drift``
-   * - Model's predicted margin at its held code (ps)
+   * - Model's predicted margin at its held code, at the latch's decision point (ps)
      - at least 300
-     - 495
-     - 1186
-     - 343
-     - 787
-     - 363
+     - 510
+     - 1264
+     - 328
+     - 758
+     - 411
      - ``model_margin``
+   * - Setup time of an array latch on STB, FML at 0.2 VDD ahead of STB's midpoint (ps)
+     -
+     - -103.4
+     - -127.0
+     - -89.3
+     - -91.5
+     - -106.6
+     - ``blk_fml``
+   * - Setup time of a replica latch on STBR, as above (ps)
+     -
+     - -100.7
+     - -121.2
+     - -88.2
+     - -85.8
+     - -107.2
+     - ``blk_fml``
+   * - Difference of the two setup times (ps)
+     - at most 20
+     - 2.7
+     - 5.8
+     - 1.1
+     - 5.7
+     - 0.6
+     - ``blk_fml``
    * - Delay-line supply current at rest, the whole block (uA)
      -
      - 21.0
@@ -223,34 +249,39 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - Bench
    * - Supply power at 50 MHz on random data, tt (mW)
      - at most 0.7
-     - 0.586 at code 9 (schematic array 0.494, 3b42af3, before the edge-sampled strobe, through the
-       logic after calibration). The routed logic adds 0.097 (``flow``), for a total of 0.683
+     - 0.607 at code 8 (schematic array 0.494, 3b42af3, before the edge-sampled strobe, through the
+       logic after calibration). The routed logic adds 0.075 (``flow``), for a total of 0.682
      - ``power``
    * - Master-line refill after a miss in both segments (Cm VDD)
      - at most 0.65
-     - 0.442 at tt, word 0's own (Cm 87.0 fF, of which 18.7 fF is extracted wiring). The difference
-       of the miss and match cycles alone reads 0.517. Schematic array 0.460 (Cm 68.4 fF, 3b42af3,
+     - 0.447 at tt, word 0's own (Cm 87.0 fF, of which 18.7 fF is extracted wiring). The difference
+       of the miss and match cycles alone reads 0.519. Schematic array 0.460 (Cm 68.4 fF, 3b42af3,
        the older figure)
      - ``refill``
    * - Critical-row yield at ss_cold, 40 mismatch samples, code from the nominal circuit
      - at least 0.975
-     - 1.0 (40 of 40 at code 8). Smallest margins 771 ps in segment 0 and 581 ps in segment 1
+     - 1.0 (40 of 40 at code 8). Smallest margins 512 ps in segment 0 and 770 ps in segment 1, at the
+       array latch's decision point
      - ``yield``
    * - Model search time against the transistors, tt (%)
      - at most 10
-     - 4.23 (1.622 against 1.556 ns, held codes 12 and 9)
+     - 4.03 (1.695 against 1.629 ns, held codes 11 and 8)
      - ``model``
 
 The schematic figures in this table are from the same ``--schematic`` runs. The schematic refill
 was computed by ``measure.refill_ratio`` from that run's waveform, because its post stops where it
 looks for the extracted wiring that the schematic array does not have.
 
-In the ``cross`` row the margin is from a miss's FML reaching 0.2 VDD to the strobe. The ``drift`` row
-holds 40 mismatch samples at fs_hot with the code calibrated on the nominal circuit at 1.98 V and
-85 C (13), searched at 1.62 V and 85 C. Its smallest margins were 319 ps in segment 0 and 275 ps in
-segment 1. The power figure covers the macro's own supply
+In the ``cross`` row the margin is from a miss's FML reaching 0.2 VDD to STB's midpoint, which lies
+90 to 150 ps ahead of the array latch's decision point. The ``yield``, ``drift`` and ``model_margin``
+margins and the ``yield`` and ``drift`` verdicts are read at that decision point, STB's midpoint less
+the array latch's setup time measured by the sweep of ``blk_fml`` at the same corner and condition.
+The ``drift`` row holds 40 mismatch samples at fs_hot with the code calibrated on the nominal circuit
+at 1.62 V and -20 C, searched at 1.62 V and 85 C, the pair that ``cross`` shows worst at fs.
+It held code 7 and passed 39 of 40 samples. The one that failed has its segment-0 miss 77 ps past
+the decision point, and its latch still read every output right. The power figure covers the macro's own supply
 and precharge supply, without the logic. ``refill`` and ``power`` hold their words from power-up and
-drive the core without the logic, at code 9. The refill figure carries about 0.03 of integration
+drive the core without the logic, at code 8. The refill figure carries about 0.03 of integration
 noise at the bench's time-step settings (design notes, delay line). Before the delay line's bias was rebuilt, and with the
 older refill figure, the refill read 0.477 Cm VDD at ss_cold and 0.504 at ff_hot on the extracted
 array (``signoff sim`` of 9f5d06d, outside CI).
@@ -259,7 +290,7 @@ Energy per search
 -----------------
 
 The ``power`` bench integrates the macro supply and the precharge supply over twelve searches on
-random keys at tt, after a warm-up search, with the core driven at code 9 without the logic. From the
+random keys at tt, after a warm-up search, with the core driven at code 8 without the logic. From the
 CI run named above:
 
 .. list-table::
@@ -270,13 +301,13 @@ CI run named above:
      - pJ per search
      - fJ per bit per search
    * - Macro, supply and precharge supply (measured)
-     - 11.7
-     - 45.8
+     - 12.1
+     - 47.4
    * - Array alone: master lines from the precharge supply (measured) and search lines (computed)
      - 4.2
      - 16.4
 
-The precharge supply delivered 1.30 pC a search, or 2.34 pJ. The search lines are computed, not
+The precharge supply delivered 1.31 pC a search, or 2.35 pJ. The search lines are computed, not
 measured: in each of the 16 columns one of SL and SLB rises, with 22.1 fF of extracted wiring and 18
 compare gates of about 0.75 fF, which gives 16 x 35.6 fF x (1.8 V)^2 = 1.85 pJ. The FML precharge of
 the missing words is not counted. Published CAMs usually quote the array alone, so the second row is
@@ -328,8 +359,9 @@ Search path
 Stage delays of a far-end single-bit miss from the behavioural model, which characterises each stage
 on block decks with the extracted array's wiring and the critical row as drawn, at the code its own
 calibration holds. The model columns are from ``model_margin`` in the CI run named above. The macro column is the extracted macro
-of the ``model`` bench at tt, which calibrated itself to code 9, read at its own nodes. The model
-holds code 12 there, three steps above the macro (``model_code`` in ``signoff/pending``).
+of the ``model`` bench at tt, which calibrated itself to code 8, read at its own nodes. The model
+holds code 11 there, three steps above the macro (``model_code`` in ``signoff/pending``). Its replica
+fails code 8 by 32 ps, about the 35 ps by which its FML reaches 0.2 VDD after the macro's.
 
 .. list-table::
    :header-rows: 1
@@ -352,51 +384,51 @@ holds code 12 there, three steps above the macro (``model_code`` in ``signoff/pe
      -
      - 0.209
    * - search line to SML past the pull-down threshold
-     - 0.175
+     - 0.176
      -
-     - 0.436
+     - 0.438
    * - SML past the threshold to FML at VDD/2
-     - 0.276
+     - 0.277
      -
-     - 0.794
+     - 0.795
    * - clk pin to FML at VDD/2
-     - 0.845
-     - 0.813
-     - 1.805
+     - 0.846
+     - 0.814
+     - 1.807
    * - clk pin to FML at 0.2 VDD
-     - 0.928
-     - 0.893
-     - 2.104
-   * - FML at VDD/2 to sense_n at VDD/2, strobe low
-     - 0.071
+     - 0.929
+     - 0.894
+     - 2.107
+   * - array latch setup, FML at 0.2 VDD ahead of STB (negative: after it)
+     - -0.103
      -
-     - 0.254
-   * - START to STB at the held code (12 at tt, 8 at ss_cold)
-     - 1.043
+     - -0.127
+   * - START to STB at the held code (11 at tt, 9 at ss_cold)
+     - 0.955
      -
-     - 2.716
+     - 2.669
    * - clk pin to STB
-     - 1.423
-     - 1.347
-     - 3.290
-   * - strobe buffer
-     - 0.194
+     - 1.335
+     - 1.263
+     - 3.243
+   * - strobe buffer, delay-line tap to STB
+     - 0.105
      -
-     - 0.304
+     - 0.166
    * - sense latch, STB to match output
-     - 0.199
+     - 0.359
      -
-     - 0.308
+     - 0.566
    * - search time
-     - 1.622
-     - 1.556
-     - 3.599
+     - 1.695
+     - 1.629
+     - 3.809
 
 Delay line
 ----------
 
 The delay line is one current-starved stage with a binary trim of 15 unit capacitors of 5.3 fF and a
-fixed capacitor of about three units, then an offset stage of about 30 fF. The replica strobe STBR is taken after the trimmed stage and the array strobe STB after
+fixed capacitor of one unit, then an offset stage of about 41 fF. The replica strobe STBR is taken after the trimmed stage and the array strobe STB after
 the offset stage, so the offset covers the critical row's spread and the drift of a held code between
 supply and temperature extremes. Both stages run on one tracking current: eight pairs of the cell's lvt
 compare devices lift a share node to a slave line's level, and two copies of the FML pull-down in
@@ -417,41 +449,41 @@ above:
      - sf_cold
      - fs_hot
    * - D(0), START to STBR at code 0
-     - 0.258
-     - 0.751
-     - 0.167
-     - 0.361
-     - 0.225
-   * - D(15), START to STBR at code 15
-     - 0.635
-     - 2.589
+     - 0.239
+     - 0.560
+     - 0.164
      - 0.341
-     - 0.934
-     - 0.559
-   * - smallest step between codes
-     - 0.021
-     - 0.113
-     - 0.010
-     - 0.032
-     - 0.020
-   * - largest step between codes
-     - 0.027
-     - 0.128
-     - 0.012
-     - 0.044
-     - 0.024
-   * - tap offset, STBR to STB
-     - 0.430
+     - 0.203
+   * - D(15), START to STBR at code 15
+     - 0.617
+     - 2.380
+     - 0.340
      - 0.919
-     - 0.298
-     - 0.644
-     - 0.352
+     - 0.536
+   * - smallest step between codes
+     - 0.020
+     - 0.109
+     - 0.010
+     - 0.034
+     - 0.016
+   * - largest step between codes
+     - 0.028
+     - 0.129
+     - 0.013
+     - 0.043
+     - 0.025
+   * - tap offset, STBR to STB
+     - 0.432
+     - 1.025
+     - 0.283
+     - 0.648
+     - 0.353
    * - STB pulse width
-     - 0.396
-     - 0.631
-     - 0.319
-     - 0.530
-     - 0.356
+     - 0.389
+     - 0.614
+     - 0.314
+     - 0.520
+     - 0.351
 
 .. image:: img/dline_delay.png
 
@@ -472,17 +504,19 @@ Limitations
 - Only the array is drawn. The periphery is simulated as schematics with estimated wire loads. The
   reduced decks of ``yield`` and ``cross`` use schematic cells with the extracted array's wiring, and
   real cells for the other words only on the two columns of the judged misses.
-- The first passing code lies at 5 to 10 at the five corners and at 5 to 12 over the supply and
-  temperature extremes of ``cross``. sf_cold lands at 5, one below the 6 aimed at, in ``top`` and at
-  1.98 V and -20 C in ``cross``. At fs_hot the held code is the sweep's first passing code, with no
-  spare step over it (``calibration_code`` at 1 step, its limit); the same cycles at trtol 1 held a
-  code with a spare step (README, runs outside CI).
-- The search time at ss_cold (3.52 ns) misses the 3 ns goal. The tap offset runs on the tracking
-  current, so it is longest at ss_cold (0.92 ns), where the worst ``yield`` sample still keeps
-  581 ps. An offset part that follows the supply alone is not built.
+- The first passing code lies at 4 to 8 at the five corners and at 1 to 12 over the supply and
+  temperature extremes of ``cross``. sf_cold lands at 4 in ``top`` and at 1 at 1.98 V and -20 C in
+  ``cross``, so little trim is left below it there. At sf_cold the held code is the sweep's first
+  passing code, with no spare step over it (``calibration_code`` at 1 step, its limit).
+- The search time at ss_cold (3.60 ns) misses the 3 ns goal. The tap offset runs on the tracking
+  current, so it is longest at ss_cold (1.03 ns), where the worst ``yield`` sample still keeps
+  512 ps. An offset part that follows the supply alone is not built.
+- ``cross`` reads its levels and margins at STB's midpoint, 90 to 150 ps ahead of the latch's
+  decision point, so its margins understate the latch's. The ``drift`` pair, held at 1.62 V and
+  -20 C and used at 1.62 V and 85 C, meets its row at its limit, 39 of 40 samples.
 - The model holds its code three steps above the macro's at tt (``model_code`` in
   ``signoff/pending``).
-- The power figure is the analog core's (0.586 mW). The routed logic adds about 0.1 mW at tt
-  (``flow``), for a total of 0.683 mW, 0.017 mW inside the 0.7 mW that the row holds for the core.
+- The power figure is the analog core's (0.607 mW). The routed logic adds 0.075 mW at tt
+  (``flow``), for a total of 0.682 mW, 0.018 mW inside the 0.7 mW that the row holds for the core.
 - The refill figure carries about 0.03 Cm VDD of integration noise at the bench's time-step settings,
   which its margin of 0.21 to the limit covers.

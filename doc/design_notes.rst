@@ -32,6 +32,17 @@ Match path
   and inv_4, and STBR's pulse gate was narrowed from 4 to 1 um so that both strobes rise alike (64 and
   57 ps at ss_cold). The setups then differ by 0.6 to 5.8 ps at the five corners (``signoff sim`` of
   92540d1), and both latches decide 86 to 127 ps after their strobe's midpoint.
+- **Read at STB's midpoint, the drift verdict failed samples whose latches read right.** Behind the
+  local buffers the array latch decides 148 ps after STB's midpoint at fs_hot, 1.62 V and 85 C. With
+  the code held at 1.62 V and -20 C, 13 of the 40 ``drift`` samples had a far-end miss's FML above
+  0.2 VDD at the midpoint and so failed, although every one latched all three outputs right, and the
+  row read 0.675 (``signoff sim`` of 56ef37c). The ``yield`` and ``drift`` verdicts now read the FML
+  levels at the decision point, where their margins were already read. Judged again there, the same
+  waveforms pass 39 of 40. The one left, sample 22, has its miss 77 ps late at the decision point
+  (0.29 VDD) and still latched right, so the measured setup time is the more careful figure. The
+  margins of that pair spread with a sigma of about 95 ps, as those of the pair used at 1.62 V before
+  did (114 to 129 ps), against about 20 ps for the pair used at 1.98 V and 85 C on the landed
+  circuit. The spread comes with the low supply at the search, which no run here traced further.
 - **A minimum local buffer lost the short capture pulse.** With every buffer PMOS at minimum width, the
   slow rising stages swallowed the 0.2 ns strobe of ``blk_fml``'s capture deck at ss_cold
   (``latch_errors`` 6). The second inverter's PMOS is 0.84 um.

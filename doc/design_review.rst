@@ -347,7 +347,9 @@ when it is built.
      - ``blk_fml`` bisects the FML fall against the delay line's strobes and prints both setup times;
        the project row ``latch_setup_match`` holds their difference within 20 ps at every corner. On
        the landed circuit it read 17.7, 52.7, 2.8, 58.3 and 1.0 ps at tt, ss_cold, ff_hot, sf_cold and
-       fs_hot, and after the change 2.7, 5.8, 1.1, 5.7 and 0.6 ps (``signoff sim`` of 92540d1).
+       fs_hot, and after the change 2.7, 5.8, 1.1, 5.7 and 0.6 ps (``signoff sim`` of 92540d1 and the
+       ``.ci/run`` of f56f8f0). Every row met before was met in that run, with first passing codes 7,
+       6, 5, 4 and 8 and search times 1.67, 3.60, 1.12, 2.18 and 1.47 ns.
    * - V2
      - ``drift_yield`` held the code at 1.98 V and 85 C and used it at 1.62 V, while ``cross`` showed
        the least margin at fs for a code held at 1.62 V and -20 C and used at 1.98 V and 85 C.
@@ -358,7 +360,9 @@ when it is built.
        midpoint, against 148 ps for the old pair, ``cross`` at fs_hot in a ``signoff sim`` of
        92540d1), so that is the pair ``drift`` now uses.
      - On the landed circuit with the first new pair, ``drift`` held 40 of 40 at code 7, smallest
-       margins 164 and 142 ps read at STB's midpoint (``signoff sim`` of 542de82).
+       margins 164 and 142 ps read at STB's midpoint (``signoff sim`` of 542de82). With the pair used
+       at 1.62 V and 85 C and the verdict at the latch's decision point, the ``.ci/run`` of f56f8f0
+       gave 39 of 40 at code 7, the row's limit (design notes, match path).
    * - V3
      - The two-core CI took 103 to 106 minutes against 110, with no room for the parity mode.
      - high
@@ -366,7 +370,10 @@ when it is built.
        build filters from Magic's extraction, the array bench steps at up to 1 ns, and the logic's
        clock tree is built of small buffers. ``reltol=2e-3`` failed its paired check at sf_cold and
        is not used.
-     - The paired runs are in the design notes (CI cost).
+     - The paired runs are in the design notes (CI cost). The ``.ci/run`` on a clean clone of f56f8f0
+       pinned to two cores took 95 minutes 16 s and 180 CPU-minutes, against 102 minutes 43 s and 198
+       for 6554667, with the strobe repair and its setup sweeps in. ``top`` took 49 CPU-minutes
+       against 59 and ``array`` 3 against 8.
    * - W3
      - The parity cells and the strobe repair would move the figures by more than a lever's
        tolerance, so a final run could not tell a lever's error from a design change.
@@ -383,5 +390,5 @@ when it is built.
      - Local strobe buffers instead of a dummy load, and a logic clock tree of clkbuf_2 and clkbuf_4
        in place of clkbuf_16. Gating the calibration registers' clock was tried and cost more than it
        saved (design notes, periphery).
-     - ``power`` at tt read 0.607 mW at code 8 and ``flow`` 0.075 mW, 0.682 mW together
-       (``signoff sim`` of 92540d1 and a ``flow`` run of 754e5c3's configuration).
+     - ``power`` at tt read 0.607 mW at code 8 and ``flow`` 0.075 mW, 0.682 mW together, in the
+       ``.ci/run`` of f56f8f0.

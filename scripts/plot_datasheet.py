@@ -107,7 +107,7 @@ def main():
         axes.hist(margins, bins=12, color=color, alpha=0.6, label=f"segment {segment}")
     axes.legend(fontsize=7)
     axes.axvline(0.0, color="tab:red", linestyle="--", linewidth=1)
-    axes.set_xlabel("strobe after FML at 0.2 VDD (ps), ss_cold")
+    axes.set_xlabel("latch decision after FML at 0.2 VDD (ps), ss_cold")
     axes.set_ylabel("samples")
     figure.tight_layout()
     figure.savefig(out / "yield_margin.png")

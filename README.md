@@ -32,82 +32,88 @@ and hold that 4-bit code with one guard step.
 ## Results
 
 The array is drawn, and every whole-circuit bench (`top`, `refill`, `power`, `model`) and the `array`
-bench simulate its extracted netlist (Magic, capacitance only). The other blocks are still schematics
-with estimated wire loads. The reduced decks of `yield` and `cross` use the schematic cells with each
-net's extracted wiring, and real cells and sense latches for the other words on the two columns of the
-judged misses. `top` calibrates, sweeps four codes around its held code on the trim override, releases
-it and runs the pattern, so one calibration a corner gives the pattern and the calibration rows.
-`refill` and `power` drive the core's inputs without the logic, with code 9 on the trim inputs (the
-code the calibration holds at tt), and hold their words from power-up. Both sense latches of the
-strobe path (the replicas on STBR, the array on STB) sample at the rising edge of their strobes, so the
-tap offset is the margin the array holds. Unless a row names another run, each figure is from the
-`.ci/run` made on a clean clone of 6554667 with an empty HOME, pinned to two cores of this machine
-(`taskset -c 0,1 bash .ci/run`), at the corner given. CI makes the whole table
-again. The datasheet (`doc/datasheet.rst`) has the figures by corner.
+bench simulate its extracted netlist (Magic, capacitance only). That netlist is the project's own: the
+build moves each of the 6,394 capacitors under 0.01 fF (27.7 of 2,261 fF) to ground at its own nets
+(`scripts/thin_extraction.py`, the cell's `extracted` key), so every net keeps its total. The other
+blocks are still schematics with estimated wire loads. The reduced decks of `yield`, `cross` and
+`drift` use the schematic cells with each net's extracted wiring from the same netlist, and real cells
+and sense latches for the other words on the two columns of the judged misses. `top` calibrates,
+sweeps four codes around its held code on the trim override, releases it and runs the pattern, so one
+calibration a corner gives the pattern and the calibration rows. `refill` and `power` drive the core's
+inputs without the logic, with code 8 on the trim inputs (the code the calibration holds at tt), and
+hold their words from power-up. Every sense latch buffers its own strobe, so the replicas on STBR and
+the array on STB decide at the same point of their strobes, about 90 to 150 ps after its midpoint.
+`blk_fml` measures that point as each latch's setup time, and the `yield`, `drift` and `model_margin`
+margins and verdicts are read there. Unless a row names another run, each figure is from the
+`.ci/run` made on a clean clone of f56f8f0 with an empty HOME, pinned to two cores of this machine
+(`taskset -c 0,1 bash .ci/run`), at the corner given. CI makes the whole table again. The datasheet
+(`doc/datasheet.rst`) has the figures by corner.
 
 | Row | Limit | Figure | Corner | Run | View |
 |---|---|---|---|---|---|
-| Search time, latest output of the timed cycles, either edge | at most 5 ns | 3.52 ns (tt 1.59, ff_hot 1.11, sf_cold 2.12, fs_hot 1.40) | ss_cold worst | `top` | extracted array |
+| Search time, latest output of the timed cycles, either edge | at most 5 ns | 3.60 ns (tt 1.67, ff_hot 1.12, sf_cold 2.18, fs_hot 1.47) | ss_cold worst | `top` | extracted array |
 | Pattern after calibration, wrong outputs (typical) | 0 | 0 | tt | `top` | extracted array |
 | Pattern after calibration, wrong outputs | 0 | 0 | all five | `top` | extracted array |
-| Yield, 40 mismatch samples of the critical row, a far-end miss in each segment | at least 0.975 | 1.0 (40 of 40 at code 8, smallest margins 771 ps in segment 0 and 581 ps in segment 1) | ss_cold | `yield` | schematic, extracted wiring |
-| Master-line refill after a miss in both segments, word 0's own | at most 0.65 Cm VDD | 0.442 (Cm 87.0 fF, of which 18.7 fF extracted wiring) | tt | `refill` | extracted array |
+| Yield, 40 mismatch samples of the critical row, a far-end miss in each segment | at least 0.975 | 1.0 (40 of 40 at code 8, smallest margins 512 ps in segment 0 and 770 ps in segment 1, at the latch's decision point) | ss_cold | `yield` | schematic, extracted wiring |
+| Master-line refill after a miss in both segments, word 0's own | at most 0.65 Cm VDD | 0.447 (Cm 87.0 fF, of which 18.7 fF extracted wiring) | tt | `refill` | extracted array |
 | Calibration settling | at most 32 cycles | 10 cycles | all five | `top` | extracted array |
-| Calibrated code against the sweep | at most 1 step | 0 steps at tt, ss_cold, ff_hot and sf_cold, 1 step at fs_hot (held codes 9, 7, 10, 6, 10) | all five | `top` | extracted array |
-| First passing code of the calibration (project row) | 1 to 13 | 8, 6, 9, 5 and 10 at tt, ss_cold, ff_hot, sf_cold and fs_hot | all five | `top` | extracted array |
-| Supply power, 50 MHz, random data | at most 0.7 mW | 0.586 mW | tt | `power` | extracted array |
-| Routed logic's power, 50 MHz, the power bench's activity (no row) | | 0.097 mW (clock tree 0.043, registers 0.041, gates 0.013; every one of 912 pins annotated) | tt Liberty | `flow` | routed, gate-level activity |
-| Model search time against the transistors | at most 10 % | 4.23 % (1.622 against 1.556 ns, held codes 12 and 9) | tt | `model` | model and extracted macro |
-| Model's held code against the macro's (project row) | at most 1 step | 3 steps (held codes 12 and 9; margin at the macro's code 418 ps) (open) | tt | `model` | model and extracted macro |
-| Model's predicted margin at its held code (project row) | at least 300 ps | 343 ps (tt 495, ss_cold 1186, sf_cold 787, fs_hot 363) | ff_hot worst | `model_margin` | model |
+| Calibrated code against the sweep | at most 1 step | 0 steps at tt, ss_cold, ff_hot and fs_hot, 1 step at sf_cold (held codes 8, 7, 6, 4, 9) | all five | `top` | extracted array |
+| First passing code of the calibration (project row) | 1 to 13 | 7, 6, 5, 4 and 8 at tt, ss_cold, ff_hot, sf_cold and fs_hot | all five | `top` | extracted array |
+| Supply power, 50 MHz, random data | at most 0.7 mW | 0.607 mW | tt | `power` | extracted array |
+| Routed logic's power, 50 MHz, the power bench's activity (no row) | | 0.075 mW, so core and logic draw 0.607 + 0.075 = 0.682 mW | tt Liberty | `flow` | routed, gate-level activity |
+| Model search time against the transistors | at most 10 % | 4.03 % (1.695 against 1.629 ns, held codes 11 and 8) | tt | `model` | model and extracted macro |
+| Model's held code against the macro's (project row) | at most 1 step | 3 steps (held codes 11 and 8; margin at the macro's code 433 ps) (open) | tt | `model` | model and extracted macro |
+| Model's predicted margin at its held code, at the latch's decision point (project row) | at least 300 ps | 328 ps (tt 510, ss_cold 1264, sf_cold 758, fs_hot 411) | ff_hot worst | `model_margin` | model |
+| Setup times of the array and replica latches, difference (project row) | at most 20 ps | 5.8 ps (tt 2.7, ff_hot 1.1, sf_cold 5.7, fs_hot 0.6) | ss_cold worst | `blk_fml` | schematic |
 | Phase order at both clock edges, at 0.1 and 0.9 VDD | at least 0.001 ns | 0.077 ns (rising edge 0.102 ns) | ff_hot worst | `blk_sldrv` | schematic |
 | Logic testbenches, failures and unknown bits after reset | 0, 0 | 0, 0 | none | `logic` (Icarus, SystemVerilog and cocotb) | RTL |
-| Routed logic, setup and hold slack, violations | at least 0 ns, 0 | 0.24 ns, 0.26 ns, 0 | ss 1.60 V -40 C and ff 1.95 V -40 C Liberty, 5 % derate | `flow` | routed |
-| Code held at one supply and temperature extreme, used at another (project row) | 0 failures | 0 (smallest margin 204 ps, at fs_hot) | all five processes | `cross` | schematic, extracted wiring |
-| Code held at 1.98 V and 85 C, used at 1.62 V and 85 C, 40 mismatch samples, both far-end misses (project row) | at least 0.975 | 1.0 (40 of 40 at code 13, smallest margins 319 ps in segment 0 and 275 ps in segment 1) | fs_hot | `drift` | schematic, extracted wiring |
+| Routed logic, setup and hold slack, violations | at least 0 ns, 0 | 0.24 ns, 0.27 ns, 0 | ss 1.60 V -40 C and ff 1.95 V -40 C Liberty, 5 % derate | `flow` | routed |
+| Code held at one supply and temperature extreme, used at another (project row) | 0 failures | 0 (smallest margin 92 ps at STB's midpoint, at fs_hot) | all five processes | `cross` | schematic, extracted wiring |
+| Code held at 1.62 V and -20 C, used at 1.62 V and 85 C, 40 mismatch samples, both far-end misses (project row) | at least 0.975 | 0.975 (39 of 40 at code 7; smallest margins -77 ps in segment 0, in a sample whose latch still read right, and 23 ps in segment 1, at the latch's decision point) | fs_hot | `drift` | schematic, extracted wiring |
 | Extracted array alone, wrong reads (`signoff/ht_array.toml`) | 0 | 0 | tt, ss_cold, ff_hot | `array` | extracted array |
 | DRC (KLayout, Magic), LVS, layout fault | clean, match, caught | clean, match, caught (area 5037 um2) | | `signoff run signoff/ht_array.toml` | layout |
 
 In that run `signoff run signoff/ht_array.toml` ended in SIGNOFF PASS and `signoff run
-signoff/heist_tag.toml` in SIGNOFF OPEN: 28 of 29 rows were met, the open one (the model's held code)
+signoff/heist_tag.toml` in SIGNOFF OPEN: 29 of 30 rows were met, the open one (the model's held code)
 is on the pending list, and the three planted faults were caught. The run exited 0 and pytest passed
-328 tests.
+402 tests.
 
-The search time is set by a word turning from miss to match at every corner, and misses the 3 ns
-stretch goal at ss_cold by 0.52 ns. Before both sense latches sampled at the rising edge of their
-strobes, the search times were 1.41, 3.31, 1.00, 1.96 and 1.23 ns at tt, ss_cold, ff_hot, sf_cold and
-fs_hot (the `.ci/run` of 05ff62a), against 1.59, 3.52, 1.11, 2.12 and 1.40 ns now. The old figures
-rested on a margin of the tap offset less the replica pulse (0.07 ns at ff_hot), and the new ones on
-the whole offset. The first passing code now lies between 5 and 10 at the five corners, where it was 0
-at three of them. `top` runs at ngspice's trtol of 3. At fs_hot its calibration held code 10, and
-the sweep after it failed at codes 7 to 9 and passed at 10, an error of 1 step, the row's limit. The
-first 16 cycles of the same deck at trtol 1 (a scratch copy of the deck of 4a9e60d, which 6554667
-keeps, outside sign-off) held code
-11 at fs_hot with the sweep's first pass at 10, an error of 0, so the step there comes from the
-time-step control at the race of code 9. The other four corners were last checked at trtol 1 on
-7beb941, before the strobe change and the bias cut (design notes, CI cost).
+The local strobe buffers moved the search time. Before them it was 1.59, 3.52, 1.11, 2.12 and
+1.40 ns at tt, ss_cold, ff_hot, sf_cold and fs_hot (the `.ci/run` of 6554667), and now it is 1.67,
+3.60, 1.12, 2.18 and 1.47 ns. Four inverters of each buffer sit between the strobe and the set and
+reset gates, which took the strobe-to-output delay of `blk_fml` from 0.22 to 0.39 ns at tt, and the
+offset capacitor grew from about 30 to 41 fF to give back the offset that the faster STB took (design
+notes, delay line). The search time is set by a word turning from miss to match at every corner, and
+misses the 3 ns stretch goal at ss_cold by 0.60 ns. The first passing code lies between 4 and 8 at the five corners. `cross`
+still reads its levels and margins at STB's midpoint, ahead of the latch's decision point, so its
+figure is stricter than the latch. Its smallest margin, 92 ps at fs_hot, is for a code held at 1.62 V
+and -20 C and used at 1.62 V and 85 C, which is why `drift` now judges that pair.
 The refill figure is word 0's own: the difference of a miss and a match cycle, less that of a
 reference pair on which word 0 misses in both cycles while the key changes in the same two bits. The
-old figure (`pair_ratio`) read 0.517. At the bench's time-step settings the figure carries about 0.03
+old figure (`pair_ratio`) read 0.519. At the bench's time-step settings the figure carries about 0.03
 of integration noise (design notes, delay line). The power figure covers the macro's supply and
-precharge supply only. With the routed logic beside it (0.097 mW in the same run) the macro's total is
-0.683 mW, within the 0.7 mW that the row holds for the core. The delay-line bias draws 21 uA at tt
-(`blk_dline`, the whole block at rest), against 73 uA before it was cut and the 20 uA planned.
+precharge supply only. The routed logic's clock tree is now built of clkbuf_2 and clkbuf_4, which took
+the logic from 0.097 to 0.075 mW, so the macro and its logic draw 0.682 mW together, within the 0.7 mW
+that the row holds for the core alone. The delay-line bias draws 21 uA at tt (`blk_dline`, the whole
+block at rest).
 
-That run fitted two cores. The whole `.ci/run` took 102 minutes 43 s against the 110 minutes aimed at,
-and 198 CPU-minutes of user and system time. The sign-off of `heist_tag` took 5344 s for its `spec`
-check and 425 s for its faults, and that of `ht_array` about 6 minutes. The benches' ngspice time was
-163 CPU-minutes: `top` 59, `cross` 29, `yield` 19, `drift` 14, `model` 9, `array` 8, `model_margin`
-7, `power` 6, `refill` 4, and the block benches 9. Against the `.ci/run` of 66e1866 (106 minutes
-51 s, 205 CPU-minutes), `cross` took 7 CPU-minutes less and `top` 4 more. A `.ci/run` of fed93bb (the
-circuit before the bias cut) on all eight cores, also on a clean clone with an empty HOME, passed in
-54 minutes 25 s and 228 CPU-minutes. The 8-core target of 45 minutes and 150 CPU-minutes is still
-missed, so the budget stays open in `signoff/pending`.
+That run took 95 minutes 16 s on two cores, against 102 minutes 43 s for the `.ci/run` of 6554667,
+and 180 CPU-minutes of user and system time against 198. The sign-off of `heist_tag` took 4899 s for
+its `spec` check and 644 s for its faults. The benches' ngspice time was 143 CPU-minutes: `top` 49,
+`cross` 33, `yield` 16, `drift` 13, `model_margin` 7, `model` 7, `power` 4, `refill` 3, `array` 3,
+and the block benches 7 (`blk_fml` counted as its logs print it). The extraction with its smallest
+capacitors moved to ground took 7 to 13 % off `top`, and the array bench's own time step about two
+thirds off `array` (design notes, CI cost). The 8-core target of 45 minutes and 150 CPU-minutes was
+not run this time, so the budget stays open in `signoff/pending`.
 
 Runs outside CI with `signoff sim`, named by commit:
 
 | Run | Result |
 |---|---|
+| `top` at all five corners on b78e26e without and with the extraction that moves capacitors under 0.01 fF to ground, side by side, and with `reltol=2e-3` added | the extraction lever kept outputs, code errors and held codes (fs_hot 10 to 11 on its boundary) and took 0.87 to 0.93 of the CPU time; `reltol=2e-3` moved the held code at sf_cold from 6 to 5, so it is not used (design notes, CI cost) |
+| `blk_fml` at all five corners on the landed circuit (b78e26e with the new bench) | setup times differ by 17.7, 52.7, 2.8, 58.3 and 1.0 ps at tt, ss_cold, ff_hot, sf_cold and fs_hot |
+| `top` at all five corners with the local strobe buffers and a base capacitor of six unit steps (scratch tree) | first passing codes 2, 1, 0, 0 and 3, so the base capacitor became one unit step |
+| `flow` with the calibration registers' clock gated after calibration (scratch branch) | logic 0.110 mW against 0.097 mW, setup slack -0.70 ns, not used |
 | `refill` at ss_cold and ff_hot, 9f5d06d (delay line before its bias was rebuilt) | 0.477 and 0.504 Cm VDD (Cm 87.9 and 86.0 fF) |
 | `make crossings` (block benches, schematic), 9f5d06d (delay line before its bias was rebuilt) | every block row met at the four crossings |
 | `make bridge-sweep` (`top` at ss_cold, ff_hot and fs_hot, logic output delay 1 ps, 0.5 ns and 1 ns), 9f5d06d (delay line before its bias was rebuilt) | 0 wrong outputs in all nine runs |
@@ -150,7 +156,7 @@ drawn area is 5037 um2 (the `lvs` figure), or 19.7 um2 per stored bit.
 |---|---|---|
 | `ht_cell` | `netlist/ht_cell.sp` | 6T storage and two lvt compare stacks, search-line device on the MML side |
 | `ht_spine` | `netlist/ht_spine.sp` | MML precharge, MOS capacitor, SML resets, two lvt FML pull-downs |
-| `ht_fml` | `netlist/ht_fml.sp` | FML precharge, keeper, strobed set/reset latch, output driver |
+| `ht_fml` | `netlist/ht_fml.sp` | FML precharge, keeper, local strobe buffer, strobed set/reset latch, output driver |
 | `ht_dline` | `netlist/ht_dline.sp` | code latches, tracking bias, current-starved chain with binary trim, replica and array strobes |
 | `ht_sldrv` | `netlist/ht_sldrv.sp` | key latch and SL/SLB drivers for one bit |
 | `ht_wrdrv` | `netlist/ht_wrdrv.sp` | write-data latches and bit-line drivers, row latches and word-line drivers |
