@@ -310,8 +310,7 @@ def shared_nominal_code(folder, header, netlist, vdd):
 def setup_key(header, netlist, vdd):
     """What the latch setup times depend on: the corner's header, the netlist, the supply and the
     measurement's own source."""
-    source = ROOT / "heist_tag" / "latch_setup.py"
-    code = source.read_text() if source.is_file() else ""
+    code = (ROOT / "heist_tag" / "latch_setup.py").read_text()
     return digest([corner_lines(header), Path(netlist).read_text(errors="replace"), f"{vdd:.6g}", code])
 
 

@@ -370,8 +370,8 @@ def setup_figures(found):
 
 def latch_setup_ps(folder, header, netlist, vdd):
     """Setup times of the array and replica latches at a corner and condition, in ps, from the strobe
-    sweep of blk_fml. The measurement is imported here rather than at the top, so that benches and tests
-    that never call it load without it."""
+    sweep of blk_fml. The measurement imports this module, so it is imported here rather than at the
+    top."""
     try:
         from heist_tag import latch_setup
     except ImportError as error:
