@@ -14,9 +14,9 @@ WHOLE_JOBS ?= 5
 COSIM := build/cosim/ht_cosim.so
 GENERATED := netlist/ht_array.sp netlist/heist_tag_core.sp tests/cases/top_stimulus.sp tests/cases/top_expected.json tests/cases/top_powerup.sp
 
-.PHONY: all cosim netlists layout extraction typ corners mc cal blocks crossings bridge-sweep model-check flow plots test clean
+.PHONY: all cosim netlists layout extraction logic typ corners mc cal blocks crossings bridge-sweep model-check flow plots test clean
 
-all: cosim netlists layout extraction
+all: cosim netlists layout extraction logic
 
 # LOGIC FOR CO-SIMULATION
 # vlnggen names its library after the first .v file, and maps vector bits by the port order of
@@ -48,6 +48,15 @@ extraction: netlists layout
 	signoff extract signoff/ht_array.toml ht_array
 	$(PYTHON) scripts/thin_extraction.py build/extracted/ht_array.spice $(THIN_ARRAY)
 
+# ROUTED LOGIC
+# The logic goes through the kit's flow once, in the build. The flow bench times and checks the
+# routed result, and the flow and power benches both take the logic's power from it.
+ROUTED := build/flow/orfs/results/sky130hd/ht_ctrl/base/6_final.odb
+$(ROUTED): rtl/ht_ctrl.sv flow/config.mk flow/constraint.sdc flow/build.sh
+	bash flow/build.sh build/flow/orfs
+
+logic: $(ROUTED)
+
 # WHOLE CIRCUIT
 typ: all
 	signoff sim $(CONFIG) top --corner tt -j $(JOBS)
@@ -66,7 +75,7 @@ cal: all
 model-check: all
 	signoff sim $(CONFIG) model --corner tt -j 1
 
-flow:
+flow: logic
 	signoff sim $(CONFIG) flow -j 1
 
 # BLOCK BENCHES

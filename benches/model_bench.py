@@ -22,7 +22,7 @@ ARRAY_ROWS = 18
 SL_GATE_FF = 0.75           # one compare gate with its overlaps
 LATCH_STROBE_FF = 1.5       # input of one sense latch's local strobe buffer, idle loads only
 STROBE_WIRE_FF = 8.0        # STB along the 16 sense latches, not extracted
-LATCH_GATE_FF = 1.33        # gate input of one kit latch on LATG
+LATCH_GATE_FF = 1.99        # gate input of one kit latch as drawn
 DRIVER_EVAL_FF = 3.5        # EVAL input of one search-line driver
 PRECHARGE_GATE_FF = 2.0     # one precharge device on PRE_N, two a row
 RESET_GATE_FF = 1.0         # one slave-line reset device on SMLRST, two a row
@@ -50,7 +50,7 @@ def edge_ns(cycle):
 # DECK PARTS
 def prologue(title, header, netlists):
     return ([f"* model {title}", f".include {header}"] + [f".include {netlist}" for netlist in netlists]
-            + ["vsupply vpwr 0 {vdd}", "vpre vpre 0 {vdd}"])
+            + measure.periphery_includes() + ["vsupply vpwr 0 {vdd}", "vpre vpre 0 {vdd}"])
 
 
 def clock_and_timing(rows, drivers):

@@ -21,8 +21,9 @@ vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 * and the second pass fails the param measure. Batch mode prints the analysis time at its end.
 .tran 20p 265n 0 1n
 
-* twelve random searches, cycles 1 to 12, after a warm-up search
+* Twelve random searches, cycles 1 to 12, after a warm-up search. The post adds the routed logic's
+* power over the same pattern, so supply_mw is the macro's.
 .meas tran charge_core integ i(vdd) from=25n to=265n
 .meas tran charge_pre integ i(vpre) from=25n to=265n
-.meas tran supply_mw param='-(charge_core + charge_pre)*vdd/240e-9*1e3'
+.meas tran core_mw param='-(charge_core + charge_pre)*vdd/240e-9*1e3'
 .end

@@ -63,7 +63,7 @@ def deck(header, netlist, keys, code, nominal, control):
     lines = [f"* yield run {'nominal' if nominal else 'sample'}", f".include {header}"]
     if nominal:
         lines.append(".param MC_MM_SWITCH=0")
-    lines += [f".include {netlist}", "vdd vpwr 0 {vdd}", "vpre vpre 0 {vdd}",
+    lines += [f".include {netlist}", *measure.periphery_includes(), "vdd vpwr 0 {vdd}", "vpre vpre 0 {vdd}",
               "vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)",
               "xbclk clk_src 0 0 vpwr vpwr clk sky130_fd_sc_hd__clkbuf_4",
               "vse se_src 0 {vdd}", "xbse se_src 0 0 vpwr vpwr se sky130_fd_sc_hd__buf_2",

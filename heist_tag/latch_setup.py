@@ -1,6 +1,6 @@
 import math
 
-from heist_tag.measure import MeasureError, run_deck
+from heist_tag.measure import MeasureError, periphery_includes, run_deck
 
 CODE = 7                    # mid-range, the strobe edges do not depend on it
 START_NS = 0.6
@@ -24,7 +24,7 @@ def deck(header, netlist):
     into two, and one latch on each strobe sits behind its own spine. The control block bisects the
     SML lift of both latches at once and echoes one probe line per transient."""
     lines = ["* sense latch setup against the delay line's strobes", f".include {header}", f".include {netlist}",
-             ".param shift_a=100n shift_r=100n", "vdd vdd 0 {vdd}"]
+             *periphery_includes(), ".param shift_a=100n shift_r=100n", "vdd vdd 0 {vdd}"]
 
     # PHASES
     lines += ["vpre pre_n 0 pwl(0 0 0.3n 0 0.4n {vdd})", "vrst smlrst 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0)",

@@ -7,12 +7,25 @@ import numpy as np
 
 UNSURE_FRACTION = 0.1       # a level within 10 % of VDD of mid-rail is neither 0 nor 1
 
+# Sign-off simulates a kit cell as drawn only where its block is not a listed cell, so the blocks built
+# of kit cells reach a command bench's decks through these includes, not through $SIGNOFF_NETLIST.
+PERIPHERY_NETLISTS = tuple(Path(__file__).resolve().parent.parent / "netlist" / f"{block}.sp"
+                           for block in ("ht_timing", "ht_sldrv", "ht_wrdrv", "ht_dline"))
+
 
 class MeasureError(Exception):
     pass
 
 
 # NGSPICE
+def periphery_includes():
+    """The include lines of the periphery blocks, which must all be there."""
+    missing = [str(path) for path in PERIPHERY_NETLISTS if not path.is_file()]
+    if missing:
+        raise MeasureError("missing periphery netlists: " + ", ".join(missing))
+    return [f".include {path}" for path in PERIPHERY_NETLISTS]
+
+
 def run_deck(folder, name, text):
     """Write a deck, run ngspice in batch mode beside it and return its log. A non-zero exit or an error
     line in the log fails."""

@@ -51,8 +51,8 @@ xwebuf we_src 0 0 vdd vdd we sky130_fd_sc_hd__buf_1
 
 * TIMING AND ITS LOADS
 xtiming clk se we latg eval pre_n smlrst wlen start vdd 0 ht_timing
-* The other 18 key and code latch gates at 1.33 fF each, and 50 fF of wire.
-clatg latg 0 74f
+* The other 18 key and code latch gates at 1.99 fF each, and 50 fF of wire.
+clatg latg 0 86f
 cpre pre_n 0 92f
 crst smlrst 0 56f
 cwlen wlen 0 10f

@@ -43,8 +43,8 @@ xwd15buf data_n 0 0 vdd vdd wd15 sky130_fd_sc_hd__buf_1
 
 * TIMING AND ITS LOADS
 xtiming clk se we latg eval pre_n smlrst wlen start vdd 0 ht_timing
-* 20 key and code latch gates at 1.33 fF each, and 50 fF of wire.
-clatg latg 0 77f
+* 20 key and code latch gates at 1.99 fF each, and 50 fF of wire.
+clatg latg 0 90f
 cpre pre_n 0 92f
 crst smlrst 0 56f
 * 16 search-line drivers at 3.5 fF each, and 10 fF of wire.
