@@ -26,8 +26,9 @@ LATCH_GATE_FF = 1.99        # gate input of one kit latch as drawn
 DRIVER_EVAL_FF = 3.5        # EVAL input of one search-line driver
 PRECHARGE_GATE_FF = 2.0     # one precharge device on PRE_N, two a row
 RESET_GATE_FF = 1.0         # one slave-line reset device on SMLRST, two a row
-WRITE_LATCHES = 16 + 18     # write-data and row latches of the write drivers
+WRITE_LATCHES = 16 + 18     # write-data and row latches of the write drivers, on LATW
 LATG_WIRE_FF = 50.0
+LATW_WIRE_FF = 25.0
 EVAL_WIRE_FF = 10.0
 PHASE_WIRE_FF = 20.0        # PRE_N and SMLRST each
 WLEN_LOAD_FF = 50.0         # 18 row gates and wire
@@ -54,14 +55,15 @@ def prologue(title, header, netlists):
 
 
 def clock_and_timing(rows, drivers):
-    latches = 16 - drivers + WRITE_LATCHES
+    latches = 16 - drivers
     left = ARRAY_ROWS - rows
     return ["vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)",
             "xbclk clk_src 0 0 vpwr vpwr clk sky130_fd_sc_hd__clkbuf_4",
             "vse se_src 0 {vdd}", "xbse se_src 0 0 vpwr vpwr se sky130_fd_sc_hd__buf_2",
             "xbwe 0 0 0 vpwr vpwr we sky130_fd_sc_hd__buf_2",
-            "xtim clk se we latg eval pre_n smlrst wlen start vpwr 0 ht_timing",
+            "xtim clk se we latg latw eval pre_n smlrst wlen start vpwr 0 ht_timing",
             f"clatg latg 0 {latches * LATCH_GATE_FF + LATG_WIRE_FF:g}f",
+            f"clatw latw 0 {WRITE_LATCHES * LATCH_GATE_FF + LATW_WIRE_FF:g}f",
             f"ceval eval 0 {(16 - drivers) * DRIVER_EVAL_FF + EVAL_WIRE_FF:g}f",
             f"cpre pre_n 0 {left * 2 * PRECHARGE_GATE_FF + PHASE_WIRE_FF:g}f",
             f"crst smlrst 0 {left * 2 * RESET_GATE_FF + PHASE_WIRE_FF:g}f",

@@ -68,7 +68,7 @@ def deck(header, netlist, keys, code, nominal, control):
               "xbclk clk_src 0 0 vpwr vpwr clk sky130_fd_sc_hd__clkbuf_4",
               "vse se_src 0 {vdd}", "xbse se_src 0 0 vpwr vpwr se sky130_fd_sc_hd__buf_2",
               "xbwe 0 0 0 vpwr vpwr we sky130_fd_sc_hd__buf_2",
-              "xtim clk se we latg eval pre_n smlrst wlen start vpwr 0 ht_timing"]
+              "xtim clk se we latg latw eval pre_n smlrst wlen start vpwr 0 ht_timing"]
 
     # SEARCH-LINE DRIVERS
     # The other words sit on the load columns as real cells, and elsewhere as gate capacitance.

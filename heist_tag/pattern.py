@@ -136,9 +136,9 @@ def model_pattern():
 
 # POWER AND REFILL PATTERNS
 # Neither row names calibration, so these benches drive the core's inputs directly, with no logic and
-# no calibration, and hold their words from power-up. The trim inputs carry code 8, the code that the
+# no calibration, and hold their words from power-up. The trim inputs carry code 6, the code that the
 # calibration holds at tt in the whole-circuit runs, so the strobe comes where it does in use.
-DIRECT_CODE = 8
+DIRECT_CODE = 6
 DIRECT_START = 0            # the operating point is taken in the precharge phase before cycle 0
 POWER_SEARCHES = 12
 REFILL_WORD = 0

@@ -1,4 +1,4 @@
-.subckt ht_timing CLK SE WE LATG EVAL PRE_N SMLRST WLEN START VDD VSS
+.subckt ht_timing CLK SE WE LATG LATW EVAL PRE_N SMLRST WLEN START VDD VSS
 
 * MODE LATCHES
 xlatse SE LATG VSS VSS VDD VDD se_q sky130_fd_sc_hd__dlxtn_1 $ drives one gate
@@ -11,7 +11,7 @@ XN_HOLD shut_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 
 XN_HOLDL shut_n eval_late VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds, never times
 XP_HOLDL shut_x eval_late VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, low-phase edge only
 XP_HOLD shut_n CLK shut_x VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XP_HOLDL
-XP_LATG LATG shut_n VDD VDD sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 60 latch gates and 50 fF, about 130 fF
+XP_LATG LATG shut_n VDD VDD sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 22 latch gates and 50 fF, about 90 fF
 XN_LATG LATG shut_n VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ falling edge is not timed
 XP_PRE PRE_N shut_n VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 92 fF, faster than LATG so sensing LATG covers it
 XN_PRE PRE_N shut_n VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XN_LATG
@@ -19,6 +19,14 @@ XN_RST SMLRST CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 p
 XN_RSTL SMLRST eval_late VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XN_HOLDL
 XP_RSTL rst_x eval_late VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XP_HOLDL
 XP_RST SMLRST CLK rst_x VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XP_HOLDL
+
+* WRITE LATCH ENABLE
+* The write-data and row latches open only in a cycle that writes, so a search leaves their 34 gates
+* still. LATW is a NAND of shut_n and the raw WE, so it closes them on the same edge as LATG.
+XP_LATW LATW shut_n VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 34 latch gates and 25 fF, about 85 fF, as fast as LATG
+XP_LATWE LATW WE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the latches shut in a search cycle, not timed
+XN_LATW LATW shut_n latw_x VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opening edge is not timed
+XN_LATWE latw_x WE VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair with XN_LATW
 
 * EVAL
 * EVAL waits for LATG to arrive and falls with CLK. PRE_N and SMLRST are

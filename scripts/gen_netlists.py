@@ -9,7 +9,8 @@ ROWS, BITS = 18, 16
 # a long instance line for the parameter vdd, which left every cell's pull-up on a floating net.
 STB_FF = 8.0                                           # strobe across 16 sense latches
 EVAL_FF = 10.0                                         # EVAL along the 16 search-line drivers
-LATG_FF = 50.0                                         # latch gate to every input latch
+LATG_FF = 50.0                                         # latch gate to the key, code and mode latches
+LATW_FF = 25.0                                         # write latch gate along the bit-line and row drivers
 PRECHARGE_FF = 20.0                                    # PRE_N and SMLRST from the timing block to the array
 
 
@@ -63,11 +64,11 @@ def core():
            ".include ht_sldrv.sp", ".include ht_wrdrv.sp", ".include ht_timing.sp", ".include ht_array.sp", "",
            wrapped([".subckt", "heist_tag_core"] + core_ports()), "",
            "* TIMING",
-           "xtim clk se_i we_i latg eval pre_n smlrst wlen start VPWR VGND ht_timing", "",
+           "xtim clk se_i we_i latg latw eval pre_n smlrst wlen start VPWR VGND ht_timing", "",
            "* SEARCH-LINE DRIVERS"]
     out += [f"xsl{b} key_i{b} latg eval sl{b} slb{b} VPWR VGND ht_sldrv" for b in bits]
     out += ["", "* WRITE DRIVERS",
-            wrapped(["xwr"] + [f"wd_i{b}" for b in bits] + [f"row_i{r}" for r in range(ROWS)] + ["latg", "wlen"]
+            wrapped(["xwr"] + [f"wd_i{b}" for b in bits] + [f"row_i{r}" for r in range(ROWS)] + ["latw", "wlen"]
                     + [f"bl{b}" for b in bits] + [f"blb{b}" for b in bits] + [f"wl{r}" for r in range(ROWS)]
                     + ["VPWR", "VGND", "ht_wrdrv"]), "",
             "* DELAY LINE",
@@ -81,6 +82,7 @@ def core():
     out += ["xfml16 fml16 stbr rep_o0 pre_n VPWR VGND ht_fml", "xfml17 fml17 stbr rep_o1 pre_n VPWR VGND ht_fml", "",
             "* WIRE LOADS",
             f"cw_stb stb VGND {STB_FF:.1f}f", f"cw_eval eval VGND {EVAL_FF:.1f}f", f"cw_latg latg VGND {LATG_FF:.1f}f",
+            f"cw_latw latw VGND {LATW_FF:.1f}f",
             f"cw_pre pre_n VGND {PRECHARGE_FF:.1f}f", f"cw_rst smlrst VGND {PRECHARGE_FF:.1f}f",
             ".ends", ""]
     return "\n".join(out)

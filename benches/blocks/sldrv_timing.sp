@@ -43,16 +43,19 @@ vkey key_src 0 pulse(0 {vdd} 7n 100p 100p 9.9n 20n)
 xkeybuf key_src 0 0 vdd vdd key1 sky130_fd_sc_hd__buf_1
 xholdbuf vdd 0 0 vdd vdd key_held sky130_fd_sc_hd__buf_2
 * The cycle at 12 ns is a write, so WL0 is high when the falling edge at 17 ns
-* is measured. se is low there, as the logic drops a search under a write.
-vwe we_src 0 pwl(0 0 7n 0 7.1n {vdd} 17n {vdd} 17.1n 0)
+* is measured. se is low there, as the logic drops a search under a write. we
+* stays high, so the write latches open at that edge as they do between two
+* writes.
+vwe we_src 0 pwl(0 0 7n 0 7.1n {vdd})
 vse se_src 0 pwl(0 {vdd} 7n {vdd} 7.1n 0 17n 0 17.1n {vdd})
 xsebuf se_src 0 0 vdd vdd se sky130_fd_sc_hd__buf_1
 xwebuf we_src 0 0 vdd vdd we sky130_fd_sc_hd__buf_1
 
 * TIMING AND ITS LOADS
-xtiming clk se we latg eval pre_n smlrst wlen start vdd 0 ht_timing
+xtiming clk se we latg latw eval pre_n smlrst wlen start vdd 0 ht_timing
 * The other 18 key and code latch gates at 1.99 fF each, and 50 fF of wire.
 clatg latg 0 86f
+clatw latw 0 25f
 cpre pre_n 0 92f
 crst smlrst 0 56f
 cwlen wlen 0 10f
@@ -74,7 +77,7 @@ xrowbuf vdd 0 0 vdd vdd row_sel sky130_fd_sc_hd__buf_1
 xoffbuf 0 0 0 vdd vdd row_off sky130_fd_sc_hd__buf_2
 xwrdrv data_lo data_lo data_hi data_hi data_hi data_hi data_lo data_lo data_lo data_hi data_lo data_hi data_hi data_lo data_hi data_lo
 + row_sel row_off row_off row_off row_off row_off row_off row_off row_off row_off row_off row_off row_off row_off row_off row_off row_off row_off
-+ latg wlen bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ latw wlen bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wl17 vdd 0 ht_wrdrv
 xw0 bl0 blb0 wl0 0 0 vdd 0 vdd 0 ht_cell
@@ -200,7 +203,7 @@ cwl17 wl17 0 22f
 + v(xw14.q)={0*vdd} v(xw14.qb)={1*vdd}
 + v(xw15.q)={1*vdd} v(xw15.qb)={0*vdd}
 
-.save v(clk) v(latg) v(eval) v(pre_n) v(smlrst) v(sl1) v(slb1) v(sl2) v(slb2) v(wl0)
+.save v(clk) v(latg) v(latw) v(eval) v(pre_n) v(smlrst) v(sl1) v(slb1) v(sl2) v(slb2) v(wl0)
 .tran 20p 21n
 
 * IDLE LINES
@@ -228,11 +231,13 @@ cwl17 wl17 0 22f
 .meas tran eval_to_sl2_s trig v(eval) val='vdd/2' rise=1 td=10n targ v(sl2) val='vdd/2' rise=1 td=10n
 .meas tran eval_to_sl_ns param='max(eval_to_sl1_s, eval_to_sl2_s)*1e9'
 .meas tran latg_to_eval_s trig v(latg) val='vdd/2' rise=1 td=10n targ v(eval) val='vdd/2' rise=1 td=10n
+.meas tran latw_to_eval_s trig v(latw) val='vdd/2' rise=1 td=10n targ v(eval) val='vdd/2' rise=1 td=10n
 
 * FALLING EDGE AT 17 NS
 * A search line or word line must be below 0.1 VDD before PRE_N falls to 0.9 VDD, where the precharge
 * starts to open, and before SMLRST rises to 0.1 VDD, or a stack still conducting feeds VPRE into a
-* slave line under reset. SLB1 is checked at the falling edge at 7 ns, where key 1 is 0.
+* slave line under reset. SLB1 is checked at the falling edge at 7 ns, where key 1 is 0. The write
+* latches must open after WL0 falls, or new data reaches the bit lines of an open row.
 .meas tran sl1_to_latg_s trig v(sl1) val='vdd/2' fall=1 td=15n targ v(latg) val='vdd/2' fall=1 td=15n
 .meas tran sl2_to_latg_s trig v(sl2) val='vdd/2' fall=1 td=15n targ v(latg) val='vdd/2' fall=1 td=15n
 .meas tran sl1_to_pre_s trig v(sl1) val='0.1*vdd' fall=1 td=15n targ v(pre_n) val='0.9*vdd' fall=1 td=15n
@@ -242,13 +247,16 @@ cwl17 wl17 0 22f
 .meas tran sl2_to_rst_s trig v(sl2) val='0.1*vdd' fall=1 td=15n targ v(smlrst) val='0.1*vdd' rise=1 td=15n
 .meas tran slb1_to_rst_s trig v(slb1) val='0.1*vdd' fall=1 td=5n targ v(smlrst) val='0.1*vdd' rise=1 td=5n
 .meas tran wl_to_pre_s trig v(wl0) val='0.1*vdd' fall=1 td=15n targ v(pre_n) val='0.9*vdd' fall=1 td=15n
+.meas tran wl_to_latw_s trig v(wl0) val='vdd/2' fall=1 td=15n targ v(latw) val='vdd/2' fall=1 td=15n
 .meas tran sl_latg_ns param='min(sl1_to_latg_s, sl2_to_latg_s)*1e9'
 .meas tran sl_pre_ns param='min(min(sl1_to_pre_s, sl2_to_pre_s), slb1_to_pre_s)*1e9'
 .meas tran sl_rst_ns param='min(min(sl1_to_rst_s, sl2_to_rst_s), slb1_to_rst_s)*1e9'
 .meas tran wl_pre_ns param='wl_to_pre_s*1e9'
+.meas tran wl_latw_ns param='wl_to_latw_s*1e9'
 .meas tran rise_order_ns param='min(pre_sl_ns, rst_sl_ns)'
-.meas tran fall_order_ns param='min(min(sl_latg_ns, sl_pre_ns), min(sl_rst_ns, wl_pre_ns))'
+.meas tran fall_order_ns param='min(min(sl_latg_ns, sl_pre_ns), min(min(sl_rst_ns, wl_pre_ns), wl_latw_ns))'
 .meas tran order_margin_ns param='min(rise_order_ns, fall_order_ns)'
 .meas tran latg_to_eval_ns param='latg_to_eval_s*1e9'
+.meas tran latw_to_eval_ns param='latw_to_eval_s*1e9'
 
 .end

@@ -42,9 +42,10 @@ xwd14buf data_a 0 0 vdd vdd wd14 sky130_fd_sc_hd__buf_1
 xwd15buf data_n 0 0 vdd vdd wd15 sky130_fd_sc_hd__buf_1
 
 * TIMING AND ITS LOADS
-xtiming clk se we latg eval pre_n smlrst wlen start vdd 0 ht_timing
+xtiming clk se we latg latw eval pre_n smlrst wlen start vdd 0 ht_timing
 * 20 key and code latch gates at 1.99 fF each, and 50 fF of wire.
 clatg latg 0 90f
+clatw latw 0 25f
 cpre pre_n 0 92f
 crst smlrst 0 56f
 * 16 search-line drivers at 3.5 fF each, and 10 fF of wire.
@@ -55,7 +56,7 @@ xstartload start vdd 0 0 vdd vdd start_out sky130_fd_sc_hd__and2_1
 * WRITE DRIVER
 xwrdrv wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15
 + row0 row1 row_off row_off row_off row_off row_off row_off row_off row_off row_off row_off row_off row_off row_off row_off row_off row_off
-+ latg wlen bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ latw wlen bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wl17 vdd 0 ht_wrdrv
 
