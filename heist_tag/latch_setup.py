@@ -1,6 +1,6 @@
 import math
 
-from heist_tag.measure import MeasureError, periphery_includes, run_deck
+from heist_tag.measure import UNSURE_FRACTION, MeasureError, periphery_includes, run_deck
 
 CODE = 7                    # mid-range, the strobe edges do not depend on it
 START_NS = 0.6
@@ -64,6 +64,7 @@ save v(vdd) v(stb) v(stbr) v(fml_a) v(fml_r) v(match_a) v(match_r)
 * Loop state is made before the first transient, so that every later plot sees it. No vector may take
 * a node's name (fml_a), or it would replace that node's waveform.
 let half = 0
+let sure = 0
 let low = 0
 let shift_a = 100e-9
 let shift_r = 100e-9
@@ -85,6 +86,7 @@ let strobe_r = 0
 * STROBES ALONE
 tran 10p {START_NS + 6:g}n
 let half = 0.5 * v(vdd)[0]
+let sure = {0.5 - UNSURE_FRACTION:g} * v(vdd)[0]
 let low = 0.2 * v(vdd)[0]
 meas tran strobe_a when v(stb)=half rise=1
 meas tran strobe_r when v(stbr)=half rise=1
@@ -129,12 +131,12 @@ while step lt {STEPS + 2}
   meas tran level_r find v(match_r) at=$&read_r
   {probe}
   if step gt 1
-    if level_a lt half
+    if level_a lt sure
       let lo_a = shift_a
     else
       let hi_a = shift_a
     end
-    if level_r lt half
+    if level_r lt sure
       let lo_r = shift_r
     else
       let hi_r = shift_r
@@ -173,8 +175,9 @@ def parse_probes(text):
 def boundary(probes, vdd):
     """Setup time in ps from one latch's probes: the strobe's midpoint less the FML's 0.2 VDD crossing,
     halfway between the latest passing and the earliest failing probe. The first probe (no miss) only
-    gives the strobe. A probe passes when the output reads low, and one within 10 % of VDD of mid-rail
-    counts as neither, which fails the measurement."""
+    gives the strobe. A probe passes when the output reads low. One still within 10 % of VDD of mid-rail
+    at the read time has not captured the miss, so it fails, as it does in the deck's own bisection; a
+    latch caught that close to its boundary can take longer than the read time to resolve."""
     if len(probes) < 3:
         raise MeasureError(f"{len(probes)} probes, where the strobe, a bracket and a bisection are expected")
     if probes[0]["level"] < 0.9 * vdd:
@@ -185,9 +188,8 @@ def boundary(probes, vdd):
             raise MeasureError("the strobe did not rise in a probe")
         if not probe["fml"] > probe["shift"]:
             raise MeasureError(f"the final line did not fall through 0.2 VDD after its lift at {probe['shift']:.4e} s")
-        if abs(probe["level"] - vdd / 2) < 0.1 * vdd:
-            raise MeasureError(f"the output stood at {probe['level']:.3f} V, neither a match nor a miss")
-        (passed if probe["level"] < vdd / 2 else failed).append(probe)
+        captured = probe["level"] < vdd / 2 - UNSURE_FRACTION * vdd
+        (passed if captured else failed).append(probe)
     if not passed or not failed:
         raise MeasureError("no boundary: every probe " + ("failed" if not passed else "passed"))
     latest_pass = max(passed, key=lambda probe: probe["fml"])

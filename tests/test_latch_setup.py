@@ -81,11 +81,35 @@ def test_late_pass_after_early_fail_fails():
         latch_setup.boundary(probes, VDD)
 
 
-def test_mid_rail_output_fails():
+def test_mid_rail_output_is_not_a_capture():
+    probes = [{"latch": "array", "shift": 1e-7, "fml": 0, "strobe": STROBE, "level": VDD},
+              {"latch": "array", "shift": 2.0e-9, "fml": 2.7000e-9, "strobe": STROBE, "level": 0.0},
+              {"latch": "array", "shift": 2.1e-9, "fml": 2.7010e-9, "strobe": STROBE, "level": 0.95},
+              {"latch": "array", "shift": 2.2e-9, "fml": 2.7020e-9, "strobe": STROBE, "level": VDD}]
+    assert latch_setup.boundary(probes, VDD) == pytest.approx(299.5, abs=0.01)
+
+
+def test_output_just_under_the_unsure_band_is_a_capture():
+    probes = [{"latch": "array", "shift": 1e-7, "fml": 0, "strobe": STROBE, "level": VDD},
+              {"latch": "array", "shift": 2.0e-9, "fml": 2.7000e-9, "strobe": STROBE, "level": 0.0},
+              {"latch": "array", "shift": 2.1e-9, "fml": 2.7010e-9, "strobe": STROBE, "level": 0.7},
+              {"latch": "array", "shift": 2.2e-9, "fml": 2.7020e-9, "strobe": STROBE, "level": VDD}]
+    assert latch_setup.boundary(probes, VDD) == pytest.approx(298.5, abs=0.01)
+
+
+def test_mid_rail_output_ahead_of_a_capture_fails():
     probes = [{"latch": "array", "shift": 1e-7, "fml": 0, "strobe": STROBE, "level": VDD},
               {"latch": "array", "shift": 2.0e-9, "fml": 2.7000e-9, "strobe": STROBE, "level": 0.95},
-              {"latch": "array", "shift": 2.1e-9, "fml": 2.7010e-9, "strobe": STROBE, "level": VDD}]
-    with pytest.raises(MeasureError, match="neither"):
+              {"latch": "array", "shift": 2.1e-9, "fml": 2.7010e-9, "strobe": STROBE, "level": 0.0}]
+    with pytest.raises(MeasureError, match="earlier"):
+        latch_setup.boundary(probes, VDD)
+
+
+def test_every_output_at_mid_rail_fails():
+    probes = [{"latch": "array", "shift": 1e-7, "fml": 0, "strobe": STROBE, "level": VDD},
+              {"latch": "array", "shift": 2.0e-9, "fml": 2.7000e-9, "strobe": STROBE, "level": 0.9},
+              {"latch": "array", "shift": 2.1e-9, "fml": 2.7010e-9, "strobe": STROBE, "level": 0.95}]
+    with pytest.raises(MeasureError, match="no boundary"):
         latch_setup.boundary(probes, VDD)
 
 
@@ -133,3 +157,10 @@ def test_deck_names_both_strobes():
     assert text.count(" stb match_") == latch_setup.ARRAY_LATCHES
     assert text.count(" stbr match_") == latch_setup.REPLICA_LATCHES
     assert "xdl start code0 code1 code2 code3 latg stb stbr vdd 0 ht_dline" in text
+
+
+def test_deck_bisects_on_the_capture_threshold():
+    text = latch_setup.control()
+    assert "let sure = 0.4 * v(vdd)[0]" in text
+    assert "if level_a lt sure" in text and "if level_r lt sure" in text
+    assert "lt half" not in text
