@@ -10,6 +10,8 @@ T ?= -20
 JOBS ?= $(shell nproc)
 # A whole-circuit run holds about 3.6 GB, so at most five run at once on 24 GB.
 WHOLE_JOBS ?= 5
+# Huge pages for ngspice's heap where the kernel offers them on request, as in CI.
+export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
 
 COSIM := build/cosim/ht_cosim.so
 GENERATED := netlist/ht_array.sp netlist/heist_tag_core.sp tests/cases/top_stimulus.sp tests/cases/top_expected.json tests/cases/top_powerup.sp

@@ -49,6 +49,14 @@ Match path
 - **Local buffers alone left the setups 42 ps apart at ss_cold.** With STB on inv_2 alone it still rose
   twice as slowly as STBR, and a buffer's first stage follows its input edge. The edges were matched by
   the driver sizes above.
+- **A setup probe next to the boundary stood at mid-rail at ss_cold.** With the kit cells as drawn, the
+  last step of the array latch's bisection in ``blk_fml`` at ss_cold put the SML lift 1.3 ps from the
+  boundary, and the output still stood at 0.94 V 1.2 ns after the strobe, between a pass at 0.20 V and a
+  fail at 1.49 V on either side. The measurement refused such a probe as neither a match nor a miss, so
+  ``blk_fml``, ``model_margin`` and every ``yield`` sample failed at ss_cold (``.ci/run`` of d6da698 on
+  eight cores). A latch that has not resolved by the read time has not captured the miss, so such a
+  probe now counts as a failed capture, in the deck's own bisection too, and the setup time comes out no
+  smaller. ``blk_fml`` at ss_cold then read -131.4 and -124.3 ps, 7 ps apart (``signoff sim``).
 - **ngspice lost the bisection's loop variables.** Vectors made with ``let`` after a ``tran`` vanish
   in the plots that later runs make, and a vector named like a node replaces that node's waveform.
   The setup deck makes all its loop state before the first ``tran`` and names no vector after a node.
@@ -379,6 +387,56 @@ Periphery
   0.7 mW that the design review asks of both together, where the local strobe buffers alone would have
   taken the sum to 0.704 mW.
 
+- **The macro drew more than 0.7 mW once its kit cells were simulated as drawn.** The decks took the
+  periphery's standard cells from the kit's plain netlists, which carry no junction areas and no wiring,
+  and ``power`` integrated the core alone, with the routed logic's power printed beside it and nothing
+  gating the sum. Simulated from the kit's layout extracted with capacitance, the core read 0.650 mW at
+  tt and code 8 against 0.607 mW, and with the routed logic's 0.075 mW the macro read 0.725 mW against
+  at most 0.7 mW (``signoff sim`` of de08fc6, where ``power`` first printed the macro's figure). Scratch
+  copies of the deck with one supply a block gave the split below (the drawn one also took the bench's
+  input drivers as drawn, which moved the core by 0.0004 mW). Nearly all of the write drivers' 0.046 mW
+  is the gate of their 34 latches, which LATG opened in every cycle although a search leaves their
+  inputs still. A drawn dlxtn_1 draws 28.6 fJ inside and puts 1.99 fF on its gate a cycle, against 12.4
+  fJ and 1.33 fF in the plain netlist (a one-latch deck at tt). The write latches now take their own
+  enable, LATW, a NAND of shut_n and the raw WE in ``ht_timing``, so they open only when a write is
+  requested and close on LATG's edge. At code 8 the core then read 0.591 mW and the macro 0.666 mW, and
+  at code 6, which ``top`` now holds at tt, 0.586 and 0.661 mW (``signoff sim`` of d6da698, and of a
+  copy of it with code 8 on the trim inputs).
+
+  .. list-table:: Supply split of the ``power`` deck at tt, code 8 (mW)
+     :header-rows: 1
+
+     * - Part
+       - Kit cells plain (2eb5106)
+       - Kit cells as drawn (de08fc6's circuit)
+     * - sense latches and FML precharge (``ht_fml``)
+       - 0.169
+       - 0.163
+     * - search-line drivers and key latches (``ht_sldrv``)
+       - 0.139
+       - 0.149
+     * - precharge supply VPRE (master lines)
+       - 0.118
+       - 0.117
+     * - timing block and its phase lines (``ht_timing``)
+       - 0.082
+       - 0.090
+     * - delay line with its bias (``ht_dline``)
+       - 0.080
+       - 0.083
+     * - write drivers and their latches (``ht_wrdrv``)
+       - 0.020
+       - 0.046
+     * - array cells (VPWR of ``ht_array``)
+       - 0.001
+       - 0.003
+     * - core
+       - 0.607
+       - 0.651
+
+  The local strobe buffers of the eighteen sense latches take 0.043 mW of the ``ht_fml`` part, and the
+  FML precharge with its keeper 0.088 mW.
+
 Drawn array
 -----------
 
@@ -590,6 +648,26 @@ one corner, on the machine of the CI figures in the README.
   time points at tt and about a third of the CPU time (75, 66 and 68 s against 195, 180 and 177 s),
   about 5.7 CPU-minutes a CI run. Figures that no row reads moved: the highest miss FML at tt from
   0.0001 to 0.0037 VDD, the lowest match FML from 0.8982 to 0.8975 VDD.
+- **Drawn bench drivers sent the operating point into gmin stepping.** With the benches' own buf_2
+  and clkbuf_4 drivers also taken from the kit's layout, Newton's first attempt at the power deck's
+  operating point failed and dynamic gmin stepping followed: its first 0.2 ns took 220 iterations and
+  233 s, against 98 iterations and 90 s with those two cells from the kit's SPICE (scratch copies at
+  tt). The drivers stand for the logic's outputs outside the macro, so they stay the kit's SPICE. The
+  periphery's own drawn cells cost no time points: the deck's first 65 ns took 375 accepted points
+  against 382 with every kit cell plain.
+- **This machine runs the decks about 1.5 times slower, and huge pages take back part of it.** The
+  ``.ci/run`` of d6da698 on all eight cores of this machine took 108 minutes and 401 CPU-minutes, with
+  its ``yield`` samples stopping early at ss_cold, against 54 minutes and 228 CPU-minutes for fed93bb on
+  the machine of the earlier runs. ``top`` at tt on 2eb5106 alone on one core took 872 s here, where the
+  pinned ``.ci/run`` of f56f8f0 gave about 590 s a corner. Paired ``top`` runs at tt of 2eb5106 and of
+  d6da698 side by side took 980 and 1002 s, so the kit cells as drawn cost little. Each ngspice run
+  holds about 3.8 GB, most of it per-instance model data that every device evaluation reads, and the
+  kernel here gives transparent huge pages only on request. With
+  ``GLIBC_TUNABLES=glibc.malloc.hugetlb=1`` glibc asks for them, and ngspice held 3.9 GB in huge pages.
+  Paired ``top`` runs of d6da698 without and with it, four side by side on their own cores, took 1054
+  against 851 s at tt and 1094 against 947 s at ss_cold, with every printed figure the same, and the
+  power deck of 2eb5106 alone took 188 against 131 s for its first 65 ns. ``.ci/run`` and the Makefile
+  set it.
 - **Work that no row reads.** Every one of ``top``'s 28 cycles is read. ``cross`` also searches each
   extreme at its own code, which only the datasheet's plot reads (up to four reduced-deck runs a
   corner, about 6 of its 29 CPU-minutes), and the match before each judged miss in the ``yield`` and

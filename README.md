@@ -16,15 +16,15 @@ and hold that 4-bit code with one guard step.
          +---+-----+-----+----+--+------^-------+
              |key_i|wd_i |row_i se_i we_i  | rep_o[1:0]      code_i[3:0]
    clk ------+-----+-----+----+--+------|----------------------+
-         +---v-----v-----v----v--v------|----------------------v---+
-         | heist_tag_core                |                          |
-         |  ht_timing --> EVAL, LATG, PRE_N, SMLRST, WLEN, START     |
-         |  ht_sldrv x16 --> SL/SLB     ht_wrdrv --> BL/BLB, WL     |
-         |  ht_array: 18 rows x 16 ht_cell, one ht_spine a row        |
-         |     rows 0-15 words, row 16 replica A, row 17 replica B    |
-         |  ht_dline (4-bit trim) --> STBR (replicas), STB (words)    |
-         |  ht_fml x18: FML precharge, keeper, strobed latch          |
-         +----------------------------+------------------------------+
+         +---v-----v-----v----v--v------|----------------------v----+
+         | heist_tag_core                |                           |
+         |  ht_timing --> EVAL, LATG, LATW, PRE_N, SMLRST, WLEN, START |
+         |  ht_sldrv x16 --> SL/SLB     ht_wrdrv --> BL/BLB, WL      |
+         |  ht_array: 18 rows x 16 ht_cell, one ht_spine a row         |
+         |     rows 0-15 words, row 16 replica A, row 17 replica B     |
+         |  ht_dline (4-bit trim) --> STBR (replicas), STB (words)     |
+         |  ht_fml x18: FML precharge, keeper, strobed latch           |
+         +----------------------------+-------------------------------+
                                       v
                                   match[15:0]
 ```
@@ -160,7 +160,7 @@ drawn area is 5037 um2 (the `lvs` figure), or 19.7 um2 per stored bit.
 | `ht_dline` | `netlist/ht_dline.sp` | code latches, tracking bias, current-starved chain with binary trim, replica and array strobes |
 | `ht_sldrv` | `netlist/ht_sldrv.sp` | key latch and SL/SLB drivers for one bit |
 | `ht_wrdrv` | `netlist/ht_wrdrv.sp` | write-data latches and bit-line drivers, row latches and word-line drivers |
-| `ht_timing` | `netlist/ht_timing.sp` | se/we latches and the phase generation |
+| `ht_timing` | `netlist/ht_timing.sp` | se/we latches, the phase generation and the write latches' enable |
 | `ht_array` | `netlist/ht_array.sp`, `layout/ht_array.py` | 18 rows and the edge dummies, written by `scripts/gen_netlists.py`; drawn by a klayout.db script |
 | `heist_tag_core` | `netlist/heist_tag_core.sp` | the analog macro, written by `scripts/gen_netlists.py` |
 | `ht_ctrl` | `rtl/ht_ctrl.sv` | the logic, co-simulated through d_cosim with Verilator |
@@ -187,7 +187,8 @@ SIGNOFF OPEN has every failure on the pending list.
 | `make crossings` | every block bench at the crossings beyond the corners |
 | `make bridge-sweep` | the whole-circuit pattern at ss_cold, ff_hot and fs_hot with the logic's output delay from 1 ps to 1 ns |
 | `make model-check` | the model's search time against the extracted macro's at tt |
-| `make flow` | the logic through the kit's OpenROAD flow, with slow and fast timing |
+| `make logic` | the logic through the kit's OpenROAD flow into `build/flow/orfs` (part of `make all`) |
+| `make flow` | the routed logic's slow and fast timing, routing checks and power at tt |
 | `make layout` | draws the array into `build/layout/ht_array.gds` and its picture into `doc/img/ht_array.png` |
 | `make plots` | the datasheet's plots from the last whole sign-off run |
 | `signoff run signoff/heist_tag.toml` | the whole sign-off of the macro, as CI runs it |
