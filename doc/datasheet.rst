@@ -9,10 +9,12 @@ Two replica words let the logic choose, at reset, the shortest strobe code at wh
 single-bit miss still reads correctly, and it holds that code with one guard step.
 
 The array is drawn and extracted (capacitance only), and ``top``, ``refill``, ``power``, ``model`` and
-``array`` simulate its extracted netlist with the other blocks as schematics. The reduced decks of
-``yield`` and ``cross`` and the model's block decks use schematic cells with the extracted wiring, and
-the block benches are schematic runs. Each figure names the bench that made it. Unless a figure names
-another run, it is from the ``.ci/run`` made on a clean clone of f56f8f0, pinned to two cores.
+``array`` simulate its extracted netlist with the other blocks as schematics. The kit's standard cells
+inside those blocks are simulated from the kit's layout, extracted with capacitance, in every bench.
+The reduced decks of ``yield`` and ``cross`` and the model's block decks use schematic cells with the
+extracted wiring, and the block benches are schematic runs. Each figure names the bench that made it.
+Unless a figure names another run, it is from the ``.ci/run`` made on a clean clone of 86a28d3, pinned to
+two cores.
 
 Operation
 ---------
@@ -104,10 +106,10 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - Bench
    * - Search time, clk to the latest match output of the timed cycles (ns)
      - at most 5
-     - 1.67
+     - 1.66
      - 3.60
-     - 1.12
-     - 2.18
+     - 1.13
+     - 2.25
      - 1.47
      - ``top``
    * - Search time as above, schematic array, 3b42af3 before the edge-sampled strobe (ns)
@@ -136,19 +138,19 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - ``top``
    * - Held code
      -
-     - 8
-     - 7
+     - 6
      - 6
      - 4
-     - 9
+     - 4
+     - 7
      - ``top``
    * - First passing code of the calibration sweep
      - 1 to 13
-     - 7
-     - 6
      - 5
-     - 4
-     - 8
+     - 5
+     - 3
+     - 3
+     - 6
      - ``top``
    * - Calibration, cycles from reset release to ``cal_done``
      - at most 32
@@ -163,7 +165,7 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - 0
      - 0
      - 0
-     - 1
+     - 0
      - 0
      - ``top``
    * - Searches failing with a code held at another supply and temperature extreme
@@ -176,10 +178,10 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - ``cross``
    * - Smallest margin of those searches, read at STB's midpoint (ps)
      -
-     - 238
-     - 300
-     - 165
-     - 232
+     - 215
+     - 329
+     - 175
+     - 253
      - 92
      - ``cross``
    * - Code held at 1.62 V and -20 C, used at 1.62 V and 85 C, share of 40 mismatch samples
@@ -188,47 +190,47 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      -
      -
      -
-     - 0.975
+     - 1.0
      - ``drift``
    * - Model's predicted margin at its held code, at the latch's decision point (ps)
      - at least 300
-     - 510
-     - 1264
-     - 328
-     - 758
-     - 411
+     - 516
+     - 1256
+     - 335
+     - 761
+     - 425
      - ``model_margin``
    * - Setup time of an array latch on STB, FML at 0.2 VDD ahead of STB's midpoint (ps)
      -
-     - -103.4
-     - -127.0
-     - -89.3
-     - -91.5
-     - -106.6
+     - -105.0
+     - -131.4
+     - -90.3
+     - -95.7
+     - -108.1
      - ``blk_fml``
    * - Setup time of a replica latch on STBR, as above (ps)
      -
-     - -100.7
-     - -121.2
-     - -88.2
-     - -85.8
-     - -107.2
+     - -102.9
+     - -124.3
+     - -89.4
+     - -88.5
+     - -108.5
      - ``blk_fml``
    * - Difference of the two setup times (ps)
      - at most 20
-     - 2.7
-     - 5.8
-     - 1.1
-     - 5.7
-     - 0.6
+     - 2.1
+     - 7.0
+     - 0.9
+     - 7.2
+     - 0.4
      - ``blk_fml``
    * - Delay-line supply current at rest, the whole block (uA)
      -
-     - 21.0
-     - 7.3
-     - 37.0
-     - 14.4
-     - 24.8
+     - 22.8
+     - 9.1
+     - 39.2
+     - 16.2
+     - 26.8
      - ``blk_dline``
    * - Delay-line bias, master branch (uA)
      -
@@ -247,25 +249,25 @@ extracted array. The wrong outputs were 0 at every corner in both views.
      - Limit
      - Value
      - Bench
-   * - Supply power at 50 MHz on random data, tt (mW)
+   * - Supply power of the macro at 50 MHz on random data, tt (mW)
      - at most 0.7
-     - 0.607 at code 8 (schematic array 0.494, 3b42af3, before the edge-sampled strobe, through the
-       logic after calibration). The routed logic adds 0.075 (``flow``), for a total of 0.682
+     - 0.661: the core 0.586 at code 6 on transistors with the kit cells as drawn, and the routed
+       logic 0.075 over the same searches
      - ``power``
    * - Master-line refill after a miss in both segments (Cm VDD)
      - at most 0.65
-     - 0.447 at tt, word 0's own (Cm 87.0 fF, of which 18.7 fF is extracted wiring). The difference
-       of the miss and match cycles alone reads 0.519. Schematic array 0.460 (Cm 68.4 fF, 3b42af3,
+     - 0.439 at tt, word 0's own (Cm 87.0 fF, of which 18.7 fF is extracted wiring). The difference
+       of the miss and match cycles alone reads 0.515. Schematic array 0.460 (Cm 68.4 fF, 3b42af3,
        the older figure)
      - ``refill``
    * - Critical-row yield at ss_cold, 40 mismatch samples, code from the nominal circuit
      - at least 0.975
-     - 1.0 (40 of 40 at code 8). Smallest margins 512 ps in segment 0 and 770 ps in segment 1, at the
+     - 1.0 (40 of 40 at code 7). Smallest margins 702 ps in segment 0 and 737 ps in segment 1, at the
        array latch's decision point
      - ``yield``
    * - Model search time against the transistors, tt (%)
      - at most 10
-     - 4.03 (1.695 against 1.629 ns, held codes 11 and 8)
+     - 4.50 (1.694 against 1.621 ns, held codes 9 and 6)
      - ``model``
 
 The schematic figures in this table are from the same ``--schematic`` runs. The schematic refill
@@ -277,11 +279,12 @@ In the ``cross`` row the margin is from a miss's FML reaching 0.2 VDD to STB's m
 margins and the ``yield`` and ``drift`` verdicts are read at that decision point, STB's midpoint less
 the array latch's setup time measured by the sweep of ``blk_fml`` at the same corner and condition.
 The ``drift`` row holds 40 mismatch samples at fs_hot with the code calibrated on the nominal circuit
-at 1.62 V and -20 C, searched at 1.62 V and 85 C, the pair that ``cross`` shows worst at fs.
-It held code 7 and passed 39 of 40 samples. The one that failed has its segment-0 miss 77 ps past
-the decision point, and its latch still read every output right. The power figure covers the macro's own supply
-and precharge supply, without the logic. ``refill`` and ``power`` hold their words from power-up and
-drive the core without the logic, at code 8. The refill figure carries about 0.03 of integration
+at 1.62 V and -20 C, searched at 1.62 V and 85 C, the pair that ``cross`` shows worst at fs. It held
+code 6 and passed 40 of 40 samples, the smallest margins 61 ps in segment 0 and 50 ps in segment 1.
+The power figure is the macro's, the core's supply and precharge supply on transistors and the routed
+logic's power, which the bench takes from the build's routed netlist by a gate-level simulation of the
+same searches and OpenSTA at the typical Liberty. ``refill`` and ``power`` hold their words from
+power-up and drive the core without the logic, at code 6. The refill figure carries about 0.03 of integration
 noise at the bench's time-step settings (design notes, delay line). Before the delay line's bias was rebuilt, and with the
 older refill figure, the refill read 0.477 Cm VDD at ss_cold and 0.504 at ff_hot on the extracted
 array (``signoff sim`` of 9f5d06d, outside CI).
@@ -290,8 +293,8 @@ Energy per search
 -----------------
 
 The ``power`` bench integrates the macro supply and the precharge supply over twelve searches on
-random keys at tt, after a warm-up search, with the core driven at code 8 without the logic. From the
-CI run named above:
+random keys at tt, after a warm-up search, with the core driven at code 6 without the logic, and adds
+the routed logic's power over the same searches. From the CI run named above:
 
 .. list-table::
    :header-rows: 1
@@ -300,14 +303,17 @@ CI run named above:
    * - Part
      - pJ per search
      - fJ per bit per search
-   * - Macro, supply and precharge supply (measured)
-     - 12.1
-     - 47.4
+   * - Macro with its logic (measured)
+     - 13.2
+     - 51.6
+   * - Core, supply and precharge supply (measured)
+     - 11.7
+     - 45.7
    * - Array alone: master lines from the precharge supply (measured) and search lines (computed)
      - 4.2
      - 16.4
 
-The precharge supply delivered 1.31 pC a search, or 2.35 pJ. The search lines are computed, not
+The precharge supply delivered 1.30 pC a search, or 2.35 pJ. The search lines are computed, not
 measured: in each of the 16 columns one of SL and SLB rises, with 22.1 fF of extracted wiring and 18
 compare gates of about 0.75 fF, which gives 16 x 35.6 fF x (1.8 V)^2 = 1.85 pJ. The FML precharge of
 the missing words is not counted. Published CAMs usually quote the array alone, so the second row is
@@ -358,10 +364,11 @@ Search path
 
 Stage delays of a far-end single-bit miss from the behavioural model, which characterises each stage
 on block decks with the extracted array's wiring and the critical row as drawn, at the code its own
-calibration holds. The model columns are from ``model_margin`` in the CI run named above. The macro column is the extracted macro
-of the ``model`` bench at tt, which calibrated itself to code 8, read at its own nodes. The model
-holds code 11 there, three steps above the macro (``model_code`` in ``signoff/pending``). Its replica
-fails code 8 by 32 ps, about the 35 ps by which its FML reaches 0.2 VDD after the macro's.
+calibration holds. The model columns are from ``model_margin`` in the CI run named above. The macro
+column is the extracted macro of the ``model`` bench at tt, which calibrated itself to code 6, read at
+its own nodes. The model holds code 9 there, three steps above the macro (``model_code`` in
+``signoff/pending``). Its replica fails code 6 by 34 ps, about the 37 ps by which its FML reaches
+0.2 VDD after the macro's.
 
 .. list-table::
    :header-rows: 1
@@ -372,57 +379,57 @@ fails code 8 by 32 ps, about the 35 ps by which its FML reaches 0.2 VDD after th
      - macro, tt
      - model, ss_cold
    * - clk pin to EVAL
-     - 0.252
-     - 0.252
-     - 0.366
+     - 0.242
+     - 0.241
+     - 0.345
    * - EVAL to START of the delay line
-     - 0.128
-     - 0.130
-     - 0.208
+     - 0.176
+     - 0.177
+     - 0.287
    * - EVAL to the far-end search line
-     - 0.141
-     -
-     - 0.209
+     - 0.142
+     - 
+     - 0.210
    * - search line to SML past the pull-down threshold
      - 0.176
-     -
+     - 
      - 0.438
    * - SML past the threshold to FML at VDD/2
      - 0.277
-     -
+     - 
      - 0.795
    * - clk pin to FML at VDD/2
-     - 0.846
-     - 0.814
-     - 1.807
+     - 0.837
+     - 0.803
+     - 1.787
    * - clk pin to FML at 0.2 VDD
-     - 0.929
-     - 0.894
-     - 2.107
+     - 0.921
+     - 0.884
+     - 2.087
    * - array latch setup, FML at 0.2 VDD ahead of STB (negative: after it)
-     - -0.103
-     -
-     - -0.127
-   * - START to STB at the held code (11 at tt, 9 at ss_cold)
-     - 0.955
-     -
-     - 2.669
+     - -0.105
+     - 
+     - -0.131
+   * - START to STB at the held code (9 at tt, 8 at ss_cold)
+     - 0.914
+     - 
+     - 2.580
    * - clk pin to STB
-     - 1.335
-     - 1.263
-     - 3.243
+     - 1.332
+     - 1.254
+     - 3.212
    * - strobe buffer, delay-line tap to STB
-     - 0.105
-     -
-     - 0.166
+     - 0.119
+     - 
+     - 0.186
    * - sense latch, STB to match output
-     - 0.359
-     -
-     - 0.566
+     - 0.362
+     - 
+     - 0.571
    * - search time
-     - 1.695
-     - 1.629
-     - 3.809
+     - 1.694
+     - 1.621
+     - 3.783
 
 Delay line
 ----------
@@ -434,7 +441,7 @@ supply and temperature extremes. Both stages run on one tracking current: eight 
 compare devices lift a share node to a slave line's level, and two copies of the FML pull-down in
 series turn that level into the master current, so the line slows as the slave-line discharge does.
 A PMOS master of 1 by 0.5 um mirrors it into sources that copy it 12 and 16 times. The whole block
-draws 21 uA at tt with no search, 17.7 uA of it in the master branch, which the power figure includes
+draws 23 uA at tt with no search, 17.7 uA of it in the master branch, which the power figure includes
 (73 uA before the two copies were put in series). Figures from ``blk_dline`` in the CI run named
 above:
 
@@ -450,40 +457,40 @@ above:
      - fs_hot
    * - D(0), START to STBR at code 0
      - 0.239
-     - 0.560
-     - 0.164
-     - 0.341
+     - 0.561
+     - 0.165
+     - 0.342
      - 0.203
    * - D(15), START to STBR at code 15
-     - 0.617
-     - 2.380
-     - 0.340
-     - 0.919
-     - 0.536
+     - 0.618
+     - 2.382
+     - 0.341
+     - 0.921
+     - 0.537
    * - smallest step between codes
-     - 0.020
+     - 0.021
      - 0.109
      - 0.010
      - 0.034
-     - 0.016
+     - 0.017
    * - largest step between codes
-     - 0.028
-     - 0.129
+     - 0.029
+     - 0.130
      - 0.013
-     - 0.043
+     - 0.044
      - 0.025
    * - tap offset, STBR to STB
-     - 0.432
-     - 1.025
-     - 0.283
-     - 0.648
-     - 0.353
+     - 0.447
+     - 1.053
+     - 0.295
+     - 0.669
+     - 0.365
    * - STB pulse width
-     - 0.389
-     - 0.614
-     - 0.314
-     - 0.520
-     - 0.351
+     - 0.472
+     - 0.759
+     - 0.374
+     - 0.637
+     - 0.417
 
 .. image:: img/dline_delay.png
 
@@ -501,22 +508,21 @@ The plots are drawn by ``make plots`` (``scripts/plot_datasheet.py``) from the r
 Limitations
 -----------
 
-- Only the array is drawn. The periphery is simulated as schematics with estimated wire loads. The
-  reduced decks of ``yield`` and ``cross`` use schematic cells with the extracted array's wiring, and
-  real cells for the other words only on the two columns of the judged misses.
-- The first passing code lies at 4 to 8 at the five corners and at 1 to 12 over the supply and
-  temperature extremes of ``cross``. sf_cold lands at 4 in ``top`` and at 1 at 1.98 V and -20 C in
-  ``cross``, so little trim is left below it there. At sf_cold the held code is the sweep's first
-  passing code, with no spare step over it (``calibration_code`` at 1 step, its limit).
+- Only the array is drawn. The periphery is simulated as schematics with estimated wire loads, with
+  its kit cells from the kit's layout. The reduced decks of ``yield`` and ``cross`` use schematic cells
+  with the extracted array's wiring, and real cells for the other words only on the two columns of the
+  judged misses.
+- The first passing code lies at 3 to 6 at the five corners and at 0 to 11 over the supply and
+  temperature extremes of ``cross``. At sf with 1.98 V code 0 already passes in ``cross`` at both
+  temperatures, so no trim is left below it there, and ff_hot and sf_cold land at 3 in ``top``.
 - The search time at ss_cold (3.60 ns) misses the 3 ns goal. The tap offset runs on the tracking
-  current, so it is longest at ss_cold (1.03 ns), where the worst ``yield`` sample still keeps
-  512 ps. An offset part that follows the supply alone is not built.
+  current, so it is longest at ss_cold (1.05 ns), where the worst ``yield`` sample still keeps
+  702 ps. An offset part that follows the supply alone is not built.
 - ``cross`` reads its levels and margins at STB's midpoint, 90 to 150 ps ahead of the latch's
-  decision point, so its margins understate the latch's. The ``drift`` pair, held at 1.62 V and
-  -20 C and used at 1.62 V and 85 C, meets its row at its limit, 39 of 40 samples.
+  decision point, so its margins understate the latch's.
 - The model holds its code three steps above the macro's at tt (``model_code`` in
   ``signoff/pending``).
-- The power figure is the analog core's (0.607 mW). The routed logic adds 0.075 mW at tt
-  (``flow``), for a total of 0.682 mW, 0.018 mW inside the 0.7 mW that the row holds for the core.
+- The macro with its logic draws 0.661 mW at tt (the core 0.586 mW on transistors with the kit cells
+  as drawn, the routed logic 0.075 mW), 0.039 mW inside the specification's 0.7 mW.
 - The refill figure carries about 0.03 Cm VDD of integration noise at the bench's time-step settings,
   which its margin of 0.21 to the limit covers.

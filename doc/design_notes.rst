@@ -50,13 +50,14 @@ Match path
   twice as slowly as STBR, and a buffer's first stage follows its input edge. The edges were matched by
   the driver sizes above.
 - **A setup probe next to the boundary stood at mid-rail at ss_cold.** With the kit cells as drawn, the
-  last step of the array latch's bisection in ``blk_fml`` at ss_cold put the SML lift 1.3 ps from the
-  boundary, and the output still stood at 0.94 V 1.2 ns after the strobe, between a pass at 0.20 V and a
-  fail at 1.49 V on either side. The measurement refused such a probe as neither a match nor a miss, so
-  ``blk_fml``, ``model_margin`` and every ``yield`` sample failed at ss_cold (``.ci/run`` of d6da698 on
-  eight cores). A latch that has not resolved by the read time has not captured the miss, so such a
-  probe now counts as a failed capture, in the deck's own bisection too, and the setup time comes out no
-  smaller. ``blk_fml`` at ss_cold then read -131.4 and -124.3 ps, 7 ps apart (``signoff sim``).
+  last step of the array latch's bisection in ``blk_fml`` at ss_cold put the SML lift halfway between a
+  pass (output 0.20 V) and a fail (1.49 V) 2.7 ps apart, and the output still stood at 0.94 V 1.2 ns
+  after the strobe. The measurement refused such a probe as neither a match nor a miss, so ``blk_fml``,
+  ``model_margin`` and every ``yield`` sample failed at ss_cold (``.ci/run`` of d6da698 on eight cores).
+  A latch that has not resolved by the read time has not captured the miss, so such a probe now counts
+  as a failed capture, in the deck's own bisection too, and the setup time comes out no smaller.
+  ``blk_fml`` at ss_cold then read -131.4 and -124.3 ps, 7.1 ps apart, and ``yield`` passed 40 of 40
+  samples at code 7 (``signoff sim`` of ad381f2).
 - **ngspice lost the bisection's loop variables.** Vectors made with ``let`` after a ``tran`` vanish
   in the plots that later runs make, and a vector named like a node replaces that node's waveform.
   The setup deck makes all its loop state before the first ``tran`` and names no vector after a node.
@@ -667,8 +668,9 @@ one corner, on the machine of the CI figures in the README.
   Paired ``top`` runs of d6da698 without and with it, four side by side on their own cores, took 1054
   against 851 s at tt and 1094 against 947 s at ss_cold, with every printed figure the same, and the
   power deck of 2eb5106 alone took 188 against 131 s for its first 65 ns. ``.ci/run`` and the Makefile
-  set it.
+  set it. The ``.ci/run`` of 86a28d3 pinned to two cores then took 101 minutes 20 s, with 147
+  CPU-minutes of ngspice time, of which ``top`` took 45 over its five corners.
 - **Work that no row reads.** Every one of ``top``'s 28 cycles is read. ``cross`` also searches each
   extreme at its own code, which only the datasheet's plot reads (up to four reduced-deck runs a
-  corner, about 6 of its 29 CPU-minutes), and the match before each judged miss in the ``yield`` and
+  corner, about 6 of its 32 CPU-minutes), and the match before each judged miss in the ``yield`` and
   ``drift`` samples sets the FML history that the miss is judged on. Both stay.

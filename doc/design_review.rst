@@ -392,3 +392,9 @@ when it is built.
        saved (design notes, periphery).
      - ``power`` at tt read 0.607 mW at code 8 and ``flow`` 0.075 mW, 0.682 mW together, in the
        ``.ci/run`` of f56f8f0.
+   * - X1
+     - ``power`` held the core alone on the kit's plain cell netlists. Drawn cells and the routed logic
+       read 0.725 mW.
+     - medium
+     - Write latches open only in write cycles.
+     - ``power`` prints the macro's figure: 0.661 mW, ``.ci/run`` of 86a28d3.

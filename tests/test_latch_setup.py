@@ -35,6 +35,15 @@ def bisection_log(setup_array, setup_replica, crossing_after_lift=0.24e-9):
     return "\n".join(["Circuit: latch setup"] + lines + ["probes done"]) + "\n"
 
 
+def array_probes(*steps):
+    """The array latch's probes: the reference search with no lift, then one probe for each
+    (shift, crossing, level), all at the same strobe."""
+    probes = [{"latch": "array", "shift": 1e-7, "fml": 0, "strobe": STROBE, "level": VDD}]
+    probes += [{"latch": "array", "shift": shift, "fml": fml, "strobe": STROBE, "level": level}
+               for shift, fml, level in steps]
+    return probes
+
+
 def test_known_answer():
     found = latch_setup.setups(bisection_log(200e-12, 98e-12), VDD)
     assert found["array"] == pytest.approx(200, abs=1.5)
@@ -53,16 +62,14 @@ def test_negative_setup_keeps_its_sign():
 
 
 def test_sign_is_strobe_less_crossing():
-    probes = [{"latch": "array", "shift": 1e-7, "fml": 0, "strobe": STROBE, "level": VDD},
-              {"latch": "array", "shift": 2.0e-9, "fml": 2.7000e-9, "strobe": STROBE, "level": 0.0},
-              {"latch": "array", "shift": 2.1e-9, "fml": 2.7015e-9, "strobe": STROBE, "level": VDD}]
+    probes = array_probes((2.0e-9, 2.7000e-9, 0.0),
+                          (2.1e-9, 2.7015e-9, VDD))
     assert latch_setup.boundary(probes, VDD) == pytest.approx(299.25, abs=0.01)
 
 
 def test_wide_bracket_fails():
-    probes = [{"latch": "array", "shift": 1e-7, "fml": 0, "strobe": STROBE, "level": VDD},
-              {"latch": "array", "shift": 2.0e-9, "fml": 2.70e-9, "strobe": STROBE, "level": 0.0},
-              {"latch": "array", "shift": 2.1e-9, "fml": 2.71e-9, "strobe": STROBE, "level": VDD}]
+    probes = array_probes((2.0e-9, 2.70e-9, 0.0),
+                          (2.1e-9, 2.71e-9, VDD))
     with pytest.raises(MeasureError, match="wide"):
         latch_setup.boundary(probes, VDD)
 
@@ -74,41 +81,36 @@ def test_no_boundary_fails():
 
 
 def test_late_pass_after_early_fail_fails():
-    probes = [{"latch": "array", "shift": 1e-7, "fml": 0, "strobe": STROBE, "level": VDD},
-              {"latch": "array", "shift": 2.0e-9, "fml": 2.7000e-9, "strobe": STROBE, "level": VDD},
-              {"latch": "array", "shift": 2.1e-9, "fml": 2.7010e-9, "strobe": STROBE, "level": 0.0}]
+    probes = array_probes((2.0e-9, 2.7000e-9, VDD),
+                          (2.1e-9, 2.7010e-9, 0.0))
     with pytest.raises(MeasureError, match="earlier"):
         latch_setup.boundary(probes, VDD)
 
 
 def test_mid_rail_output_is_not_a_capture():
-    probes = [{"latch": "array", "shift": 1e-7, "fml": 0, "strobe": STROBE, "level": VDD},
-              {"latch": "array", "shift": 2.0e-9, "fml": 2.7000e-9, "strobe": STROBE, "level": 0.0},
-              {"latch": "array", "shift": 2.1e-9, "fml": 2.7010e-9, "strobe": STROBE, "level": 0.95},
-              {"latch": "array", "shift": 2.2e-9, "fml": 2.7020e-9, "strobe": STROBE, "level": VDD}]
+    probes = array_probes((2.0e-9, 2.7000e-9, 0.0),
+                          (2.1e-9, 2.7010e-9, 0.95),
+                          (2.2e-9, 2.7020e-9, VDD))
     assert latch_setup.boundary(probes, VDD) == pytest.approx(299.5, abs=0.01)
 
 
 def test_output_just_under_the_unsure_band_is_a_capture():
-    probes = [{"latch": "array", "shift": 1e-7, "fml": 0, "strobe": STROBE, "level": VDD},
-              {"latch": "array", "shift": 2.0e-9, "fml": 2.7000e-9, "strobe": STROBE, "level": 0.0},
-              {"latch": "array", "shift": 2.1e-9, "fml": 2.7010e-9, "strobe": STROBE, "level": 0.7},
-              {"latch": "array", "shift": 2.2e-9, "fml": 2.7020e-9, "strobe": STROBE, "level": VDD}]
+    probes = array_probes((2.0e-9, 2.7000e-9, 0.0),
+                          (2.1e-9, 2.7010e-9, 0.7),
+                          (2.2e-9, 2.7020e-9, VDD))
     assert latch_setup.boundary(probes, VDD) == pytest.approx(298.5, abs=0.01)
 
 
 def test_mid_rail_output_ahead_of_a_capture_fails():
-    probes = [{"latch": "array", "shift": 1e-7, "fml": 0, "strobe": STROBE, "level": VDD},
-              {"latch": "array", "shift": 2.0e-9, "fml": 2.7000e-9, "strobe": STROBE, "level": 0.95},
-              {"latch": "array", "shift": 2.1e-9, "fml": 2.7010e-9, "strobe": STROBE, "level": 0.0}]
+    probes = array_probes((2.0e-9, 2.7000e-9, 0.95),
+                          (2.1e-9, 2.7010e-9, 0.0))
     with pytest.raises(MeasureError, match="earlier"):
         latch_setup.boundary(probes, VDD)
 
 
 def test_every_output_at_mid_rail_fails():
-    probes = [{"latch": "array", "shift": 1e-7, "fml": 0, "strobe": STROBE, "level": VDD},
-              {"latch": "array", "shift": 2.0e-9, "fml": 2.7000e-9, "strobe": STROBE, "level": 0.9},
-              {"latch": "array", "shift": 2.1e-9, "fml": 2.7010e-9, "strobe": STROBE, "level": 0.95}]
+    probes = array_probes((2.0e-9, 2.7000e-9, 0.9),
+                          (2.1e-9, 2.7010e-9, 0.95))
     with pytest.raises(MeasureError, match="no boundary"):
         latch_setup.boundary(probes, VDD)
 

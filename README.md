@@ -35,81 +35,96 @@ The array is drawn, and every whole-circuit bench (`top`, `refill`, `power`, `mo
 bench simulate its extracted netlist (Magic, capacitance only). That netlist is the project's own: the
 build moves each of the 6,394 capacitors under 0.01 fF (27.7 of 2,261 fF) to ground at its own nets
 (`scripts/thin_extraction.py`, the cell's `extracted` key), so every net keeps its total. The other
-blocks are still schematics with estimated wire loads. The reduced decks of `yield`, `cross` and
-`drift` use the schematic cells with each net's extracted wiring from the same netlist, and real cells
-and sense latches for the other words on the two columns of the judged misses. `top` calibrates,
-sweeps four codes around its held code on the trim override, releases it and runs the pattern, so one
-calibration a corner gives the pattern and the calibration rows. `refill` and `power` drive the core's
-inputs without the logic, with code 8 on the trim inputs (the code the calibration holds at tt), and
-hold their words from power-up. Every sense latch buffers its own strobe, so the replicas on STBR and
-the array on STB decide at the same point of their strobes, about 90 to 150 ps after its midpoint.
-`blk_fml` measures that point as each latch's setup time, and the `yield`, `drift` and `model_margin`
-margins and verdicts are read there. Unless a row names another run, each figure is from the
-`.ci/run` made on a clean clone of f56f8f0 with an empty HOME, pinned to two cores of this machine
-(`taskset -c 0,1 bash .ci/run`), at the corner given. CI makes the whole table again. The datasheet
-(`doc/datasheet.rst`) has the figures by corner.
+blocks are still schematics with estimated wire loads, and the kit's standard cells inside them
+(dlxtn_1, buf_1, and2_4, and3b_1, inv_1, inv_2, inv_4) are simulated from the kit's layout, extracted
+with capacitance, in every bench. The benches' own input drivers (buf_2, clkbuf_4) are the kit's SPICE.
+The reduced decks of `yield`, `cross` and `drift` use the schematic cells with each net's extracted
+wiring from the same netlist, and real cells and sense latches for the other words on the two columns
+of the judged misses. `top` calibrates, sweeps four codes around its held code on the trim override,
+releases it and runs the pattern, so one calibration a corner gives the pattern and the calibration
+rows. `refill` and `power` drive the core's inputs without the logic, with code 6 on the trim inputs
+(the code the calibration holds at tt), and hold their words from power-up. Every sense latch buffers
+its own strobe, so the replicas on STBR and the array on STB decide at the same point of their
+strobes, about 90 to 150 ps after its midpoint. `blk_fml` measures that point as each latch's setup
+time, and the `yield`, `drift` and `model_margin` margins and verdicts are read there. Unless a row
+names another run, each figure is from the `.ci/run` made on a clean clone of 86a28d3 with an empty HOME,
+pinned to two cores of this machine (`taskset -c 0,1 bash .ci/run`), at the corner given. CI makes the
+whole table again. The datasheet (`doc/datasheet.rst`) has the figures by corner.
 
 | Row | Limit | Figure | Corner | Run | View |
 |---|---|---|---|---|---|
-| Search time, latest output of the timed cycles, either edge | at most 5 ns | 3.60 ns (tt 1.67, ff_hot 1.12, sf_cold 2.18, fs_hot 1.47) | ss_cold worst | `top` | extracted array |
+| Search time, latest output of the timed cycles, either edge | at most 5 ns | 3.60 ns (tt 1.66, ff_hot 1.13, sf_cold 2.25, fs_hot 1.47) | ss_cold worst | `top` | extracted array |
 | Pattern after calibration, wrong outputs (typical) | 0 | 0 | tt | `top` | extracted array |
 | Pattern after calibration, wrong outputs | 0 | 0 | all five | `top` | extracted array |
-| Yield, 40 mismatch samples of the critical row, a far-end miss in each segment | at least 0.975 | 1.0 (40 of 40 at code 8, smallest margins 512 ps in segment 0 and 770 ps in segment 1, at the latch's decision point) | ss_cold | `yield` | schematic, extracted wiring |
-| Master-line refill after a miss in both segments, word 0's own | at most 0.65 Cm VDD | 0.447 (Cm 87.0 fF, of which 18.7 fF extracted wiring) | tt | `refill` | extracted array |
+| Yield, 40 mismatch samples of the critical row, a far-end miss in each segment | at least 0.975 | 1.0 (40 of 40 at code 7, smallest margins 702 ps in segment 0 and 737 ps in segment 1, at the latch's decision point) | ss_cold | `yield` | schematic, extracted wiring |
+| Master-line refill after a miss in both segments, word 0's own | at most 0.65 Cm VDD | 0.439 (Cm 87.0 fF, of which 18.7 fF extracted wiring) | tt | `refill` | extracted array |
 | Calibration settling | at most 32 cycles | 10 cycles | all five | `top` | extracted array |
-| Calibrated code against the sweep | at most 1 step | 0 steps at tt, ss_cold, ff_hot and fs_hot, 1 step at sf_cold (held codes 8, 7, 6, 4, 9) | all five | `top` | extracted array |
-| First passing code of the calibration (project row) | 1 to 13 | 7, 6, 5, 4 and 8 at tt, ss_cold, ff_hot, sf_cold and fs_hot | all five | `top` | extracted array |
-| Supply power, 50 MHz, random data | at most 0.7 mW | 0.607 mW | tt | `power` | extracted array |
-| Routed logic's power, 50 MHz, the power bench's activity (no row) | | 0.075 mW, so core and logic draw 0.607 + 0.075 = 0.682 mW | tt Liberty | `flow` | routed, gate-level activity |
-| Model search time against the transistors | at most 10 % | 4.03 % (1.695 against 1.629 ns, held codes 11 and 8) | tt | `model` | model and extracted macro |
-| Model's held code against the macro's (project row) | at most 1 step | 3 steps (held codes 11 and 8; margin at the macro's code 433 ps) (open) | tt | `model` | model and extracted macro |
-| Model's predicted margin at its held code, at the latch's decision point (project row) | at least 300 ps | 328 ps (tt 510, ss_cold 1264, sf_cold 758, fs_hot 411) | ff_hot worst | `model_margin` | model |
-| Setup times of the array and replica latches, difference (project row) | at most 20 ps | 5.8 ps (tt 2.7, ff_hot 1.1, sf_cold 5.7, fs_hot 0.6) | ss_cold worst | `blk_fml` | schematic |
-| Phase order at both clock edges, at 0.1 and 0.9 VDD | at least 0.001 ns | 0.077 ns (rising edge 0.102 ns) | ff_hot worst | `blk_sldrv` | schematic |
+| Calibrated code against the sweep | at most 1 step | 0 steps at all five (held codes 6, 6, 4, 4, 7) | all five | `top` | extracted array |
+| First passing code of the calibration (project row) | 1 to 13 | 5, 5, 3, 3 and 6 at tt, ss_cold, ff_hot, sf_cold and fs_hot | all five | `top` | extracted array |
+| Supply power of the macro, 50 MHz, random data: core on transistors and routed logic | at most 0.7 mW | 0.661 mW (core 0.586 at code 6, routed logic 0.075) | tt | `power` | extracted array, kit cells as drawn; routed logic at tt Liberty with gate-level activity |
+| Model search time against the transistors | at most 10 % | 4.50 % (1.694 against 1.621 ns, held codes 9 and 6) | tt | `model` | model and extracted macro |
+| Model's held code against the macro's (project row) | at most 1 step | 3 steps (held codes 9 and 6; margin at the macro's code 437 ps) (open) | tt | `model` | model and extracted macro |
+| Model's predicted margin at its held code, at the latch's decision point (project row) | at least 300 ps | 335 ps (tt 516, ss_cold 1256, sf_cold 761, fs_hot 425) | ff_hot worst | `model_margin` | model |
+| Setup times of the array and replica latches, difference (project row) | at most 20 ps | 7.2 ps (tt 2.1, ss_cold 7.0, ff_hot 0.9, fs_hot 0.4) | sf_cold worst | `blk_fml` | schematic |
+| Phase order at both clock edges, at 0.1 and 0.9 VDD | at least 0.001 ns | 0.085 ns (falling edge 0.158 ns) | ff_hot worst | `blk_sldrv` | schematic |
 | Logic testbenches, failures and unknown bits after reset | 0, 0 | 0, 0 | none | `logic` (Icarus, SystemVerilog and cocotb) | RTL |
 | Routed logic, setup and hold slack, violations | at least 0 ns, 0 | 0.24 ns, 0.27 ns, 0 | ss 1.60 V -40 C and ff 1.95 V -40 C Liberty, 5 % derate | `flow` | routed |
 | Code held at one supply and temperature extreme, used at another (project row) | 0 failures | 0 (smallest margin 92 ps at STB's midpoint, at fs_hot) | all five processes | `cross` | schematic, extracted wiring |
-| Code held at 1.62 V and -20 C, used at 1.62 V and 85 C, 40 mismatch samples, both far-end misses (project row) | at least 0.975 | 0.975 (39 of 40 at code 7; smallest margins -77 ps in segment 0, in a sample whose latch still read right, and 23 ps in segment 1, at the latch's decision point) | fs_hot | `drift` | schematic, extracted wiring |
+| Code held at 1.62 V and -20 C, used at 1.62 V and 85 C, 40 mismatch samples, both far-end misses (project row) | at least 0.975 | 1.0 (40 of 40 at code 6; smallest margins 61 ps in segment 0 and 50 ps in segment 1, at the latch's decision point) | fs_hot | `drift` | schematic, extracted wiring |
 | Extracted array alone, wrong reads (`signoff/ht_array.toml`) | 0 | 0 | tt, ss_cold, ff_hot | `array` | extracted array |
 | DRC (KLayout, Magic), LVS, layout fault | clean, match, caught | clean, match, caught (area 5037 um2) | | `signoff run signoff/ht_array.toml` | layout |
 
 In that run `signoff run signoff/ht_array.toml` ended in SIGNOFF PASS and `signoff run
 signoff/heist_tag.toml` in SIGNOFF OPEN: 29 of 30 rows were met, the open one (the model's held code)
 is on the pending list, and the three planted faults were caught. The run exited 0 and pytest passed
-402 tests.
+423 tests.
 
-The local strobe buffers moved the search time. Before them it was 1.59, 3.52, 1.11, 2.12 and
-1.40 ns at tt, ss_cold, ff_hot, sf_cold and fs_hot (the `.ci/run` of 6554667), and now it is 1.67,
-3.60, 1.12, 2.18 and 1.47 ns. Four inverters of each buffer sit between the strobe and the set and
-reset gates, which took the strobe-to-output delay of `blk_fml` from 0.22 to 0.39 ns at tt, and the
-offset capacitor grew from about 30 to 41 fF to give back the offset that the faster STB took (design
-notes, delay line). The search time is set by a word turning from miss to match at every corner, and
-misses the 3 ns stretch goal at ss_cold by 0.60 ns. The first passing code lies between 4 and 8 at the five corners. `cross`
-still reads its levels and margins at STB's midpoint, ahead of the latch's decision point, so its
-figure is stricter than the latch. Its smallest margin, 92 ps at fs_hot, is for a code held at 1.62 V
-and -20 C and used at 1.62 V and 85 C, which is why `drift` now judges that pair.
-The refill figure is word 0's own: the difference of a miss and a match cycle, less that of a
+The power figure is the macro's: the core's supply and precharge supply on transistors, with the kit
+cells as drawn, plus the routed logic's power over the same twelve searches, which the bench's post
+takes from the routed netlist of the build (a gate-level simulation in Icarus, then OpenSTA at the
+typical Liberty). It is 0.661 mW against at most 0.7 mW. With the kit cells from their plain netlists
+the core read 0.607 mW, and as drawn 0.650 mW, which with the logic's 0.075 mW missed the row (0.725
+mW, `signoff sim` of de08fc6 at code 8). The write-data and row latches now open only in a cycle that
+writes, which took 0.059 mW off the core (design notes, periphery). The delay-line bias draws 23 uA at
+tt (`blk_dline`, the whole block at rest).
+
+With the kit cells as drawn, START comes later behind its and3b_1 (EVAL to START 0.176 against 0.128
+ns at tt in the model's block deck), so every corner holds a code about two steps lower than before
+(held codes 6, 6, 4, 4 and 7 against 8, 7, 6, 4 and 9 in the `.ci/run` of f56f8f0), and the search
+time moved by under 0.07 ns (1.66, 3.60, 1.13, 2.25 and 1.47 ns at tt, ss_cold, ff_hot, sf_cold and
+fs_hot, against 1.67, 3.60, 1.12, 2.18 and 1.47). The search time is set by a word turning from miss
+to match at every corner, and misses the 3 ns stretch goal at ss_cold by 0.60 ns. The first passing
+code lies between 3 and 6 at the five corners, and `cross` finds it at code 0 at sf with 1.98 V, so no
+trim is left below it there. `cross` still reads its levels and margins at STB's midpoint, ahead of
+the latch's decision point, so its figure is stricter than the latch. Its smallest margin, 92 ps at
+fs_hot, is for a code held at 1.62 V and -20 C and used at 1.62 V and 85 C, the pair that `drift`
+judges. The refill figure is word 0's own: the difference of a miss and a match cycle, less that of a
 reference pair on which word 0 misses in both cycles while the key changes in the same two bits. The
-old figure (`pair_ratio`) read 0.519. At the bench's time-step settings the figure carries about 0.03
-of integration noise (design notes, delay line). The power figure covers the macro's supply and
-precharge supply only. The routed logic's clock tree is now built of clkbuf_2 and clkbuf_4, which took
-the logic from 0.097 to 0.075 mW, so the macro and its logic draw 0.682 mW together, within the 0.7 mW
-that the row holds for the core alone. The delay-line bias draws 21 uA at tt (`blk_dline`, the whole
-block at rest).
+old figure (`pair_ratio`) read 0.515. At the bench's time-step settings the figure carries about 0.03
+of integration noise (design notes, delay line).
 
-That run took 95 minutes 16 s on two cores, against 102 minutes 43 s for the `.ci/run` of 6554667,
-and 180 CPU-minutes of user and system time against 198. The sign-off of `heist_tag` took 4899 s for
-its `spec` check and 644 s for its faults. The benches' ngspice time was 143 CPU-minutes: `top` 49,
-`cross` 33, `yield` 16, `drift` 13, `model_margin` 7, `model` 7, `power` 4, `refill` 3, `array` 3,
-and the block benches 7 (`blk_fml` counted as its logs print it). The extraction with its smallest
-capacitors moved to ground took 7 to 13 % off `top`, and the array bench's own time step about two
-thirds off `array` (design notes, CI cost). The 8-core target of 45 minutes and 150 CPU-minutes was
-not run this time, so the budget stays open in `signoff/pending`.
+That run took 101 minutes 20 s on two cores, within the 110 minutes of the budget, and 191 CPU-minutes
+of user and system time. The sign-off of `heist_tag` took 5061 s for its `spec` check and 723 s for its
+faults, and that of `ht_array` 181 s in all. The benches' ngspice time was 147 CPU-minutes: `top` 45,
+`cross` 32, `yield` 18, `drift` 15, `model_margin` 9, `model` 8, `power` 4, `refill` 3, `array` 3 and the
+block benches 9. ngspice's heap is backed by huge pages through glibc's malloc tunable (design notes,
+CI cost). No 8-core run was made of this tree, so the 8-core target of 45 minutes and 150 CPU-minutes
+stays on the pending list.
 
 Runs outside CI with `signoff sim`, named by commit:
 
 | Run | Result |
 |---|---|
+| `power` at tt on de08fc6, the landed circuit with the kit cells as drawn and the logic added | core 0.6501, logic 0.075, macro 0.7251 mW against at most 0.7 mW, the row missed |
+| Scratch copies of the `power` deck at tt with one supply a block, 2eb5106 (kit cells plain) and de08fc6's circuit (kit cells as drawn) | write drivers 0.020 and 0.046 mW, core 0.607 and 0.651 mW (design notes, periphery) |
+| `power` at tt on a copy of d6da698 with code 8 on the trim inputs | core 0.5912, macro 0.6662 mW |
+| `blk_sldrv` and `blk_wrdrv` at all five corners on de08fc6 and on d6da698 | phase order 0.115 and 0.085 ns at ff_hot, EVAL 25 ps earlier at tt with LATG lighter, the write latches opening 0.36 to 0.69 ns after WL0 falls, 0 wrong cells in both |
+| `drift` at fs_hot on d6da698 | 40 of 40 at code 6 |
+| `.ci/run` of d6da698 on all eight cores of this machine | 108 minutes 13 s, 401 CPU-minutes; the latch setup failed at ss_cold on a probe left at mid-rail (design notes, match path) |
+| `blk_fml` and `model_margin` at ss_cold, and `yield` with its 40 samples, on ad381f2 | setups -131.4 and -124.3 ps, model margin 1255.7 ps, yield 40 of 40 at code 7 |
+| `top` at tt of 2eb5106 alone on one core, and of 2eb5106 and d6da698 side by side | 872 s; 980 and 1002 s, the same figures as in CI |
+| `top` at tt and ss_cold on d6da698 without and with `GLIBC_TUNABLES=glibc.malloc.hugetlb=1`, four side by side | 1054 against 851 s and 1094 against 947 s, every figure the same (design notes, CI cost) |
+| The model's strobe deck at tt and ff_hot on d6da698 with a largest step of 25, 100 and 250 ps | 100 ps moved the replica tap by up to 41 ps, so the step stays at 25 ps |
 | `top` at all five corners on b78e26e without and with the extraction that moves capacitors under 0.01 fF to ground, side by side, and with `reltol=2e-3` added | the extraction lever kept outputs, code errors and held codes (fs_hot 10 to 11 on its boundary) and took 0.87 to 0.93 of the CPU time; `reltol=2e-3` moved the held code at sf_cold from 6 to 5, so it is not used (design notes, CI cost) |
 | `blk_fml` at all five corners on the landed circuit (b78e26e with the new bench) | setup times differ by 17.7, 52.7, 2.8, 58.3 and 1.0 ps at tt, ss_cold, ff_hot, sf_cold and fs_hot |
 | `top` at all five corners with the local strobe buffers and a base capacitor of six unit steps (scratch tree) | first passing codes 2, 1, 0, 0 and 3, so the base capacitor became one unit step |
