@@ -388,15 +388,15 @@ its own nodes. The model holds code 9 there, three steps above the macro (``mode
      - 0.287
    * - EVAL to the far-end search line
      - 0.142
-     - 
+     -
      - 0.210
    * - search line to SML past the pull-down threshold
      - 0.176
-     - 
+     -
      - 0.438
    * - SML past the threshold to FML at VDD/2
      - 0.277
-     - 
+     -
      - 0.795
    * - clk pin to FML at VDD/2
      - 0.837
@@ -408,11 +408,11 @@ its own nodes. The model holds code 9 there, three steps above the macro (``mode
      - 2.087
    * - array latch setup, FML at 0.2 VDD ahead of STB (negative: after it)
      - -0.105
-     - 
+     -
      - -0.131
    * - START to STB at the held code (9 at tt, 8 at ss_cold)
      - 0.914
-     - 
+     -
      - 2.580
    * - clk pin to STB
      - 1.332
@@ -420,11 +420,11 @@ its own nodes. The model holds code 9 there, three steps above the macro (``mode
      - 3.212
    * - strobe buffer, delay-line tap to STB
      - 0.119
-     - 
+     -
      - 0.186
    * - sense latch, STB to match output
      - 0.362
-     - 
+     -
      - 0.571
    * - search time
      - 1.694

@@ -56,8 +56,9 @@ Match path
   ``model_margin`` and every ``yield`` sample failed at ss_cold (``.ci/run`` of d6da698 on eight cores).
   A latch that has not resolved by the read time has not captured the miss, so such a probe now counts
   as a failed capture, in the deck's own bisection too, and the setup time comes out no smaller.
-  ``blk_fml`` at ss_cold then read -131.4 and -124.3 ps, 7.1 ps apart, and ``yield`` passed 40 of 40
-  samples at code 7 (``signoff sim`` of ad381f2).
+  ``blk_fml`` at ss_cold then read -131.4 and -124.3 ps, a difference of 7.0 ps as the bench prints
+  it, and ``yield`` passed 40 of 40 samples at code 7 (``signoff sim`` of ad381f2 and ``.ci/run`` of
+  86a28d3).
 - **ngspice lost the bisection's loop variables.** Vectors made with ``let`` after a ``tran`` vanish
   in the plots that later runs make, and a vector named like a node replaces that node's waveform.
   The setup deck makes all its loop state before the first ``tran`` and names no vector after a node.

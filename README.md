@@ -111,7 +111,8 @@ block benches 9. ngspice's heap is backed by huge pages through glibc's malloc t
 CI cost). No 8-core run was made of this tree, so the 8-core target of 45 minutes and 150 CPU-minutes
 stays on the pending list.
 
-Runs outside CI with `signoff sim`, named by commit:
+Runs outside the CI run above, with `signoff sim` unless a row names another command, each named by
+commit:
 
 | Run | Result |
 |---|---|
